@@ -1,0 +1,78 @@
+# askrx build and checks
+export PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIG := signoff/askrx.toml
+CORNER ?= tt
+
+.PHONY: all seq test pytest signoff decode sim clean
+
+all: seq
+
+seq: seq-cosim seq-spice
+
+test: all pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	    signoff run $$config || status=1; done; exit $$status
+
+decode: all
+	signoff sim $(CONFIG) decode --corner $(CORNER)
+
+# one bench at one corner: make sim BENCH=noise CORNER=slow
+sim: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build
+
+# sequencer: synthesis, cosimulation model, transistor netlist and testbench
+SEQ_BUILD := build/seq
+SEQ_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+SEQ_CELL_MODELS := $(SEQ_CELLS)/verilog/sg13g2_udp.v $(SEQ_CELLS)/verilog/sg13g2_stdcell.v
+SEQ_CELL_SPICE := $(SEQ_CELLS)/spice/sg13g2_stdcell.spice
+
+# Icarus prints a "sorry" for every ifnone path in the kit models; they go to the log
+SEQ_IVERILOG = iverilog -g2012 -Wno-timescale
+
+.PHONY: seq-synth seq-cosim seq-spice seq-bench seq-clean
+
+seq-synth: $(SEQ_BUILD)/askrx_seq_syn.v
+seq-cosim: $(SEQ_BUILD)/askrx_seq.vvp
+seq-spice: $(SEQ_BUILD)/askrx_seq.spice
+
+$(SEQ_BUILD)/askrx_seq_syn.v $(SEQ_BUILD)/askrx_seq_syn.json &: logic/askrx_seq.sv scripts/seq_synth.tcl
+	@mkdir -p $(SEQ_BUILD)
+	SEQ_BUILD=$(SEQ_BUILD) yosys -q -c scripts/seq_synth.tcl -l $(SEQ_BUILD)/synth.log
+	@grep -A30 'Number of cells\|cells$$' $(SEQ_BUILD)/askrx_seq_stat.txt | grep 'cells\|sg13g2' || true
+
+# Yosys drops the timescale, and d_cosim needs one
+$(SEQ_BUILD)/askrx_seq_syn_ts.v: $(SEQ_BUILD)/askrx_seq_syn.v
+	{ echo '`timescale 1ns / 10ps'; cat $<; } > $@
+
+$(SEQ_BUILD)/askrx_seq.vvp: $(SEQ_BUILD)/askrx_seq_syn_ts.v
+	$(SEQ_IVERILOG) -s askrx_seq -o $@ $< $(SEQ_CELL_MODELS) 2> $(SEQ_BUILD)/cosim_iverilog.log \
+		|| { cat $(SEQ_BUILD)/cosim_iverilog.log; exit 1; }
+
+$(SEQ_BUILD)/askrx_seq.spice: $(SEQ_BUILD)/askrx_seq_syn.json scripts/seq_spice.py
+	python3 scripts/seq_spice.py $< $(SEQ_CELL_SPICE) $@
+
+# Testbench on the RTL and on the netlist, both with the kit cell models
+$(SEQ_BUILD)/seq_tb_rtl.vvp: benches/seq_tb.sv logic/askrx_seq.sv
+	@mkdir -p $(SEQ_BUILD)
+	$(SEQ_IVERILOG) -s seq_tb -o $@ $^ $(SEQ_CELL_MODELS) 2> $(SEQ_BUILD)/tb_rtl_iverilog.log \
+		|| { cat $(SEQ_BUILD)/tb_rtl_iverilog.log; exit 1; }
+
+$(SEQ_BUILD)/seq_tb_netlist.vvp: benches/seq_tb.sv $(SEQ_BUILD)/askrx_seq_syn_ts.v
+	$(SEQ_IVERILOG) -s seq_tb -o $@ $^ $(SEQ_CELL_MODELS) 2> $(SEQ_BUILD)/tb_netlist_iverilog.log \
+		|| { cat $(SEQ_BUILD)/tb_netlist_iverilog.log; exit 1; }
+
+seq-bench: $(SEQ_BUILD)/seq_tb_rtl.vvp $(SEQ_BUILD)/seq_tb_netlist.vvp
+	@sh scripts/seq_bench.sh $^
+
+seq-clean:
+	rm -rf $(SEQ_BUILD)

@@ -1,0 +1,46 @@
+askrx decode: wake on CW, then the 16-bit word
+.include $ROOT/spice/askrx_core.spice
+.include $ROOT/spice/askrx_top.spice
+.include $ROOT/benches/askrx_seq_cosim.spice
+.include $ROOT/benches/stimulus.spice
+
+.param mod_index=0.05
+.param t_en=1.26u t_frame=7.0u
+.param t_stop={t_frame + 16*bit + 1u}
+
+* word 0001 0000 1110 1111, one = CW level
+Vtx tx 0 pwl(0 1 {t_frame} 1 {t_frame+ramp} 0
++ {t_frame+3*bit} 0 {t_frame+3*bit+ramp} 1
++ {t_frame+4*bit} 1 {t_frame+4*bit+ramp} 0
++ {t_frame+8*bit} 0 {t_frame+8*bit+ramp} 1
++ {t_frame+11*bit} 1 {t_frame+11*bit+ramp} 0
++ {t_frame+12*bit} 0 {t_frame+12*bit+ramp} 1)
+Vframe frame 0 pwl(0 0 {t_frame} 0 {t_frame+1n} 1 {t_frame+16*bit} 1 {t_frame+16*bit+1n} 0)
+
+* envelope: 0.5 V for a one, 0.5 (1 - m)/(1 + m) for a zero, carrier on from t = 0
+Bamplitude amplitude 0 V = 0.5*min(time/100n, 1)*(1 - (1 - v(tx))*2*{mod_index}/(1 + {mod_index}))
+
+X1 rf en clk sc0 sc1 sc2 sc3 data data_b ready vdd 0 askrx_top
+
+.csparam cw_from={t_frame-1u} cw_to={t_frame-0.5u}
+
+.tran 5n {t_stop} 0 100p
+.control
+save v(vdd) v(en) v(frame) v(tx) v(data) v(data_b) v(rf) v(x1.rst1) v(x1.xcore.in1)
+run
+
+* carrier at the pin on CW, with the macro connected
+meas tran rf_high_max max v(rf) from=$&cw_from to=$&cw_to
+meas tran rf_high_min min v(rf) from=$&cw_from to=$&cw_to
+let rf_amp_v = (rf_high_max - rf_high_min)/2
+print rf_amp_v
+
+* uniform samples for measure.py
+linearize v(vdd) v(en) v(frame) v(tx) v(data) v(data_b) v(x1.rst1) v(x1.xcore.in1)
+let rst1 = v(x1.rst1)
+let stage1_in = v(x1.xcore.in1)
+set wr_singlescale
+set wr_vecnames
+wrdata decode.txt v(vdd) v(en) v(frame) v(tx) v(data) v(data_b) rst1 stage1_in
+.endc
+.end

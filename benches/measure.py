@@ -1,0 +1,215 @@
+#!/usr/bin/env python3
+"""Bit errors, pulse-width distortion, wake time and stored threshold from a bench waveform."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+BIT_S = 1.0 / 450e3
+
+
+class WaveformError(Exception):
+    pass
+
+
+def read_waveform(path):
+    # ngspice wrdata with wr_singlescale and wr_vecnames: one header row, then numbers
+    if not os.path.isfile(path):
+        raise WaveformError(f"no waveform file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise WaveformError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise WaveformError(f"{path}:{number}: not a number: {line.strip()}") from None
+    if not header or header[0] != "time":
+        raise WaveformError(f"{path}: header must start with time")
+    if len(rows) < 2:
+        raise WaveformError(f"{path}: fewer than two samples")
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise WaveformError(f"{path}: time runs backwards")
+    names = [name.lower().removeprefix("v(").removesuffix(")") for name in header]
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def column(wave, name):
+    if name not in wave:
+        raise WaveformError(f"the waveform has no column {name}")
+    return wave[name]
+
+
+def crossings(time, value, level):
+    """Times and directions (+1 rising, -1 falling) where value crosses level."""
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    fraction = np.where(v1 != v0, (level - v0) / np.where(v1 != v0, v1 - v0, 1.0), 0.0)
+    direction = np.where(above[index + 1], 1, -1)
+    return t0 + fraction * (t1 - t0), direction
+
+
+def sample(time, value, at):
+    return np.interp(at, time, value)
+
+
+def frame_bits(wave, bit_s):
+    """Start of the frame, expected bits, and the bit centres at the pin."""
+    time = column(wave, "time")
+    edges, direction = crossings(time, column(wave, "frame"), 0.5)
+    rising = edges[direction > 0]
+    if rising.size == 0:
+        raise WaveformError("the frame signal never rises")
+    start = rising[0]
+    falling = edges[(direction < 0) & (edges > start)]
+    if falling.size == 0:
+        raise WaveformError("the frame signal never falls")
+    length = falling[0] - start
+    count = int(round(length / bit_s))
+    if count < 1 or abs(count * bit_s - length) > 0.05 * bit_s:
+        raise WaveformError(f"the frame lasts {length * 1e6:.3f} us, not a whole number of bits")
+    centres = start + (np.arange(count) + 0.5) * bit_s
+    bits = sample(time, column(wave, "tx"), centres) > 0.5
+    return start, bits, centres
+
+
+def latency(wave, start, bits, bit_s, level):
+    """Median delay from a transmitted edge to the same edge on data, within half a bit."""
+    time = column(wave, "time")
+    tx_edges, tx_direction = crossings(time, column(wave, "tx"), 0.5)
+    inside = (tx_edges > start) & (tx_edges < start + bits.size * bit_s)
+    data_edges, data_direction = crossings(time, column(wave, "data"), level)
+    delays = []
+    for edge, direction in zip(tx_edges[inside], tx_direction[inside]):
+        after = (data_edges > edge) & (data_edges < edge + 0.5 * bit_s) & (data_direction == direction)
+        if np.any(after):
+            delays.append(data_edges[after][0] - edge)
+    return float(np.median(delays)) if delays else 0.0
+
+
+def decisions(wave, bits, centres, delay, level):
+    time = column(wave, "time")
+    at = centres + delay
+    data = sample(time, column(wave, "data"), at) > level
+    data_b = sample(time, column(wave, "data_b"), at) > level
+    return (data == bits) & (data_b != bits), at
+
+
+def first_good_bit(correct, at, enable):
+    """Time from enable to the first bit after which every bit is right."""
+    wrong = np.nonzero(~correct)[0]
+    first = 0 if wrong.size == 0 else wrong[-1] + 1
+    if first == correct.size:
+        return None
+    return at[first] - enable
+
+
+def width_error(edge_times, bit_s):
+    widths = np.diff(edge_times)
+    if widths.size == 0:
+        raise WaveformError("fewer than two edges, so no pulse width")
+    whole = np.maximum(np.round(widths / bit_s), 1.0)
+    return float(np.max(np.abs(widths - whole * bit_s)))
+
+
+def pulse_width_distortion(wave, start, count, delay, bit_s, level):
+    """Largest pulse-width error of either output plus the largest data to data_b skew."""
+    time = column(wave, "time")
+    window = (start + delay - 0.25 * bit_s, start + delay + (count + 0.25) * bit_s)
+    edges = {}
+    every = {}
+    for name in ("data", "data_b"):
+        times, direction = crossings(time, column(wave, name), level)
+        keep = (times > window[0]) & (times < window[1])
+        edges[name] = (times[keep], direction[keep])
+        every[name] = (times, direction)
+    error = max(width_error(edges[name][0], bit_s) for name in edges)
+    skew = 0.0
+    for edge, direction in zip(*edges["data"]):
+        opposite = every["data_b"][0][every["data_b"][1] == -direction]
+        if opposite.size == 0:
+            raise WaveformError("an edge on data has no opposite edge on data_b")
+        skew = max(skew, float(np.min(np.abs(opposite - edge))))
+    return error + skew
+
+
+def threshold_fraction(wave, bits, centres, level):
+    """Stored threshold below the one level, as a share of the one to zero step at the stage 1 input."""
+    time = column(wave, "time")
+    stage_input = column(wave, "stage1_in")
+    edges, direction = crossings(time, column(wave, "rst1"), level)
+    released = edges[direction < 0]
+    if released.size == 0:
+        raise WaveformError("stage 1 is never released")
+    trip = sample(time, stage_input, released[-1] - 20e-9)
+    steady = [i for i in range(1, bits.size - 1) if bits[i - 1] == bits[i] == bits[i + 1]]
+    ones = [centres[i] for i in steady if bits[i]]
+    zeros = [centres[i] for i in steady if not bits[i]]
+    if not ones or not zeros:
+        raise WaveformError("the word has no steady one and zero to measure the threshold")
+    one = float(np.median(sample(time, stage_input, ones)))
+    zero = float(np.median(sample(time, stage_input, zeros)))
+    if one == zero:
+        raise WaveformError("the stage 1 input does not move between one and zero")
+    return (one - trip) / (one - zero)
+
+
+def measure(wave, mode, bit_s=BIT_S):
+    time = column(wave, "time")
+    level = 0.5 * float(np.max(column(wave, "vdd")))
+    enable_edges, enable_direction = crossings(time, column(wave, "en"), level)
+    if not np.any(enable_direction > 0):
+        raise WaveformError("en never rises")
+    enable = enable_edges[enable_direction > 0][0]
+
+    start, bits, centres = frame_bits(wave, bit_s)
+    delay = latency(wave, start, bits, bit_s, level)
+    correct, at = decisions(wave, bits, centres, delay, level)
+    wake = first_good_bit(correct, at, enable)
+    if wake is None:
+        # not right by the end of the run: report the run length, a bound the row can judge
+        print("measure: the last bit is wrong, so t_first_bit_us is the run length after en", file=sys.stderr)
+        wake = time[-1] - enable
+
+    figures = {"bit_errors": int(np.count_nonzero(~correct)), "t_first_bit_us": wake * 1e6,
+               "latency_ns": delay * 1e9}
+    if mode == "decode":
+        figures["pwd_ns"] = pulse_width_distortion(wave, start, bits.size, delay, bit_s, level) * 1e9
+        figures["threshold_frac"] = threshold_fraction(wave, bits, centres, level)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=["decode", "wake"])
+    parser.add_argument("waveform", nargs="?", help="default: $SIGNOFF_DIR/MODE.txt")
+    parser.add_argument("--bit-us", type=float, default=BIT_S * 1e6)
+    args = parser.parse_args(argv)
+
+    path = args.waveform
+    if path is None:
+        if "SIGNOFF_DIR" not in os.environ:
+            parser.error("give the waveform file or set SIGNOFF_DIR")
+        path = os.path.join(os.environ["SIGNOFF_DIR"], f"{args.mode}.txt")
+    try:
+        figures = measure(read_waveform(path), args.mode, args.bit_us * 1e-6)
+    except WaveformError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

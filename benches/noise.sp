@@ -1,0 +1,60 @@
+askrx noise: detector output to stage 2 output, bias path and stages in the ready state
+
+Vsupply vdd 0 {vdd}
+
+* ready state, held by the kit buffers the sequencer drives
+Vhigh high_source 0 {vdd}
+Xen_a en_a high_source vdd 0 sg13g2_buf_1
+Xen_b en_b en_a vdd 0 sg13g2_inv_1
+Xready ready en_a vdd 0 sg13g2_buf_1
+Xready_b ready_b ready vdd 0 sg13g2_inv_1
+Xrst1_b rst1_b en_a vdd 0 sg13g2_buf_1
+Xrst1 rst1 rst1_b vdd 0 sg13g2_inv_1
+Xrst2_b rst2_b en_a vdd 0 sg13g2_buf_1
+Xrst2 rst2 rst2_b vdd 0 sg13g2_inv_1
+Xsettle_b settle_b en_a vdd 0 sg13g2_buf_1
+Xsettle settle settle_b vdd 0 sg13g2_inv_1
+
+* harvester port, no carrier
+Rantenna rf 0 2k
+Charvester rf 0 1p
+
+Xbias en_a en_b pbias nbias vdd 0 askrx_bias
+Xdet rf env env_ref settle settle_b en_a en_b pbias nbias vdd 0 askrx_envdet
+
+* The input source sits between the detector and the core, so inoise is referred to env.
+Vprobe env env_core dc 0 ac 1
+
+* Core chain in the ready state, built from the same leaf cells and unit counts as askrx_core.
+* A DC op alone would leave each stage input where junction leakage puts it, not at the trip
+* point that reset stores, so an ideal 1 MH inductor (6 Gohm at 1 kHz) stands in for the
+* reset across each stage at DC only. The C_k switch, which is closed to env here, is left out.
+.param cb_units=30
+XcB in1 env_core cap_cmim w=4u l=4u m={cb_units}
+Xck in1 env_core cap_cmim w=4u l=4u
+Xstage1 in1 out1 rst1 rst1_b en_a en_b vdd 0 askrx_amp
+Lzero1 in1 out1 1meg
+Xcc1 in2 out1 cap_cmim w=4u l=4u
+Xcc2 in2 out1 cap_cmim w=4u l=4u
+Xstage2 in2 out2 rst2 rst2_b en_a en_b vdd 0 askrx_amp
+Lzero2 in2 out2 1meg
+Xsplit out2 rst1 ready data data_b vdd 0 askrx_splitter
+Xw1 in1 0 cparasitic c=5f
+Xw2 out1 0 cparasitic c=4f
+Xw3 in2 0 cparasitic c=3f
+Xw4 out2 0 cparasitic c=3f
+Xw5 env_core 0 cparasitic c=10f
+
+* The stage inputs hang on pseudo-resistors of teraohms, and the operating point only
+* converges with gmin well below that conductance and, at -25 C, a 10 Tohm shunt on every node.
+.option gmin=1e-15 rshunt=1e13
+* ngspice integrates the totals and prints them in V rms
+.noise v(out2) Vprobe dec 40 1k 2meg
+.control
+run
+setplot noise2
+let vn_in_uv = inoise_total*1e6
+let vn_out_mv = onoise_total*1e3
+print vn_in_uv vn_out_mv
+.endc
+.end

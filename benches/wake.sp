@@ -1,0 +1,33 @@
+askrx wake: enable at the worst synchroniser phase, stage inputs from a rail, data 1010
+.include $ROOT/spice/askrx_core.spice
+.include $ROOT/spice/askrx_top.spice
+.include $ROOT/benches/askrx_seq_cosim.spice
+.include $ROOT/benches/stimulus.spice
+
+.param mod_index=0.05 x_start=0
+.param t_en=1.26u t_frame=7.0u
+.param t_stop={t_frame + 4*bit + 0.5u}
+
+* 1010, sent as soon as ready is up
+Vtx tx 0 pwl(0 1 {t_frame+bit} 1 {t_frame+bit+ramp} 0 {t_frame+2*bit} 0 {t_frame+2*bit+ramp} 1
++ {t_frame+3*bit} 1 {t_frame+3*bit+ramp} 0)
+Vframe frame 0 pwl(0 0 {t_frame} 0 {t_frame+1n} 1 {t_frame+4*bit} 1 {t_frame+4*bit+1n} 0)
+
+* envelope: 0.5 V for a one, 0.5 (1 - m)/(1 + m) for a zero, carrier on from t = 0
+Bamplitude amplitude 0 V = 0.5*min(time/100n, 1)*(1 - (1 - v(tx))*2*{mod_index}/(1 + {mod_index}))
+
+X1 rf en clk sc0 sc1 sc2 sc3 data data_b ready vdd 0 askrx_top
+
+* self-biased nodes start from a rail
+.ic v(x1.xcore.in1)={x_start*vdd} v(x1.xcore.in2)={x_start*vdd}
+
+.tran 5n {t_stop} 0 100p
+.control
+save v(vdd) v(en) v(frame) v(tx) v(data) v(data_b)
+run
+linearize v(vdd) v(en) v(frame) v(tx) v(data) v(data_b)
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(vdd) v(en) v(frame) v(tx) v(data) v(data_b)
+.endc
+.end

@@ -1,0 +1,141 @@
+Design review
+=============
+
+The plan was reviewed before circuit work, from the specification and the architecture alone, by hand
+calculation. Each failing case below was worked through the plan, the plan was corrected, and the last
+column names the run that covers it. No limit of the specification was eased. Rows 12 to 15 came from a
+second reading of the plan and are kept with the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - After ``ready`` the stored threshold offset of about 5 mV sits across the stage 1
+       pseudo-resistor multiplied by 1 + A1, so the element runs at its saturated off current. With a
+       minimum device at ff and 85 C the threshold decays within tens of microseconds of CW.
+     - serious
+     - Long stacked pseudo-resistor devices with their gates beyond their sources, for under 5 pA at
+       ff and 85 C. The hold time is stated from the measured drift.
+     - Hold-time bench at the fast corner. Not built yet, listed in signoff/pending (``hold_time``).
+   * - 2
+     - The replica copied only the diode and R_d, while the main detector current also drops across the
+       gate-bias resistor. With 0.6 uA and 100 kohm the threshold moves from 42% to 30% of the step, and
+       its sign flips past 350 kohm.
+     - serious
+     - The replica holds a copy of R_gb carrying the standing current, and a follower drives the gate
+       bias and supplies the CW current.
+     - ``decode`` prints ``threshold_frac`` at every corner.
+   * - 3
+     - A current source feeding the 0.8 Mohm replica node puts 350 nV/rtHz on the detector gate, about
+       490 uV in band at ``env``.
+     - serious
+     - A follower drives the gate bias. Its input filter is shorted during the settle window and opened
+       at ``ready``, which leaves a static kT/C offset.
+     - ``noise`` row, with the bias path in the ``ready`` state.
+   * - 4
+     - With k = 4% and a linear detector the threshold is 42%, 69% and 102% of the step at 5%, 3% and
+       2%, so 2% cannot decode.
+     - moderate
+     - k is chosen from the simulated detector for about 26% of the step at 5%.
+     - ``decode_3pct`` stretch row. The model row ``model_ber_2pct`` is not built yet.
+   * - 5
+     - While stage 2 is in reset the splitter input sits at its trip point and draws microamps of
+       crowbar current.
+     - moderate
+     - The splitter input is clamped to a rail while stage 2 is in reset and in power-down.
+     - ``active_current``, the larger of the settle and data averages.
+   * - 6
+     - The wake budget adds to 7.3 us, and to 7.8 us at the worst synchroniser phase. Codes 6 to 15
+       exceed 10 us with the old timeline.
+     - moderate
+     - A window of code + 1 cycles, default code 7, the legal range bounded by bias settling and the
+       10 us wake.
+     - ``wake`` row at the worst synchroniser phase. The make target at both ends of the legal range is
+       not built yet (``wake_codes`` in signoff/pending).
+   * - 7
+     - At a short window the standing current is a few percent low when stage 1 is released, and the
+       threshold lands at or below the zero level.
+     - serious
+     - Stage 1 is released only after the standing current is within 1% at the slow corner.
+     - ``startup`` row (1% in 3 us) and ``wake`` row.
+   * - 8
+     - The kit's clock gate toggles its inverters even when closed, and synchroniser flops ahead of it
+       add leakage, so the macro draws about 110 nA powered down.
+     - serious
+     - ``clk`` passes one gate driven by ``en`` before any flop. Sequencer leakage is budgeted from the
+       cell SPICE at ff and 85 C, ten flops at most.
+     - ``powerdown_current`` row at every corner, with ``clk`` running.
+   * - 9
+     - In reset the stage loop has two poles, and a minimum reset switch gives about 30 degrees. A bench
+       that breaks the loop at the pseudo-resistor misses it.
+     - moderate
+     - Switch conductance of at least 1.5 gm C_in/C_L. The stability bench breaks the loop at the switch
+       in reset.
+     - ``stability`` row.
+   * - 10
+     - If vdd ramps with ``en`` already high, the flops can wake in the done state and the stages are
+       never reset while ``ready`` reads high.
+     - moderate
+     - The datasheet requires ``en`` low while vdd ramps and for two cycles after. A power-on reset is
+       later work.
+     - Icarus reset test from unknown states (``seq_reset``).
+   * - 11
+     - A full-chain carrier run takes 7 to 8.5 CPU minutes, and a power bench with the sequencer in
+       transistors over 16 us takes about 22 minutes a corner, so CI misses 30 minutes.
+     - serious
+     - Power-down and active current in separate benches, four mismatch samples a corner, each decode
+       run held under 8 CPU minutes.
+     - CI wall time, printed by .ci/run and recorded in the README.
+   * - 12
+     - The stage trip point follows vdd/2 while the stage 1 input charge is held, so a slow supply rise
+       of about 12 mV after ``ready`` removes the 5 mV threshold margin and CW reads as zero. Every bench
+       holds vdd constant.
+     - serious
+     - The port table must state how far vdd may move while ``ready`` is high, and decode cases with a
+       step in both directions are needed, with a filtered or regulated stage supply if they fail.
+     - Not built yet, listed in signoff/pending (``supply_step``).
+   * - 13
+     - The hold time was defined as the time for the whole margin to drain, so data that starts just
+       within it meets no margin at all.
+     - moderate
+     - The hold time is defined as the latest end of data at which decoding and PWD still meet their
+       limits, with a fast-corner decode case that ends there.
+     - Not built yet, listed in signoff/pending (``hold_time``).
+   * - 14
+     - The word starts 0001 and ``data`` is 0 while not ready, so a stage stuck at 0 until 12.5 us scores
+       its first three bits right and passes a 10 us wake row.
+     - moderate
+     - The wake bench sends 1010 and runs until all four bits are scored. ``t_first_bit_us`` is the
+       time to the first bit after which every bit is right.
+     - ``wake`` row, and the stuck-output cases of tests/test_measure.py.
+   * - 15
+     - Decode and PWD are bound on the extracted core, but both rows sit in a configuration of kind
+       models, which judges the schematic.
+     - serious
+     - The core gets its layout and an analog configuration with DRC, LVS and extraction, and the decode
+       bench uses the extracted netlist.
+     - Not built yet, listed in signoff/pending (``core_layout``).
+   * - 16
+     - Found in the first block runs, after the plan was fixed. One kit flop leaks about 19.5 nA at
+       ff and 85 C, so the eight flops of the sequencer alone draw 303 nA powered down, and the
+       always-on kit cells of the top add about 60 nA more.
+     - serious
+     - The sequencer is power-gated by a PMOS header on ``en``, with isolation gates on the
+       always-on rail and its reset held while the switched rail comes up. The delay cells moved onto
+       the switched rail and the ``ready`` buffer was dropped.
+     - ``powerdown_current`` row at every corner, and ``active_current`` and ``wake``, which run the
+       gated sequencer.
+   * - 17
+     - The pin gate passes a runt clock edge when ``en`` rises while ``clk`` is high, and the first
+       synchroniser flop may or may not take it. If it does not, ``ready`` comes 0.24 us later than
+       for ``en`` just after a falling edge, which the benches use.
+     - minor
+     - None in the circuit. The wake bench puts ``en`` just after a falling ``clk`` edge, and the
+       0.24 us is kept in the wake margin (the row's figure plus 0.24 us is still under 10 us).
+     - ``wake`` row, and the Icarus testbench, which accepts either outcome.

@@ -1,0 +1,45 @@
+* askrx core: threshold capacitors, two amplifier stages and the phase splitter
+.subckt askrx_core env env_ref data data_b rst1 rst1_b rst2 rst2_b ready ready_b en en_b vdd vss
++ cb_units=30
+
+* threshold capacitors, 24.6 fF units
+* cb_units sets C_B and is retuned from the detector's CW rise.
+* k = C_k/(C_B + C_k + C_in) is about 0.02, for 5 mV at in1 from a 250 mV rise.
+XcB in1 env cap_cmim w=4u l=4u m={cb_units}
+Xck in1 ck_bot cap_cmim w=4u l=4u
+
+* C_k bottom plate, env_ref in reset and env after
+* The select lags rst1 by two slow inverters so that the stage 1 reset switch is open
+* before the bottom plate moves.
+Xd1p sel_b rst1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+Xd1n sel_b rst1 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+Xd2p sel sel_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+Xd2n sel sel_b vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+Xrn env_ref sel ck_bot vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+Xrp env_ref sel_b ck_bot vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+Xen env sel_b ck_bot vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+Xep env sel ck_bot vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* stage 1
+Xamp1 in1 out1 rst1 rst1_b en en_b vdd vss askrx_amp
+
+* stage 2 coupling, two units
+Xcc1 in2 out1 cap_cmim w=4u l=4u
+Xcc2 in2 out1 cap_cmim w=4u l=4u
+
+* stage 2
+Xamp2 in2 out2 rst2 rst2_b en en_b vdd vss askrx_amp
+
+* splitter, held by rst1 so that it also stays quiet while stage 2 alone has left reset
+Xsplit out2 rst1 ready data data_b vdd vss askrx_splitter
+
+* wire loads, MIM bottom plates included
+Xw1 in1 vss cparasitic c=5f
+Xw2 out1 vss cparasitic c=4f
+Xw3 in2 vss cparasitic c=3f
+Xw4 out2 vss cparasitic c=3f
+Xw5 ck_bot vss cparasitic c=2f
+Xw6 env vss cparasitic c=10f
+Xw7 sel vss cparasitic c=1f
+Xw8 sel_b vss cparasitic c=1f
+.ends askrx_core

@@ -1,0 +1,202 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+BIT = measure.BIT_S
+WORD = "0001000011101111"
+VDD = 1.2
+STEP = 1e-9
+
+
+def levels(time, edges, initial):
+    """A 0/1 signal that toggles at each edge time, with a 1 ns ramp."""
+    value = np.full(time.size, float(initial))
+    state = float(initial)
+    for edge in sorted(edges):
+        target = 1.0 - state
+        ramp = np.clip((time - edge) / 1e-9, 0.0, 1.0)
+        value = np.where(time >= edge, state + (target - state) * ramp, value)
+        state = target
+    return value
+
+
+def word_edges(word, start, rise_delay=0.0, fall_delay=0.0, initial=1):
+    edges = []
+    previous = initial
+    for index, bit in enumerate(int(b) for b in word):
+        if bit != previous:
+            edges.append(start + index * BIT + (rise_delay if bit else fall_delay))
+        previous = bit
+    if previous != initial:
+        edges.append(start + len(word) * BIT + (fall_delay if initial else rise_delay))
+    return edges
+
+
+def make_wave(word=WORD, start=8e-6, enable=1e-6, rise_delay=200e-9, fall_delay=200e-9,
+              skew=0.0, skew_b=None, stuck_until=0.0, trip=0.6, one=0.605, zero=0.59, release=7e-6):
+    end = start + (len(word) + 2) * BIT
+    time = np.arange(0.0, end, STEP)
+    tx = levels(time, word_edges(word, start), 1)
+    frame = levels(time, [start, start + len(word) * BIT], 0)
+    en = VDD * levels(time, [enable], 0)
+    ready_at = release
+    data_edges = [ready_at + rise_delay] + word_edges(word, start, rise_delay, fall_delay)
+    data = levels(time, data_edges, 0)
+    if stuck_until:
+        data = np.where(time < stuck_until, 0.0, data)
+    shift = skew if skew_b is None else skew_b
+    data_b = 1.0 - levels(time - shift, data_edges, 0)
+    if stuck_until:
+        data_b = np.where(time < stuck_until + shift, 1.0, data_b)
+    rst1 = levels(time, [0.0, release], 0)
+    stage_input = np.where(time < release, trip, np.where(tx > 0.5, one, zero))
+    return {"time": time, "vdd": np.full(time.size, VDD), "en": en, "frame": frame, "tx": tx,
+            "data": VDD * data, "data_b": VDD * data_b, "rst1": VDD * rst1, "stage1_in": stage_input}
+
+
+def write(wave, path):
+    names = ["time"] + [f"v({name})" for name in wave if name != "time"]
+    table = np.column_stack([wave["time"]] + [wave[name] for name in wave if name != "time"])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, table, fmt="%.9e")
+    return path
+
+
+def test_clean_word_has_no_error_and_no_distortion():
+    figures = measure.measure(make_wave(), "decode")
+    assert figures["bit_errors"] == 0
+    assert figures["pwd_ns"] == pytest.approx(0.0, abs=0.5)
+    assert figures["latency_ns"] == pytest.approx(200.0, abs=1.0)
+
+
+def test_pulse_width_error_is_the_delay_difference():
+    figures = measure.measure(make_wave(rise_delay=150e-9, fall_delay=210e-9), "decode")
+    assert figures["pwd_ns"] == pytest.approx(60.0, abs=1.0)
+    assert figures["bit_errors"] == 0
+
+
+def test_swapped_edge_delays_give_the_same_distortion():
+    figures = measure.measure(make_wave(rise_delay=210e-9, fall_delay=150e-9), "decode")
+    assert figures["pwd_ns"] == pytest.approx(60.0, abs=1.0)
+
+
+def test_skew_adds_to_distortion_either_sign():
+    late = measure.measure(make_wave(skew=25e-9), "decode")
+    early = measure.measure(make_wave(skew=-25e-9), "decode")
+    assert late["pwd_ns"] == pytest.approx(25.0, abs=1.0)
+    assert early["pwd_ns"] == pytest.approx(25.0, abs=1.0)
+
+
+def test_worst_output_is_taken_in_both_orders():
+    wave = make_wave(rise_delay=170e-9, fall_delay=200e-9)
+    other = make_wave(rise_delay=150e-9, fall_delay=200e-9)
+    mixed = dict(wave, data_b=other["data_b"])
+    swapped = dict(other, data_b=wave["data_b"])
+    first = measure.pulse_width_distortion(mixed, 8e-6, len(WORD), 185e-9, BIT, 0.6)
+    second = measure.pulse_width_distortion(swapped, 8e-6, len(WORD), 185e-9, BIT, 0.6)
+    # width errors of 30 and 50 ns; the skew between the outputs is 20 ns on the edges that differ
+    assert first == pytest.approx(70e-9, abs=1.5e-9)
+    assert second == pytest.approx(70e-9, abs=1.5e-9)
+
+
+def test_wrong_bits_are_counted_on_either_output():
+    wave = make_wave()
+    broken = wave["data"].copy()
+    centre = 8e-6 + 3.5 * BIT + 200e-9
+    broken[np.abs(wave["time"] - centre) < 0.2 * BIT] = 0.0
+    assert measure.measure(dict(wave, data=broken), "decode")["bit_errors"] == 1
+    broken_b = wave["data_b"].copy()
+    broken_b[np.abs(wave["time"] - centre) < 0.2 * BIT] = VDD
+    assert measure.measure(dict(wave, data_b=broken_b), "wake")["bit_errors"] == 1
+
+
+def test_first_good_bit_after_a_stuck_output():
+    word = "1010"
+    start = 6e-6
+    wave = make_wave(word=word, start=start, stuck_until=start + 2.0 * BIT)
+    figures = measure.measure(wave, "wake")
+    # bit 0 (a one) is lost, bit 1 is a zero that reads right, and all is right from bit 1 on
+    assert figures["t_first_bit_us"] == pytest.approx((start + 1.5 * BIT + 200e-9 - 1e-6) * 1e6, abs=0.01)
+    assert figures["bit_errors"] == 1
+
+
+def test_first_good_bit_is_not_fooled_by_leading_zeros():
+    wave = make_wave(stuck_until=8e-6 + 4.0 * BIT)
+    figures = measure.measure(wave, "decode")
+    # the word starts 000, which a stuck output reads right; the first one is bit 3
+    assert figures["bit_errors"] == 1
+    assert figures["t_first_bit_us"] == pytest.approx((8e-6 + 4.5 * BIT + 200e-9 - 1e-6) * 1e6, abs=0.01)
+
+
+def test_output_wrong_to_the_end_reports_the_run_length():
+    wave = make_wave(word="1011", start=6e-6, stuck_until=1.0)
+    figures = measure.measure(wave, "wake")
+    assert figures["t_first_bit_us"] == pytest.approx((wave["time"][-1] - 1e-6) * 1e6, abs=0.01)
+
+
+def test_threshold_fraction_known_answer():
+    figures = measure.measure(make_wave(trip=0.6, one=0.605, zero=0.585), "decode")
+    assert figures["threshold_frac"] == pytest.approx(0.25, abs=1e-3)
+    below = measure.measure(make_wave(trip=0.6, one=0.61, zero=0.59), "decode")
+    assert below["threshold_frac"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_threshold_above_the_one_level_is_negative():
+    figures = measure.measure(make_wave(trip=0.61, one=0.605, zero=0.585), "decode")
+    assert figures["threshold_frac"] == pytest.approx(-0.25, abs=1e-3)
+
+
+def test_command_line_prints_figures(tmp_path):
+    path = write(make_wave(), tmp_path / "decode.txt")
+    result = subprocess.run([sys.executable, measure.__file__, "decode", str(path)],
+                            capture_output=True, text=True, check=True)
+    names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
+    assert names == ["bit_errors", "t_first_bit_us", "latency_ns", "pwd_ns", "threshold_frac"]
+
+
+def test_missing_file_fails(tmp_path):
+    result = subprocess.run([sys.executable, measure.__file__, "decode", str(tmp_path / "none.txt")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no waveform file" in result.stderr
+
+
+def test_garbled_line_fails(tmp_path):
+    path = write(make_wave(), tmp_path / "decode.txt")
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    result = subprocess.run([sys.executable, measure.__file__, "decode", str(path)],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "not a number" in result.stderr
+
+
+def test_short_line_fails(tmp_path):
+    path = write(make_wave(), tmp_path / "decode.txt")
+    lines = path.read_text().splitlines()
+    lines[50] = " ".join(lines[50].split()[:-1])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.WaveformError, match="fields"):
+        measure.read_waveform(path)
+
+
+def test_missing_column_fails():
+    wave = make_wave()
+    del wave["data_b"]
+    with pytest.raises(measure.WaveformError, match="data_b"):
+        measure.measure(wave, "decode")
+
+
+def test_frame_that_is_not_whole_bits_fails():
+    wave = make_wave()
+    wave["frame"] = levels(wave["time"], [8e-6, 8e-6 + 3.5 * BIT], 0)
+    with pytest.raises(measure.WaveformError, match="whole number"):
+        measure.measure(wave, "decode")

@@ -1,0 +1,55 @@
+# Sequencer
+
+The sequencer holds the analog stages in reset while the bias settles after `en` rises, then releases them in order and raises `ready`. It is written in logic/askrx_seq.sv and mapped by Yosys to sg13g2_stdcell. The first cut has 36 cells, of which 8 are flops (sg13g2_dfrbpq_1).
+
+`clk` first passes an sg13g2_and2_1 with `en` on its other input, so in power-down every cell behind it sees a still clock. An sg13g2_lgcp_1 behind the AND gate stops the clock once `ready` is high. The latch-based gate is only placed after the pin gate, because its clock inverters toggle even when it is closed. `en` drives the asynchronous reset of every flop directly.
+
+## Ports
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | in | tag clock, 2 MHz nominal |
+| en | in | high to operate, low resets every flop at once |
+| settle_cycles[3:0] | in | reset window of value + 1 cycles |
+| settle | out | high until `ready` |
+| rst2 | out | stage 2 reset, high until the end of the window |
+| rst1 | out | stage 1 reset, high until `ready` |
+| ready | out | high once both stages are released |
+
+With `en` low the outputs are settle = rst2 = rst1 = 1 and ready = 0.
+
+## Timing
+
+Counting the rising `clk` edges seen with `en` high, the synchroniser output rises at edge 2, rst2 falls at edge settle_cycles + 3, and rst1, settle and ready all change at edge settle_cycles + 4. After that the clock is stopped, and the state holds until `en` falls. For the default code of 7 and a 2 MHz clock, `ready` follows `en` by 5.0 to 5.5 us depending on the phase of `en` against `clk`.
+
+Note that when `en` rises while `clk` is high, the pin gate passes a rising edge at the moment the flops leave reset. The first synchroniser flop may or may not take it, which moves the whole sequence by one cycle. Both outcomes are legal and the testbench accepts either. In the cosimulation and in the transistor netlist at tt the edge was taken.
+
+## Build and verification
+
+| Target | Output in build/seq | Contents |
+|---|---|---|
+| seq-synth | askrx_seq_syn.v, askrx_seq_syn.json, askrx_seq_stat.txt | Yosys netlist on the typical Liberty |
+| seq-cosim | askrx_seq.vvp | netlist with the kit's Verilog cell models, compiled for d_cosim |
+| seq-spice | askrx_seq.spice | `.subckt askrx_seq clk en sc0 sc1 sc2 sc3 settle rst2 rst1 ready vdd vss` from the kit cell subcircuits, with 2 fF of cparasitic on every internal net |
+| seq-bench | seq_tb_rtl.log, seq_tb_netlist.log | benches/seq_tb.sv on the RTL and on the netlist |
+
+scripts/seq_spice.py takes every pin order from the `.subckt` lines of the kit's cell SPICE and stops on a constant left on a pin, an unknown cell or an unconnected pin. The single constant (the synchroniser input) is an sg13g2_tiehi, and the shared output net of settle and rst1 gets its own sg13g2_buf_1.
+
+The testbench starts with unknown flop states and `en` high, then checks every settle_cycles code, `en` dropping at every edge of the window, short `en` pulses after `ready`, `en` rising while `clk` is high, and the absence of gated clock edges in power-down and after `ready`. It prints `failures` and `unknown_outputs`, summed over both views.
+
+benches/askrx_seq_cosim.spice wraps the .vvp in adc and dac bridges (threshold at half supply, 100 ps output edges). In a deck run by signoff the model is named `$ROOT/build/seq/askrx_seq.vvp` (see failure_cosim_vvp_path.md). benches/seq_cosim_check.sp (bench seqcheck) and benches/seq_netlist_check.sp (bench seqnetlist) share one stimulus: `en` low for 3 us with `clk` running, then `en` rising 10 ns after a rising `clk` edge, code 7 from kit tie cells, and each output into an sg13g2_buf_1.
+
+## Results
+
+| Figure | Bench | tt | slow | fast |
+|---|---|---|---|---|
+| failures, unknown_outputs | seq_bench | 0, 0 | | |
+| t_rst2_us | seqcheck (cosim) | 4.491 | 4.491 | 4.491 |
+| t_ready_us (= t_rst1_us) | seqcheck (cosim) | 4.991 | 4.991 | 4.991 |
+| t_rst2_us | seqnetlist (transistors) | 4.491 | not run | 4.491 |
+| t_ready_us | seqnetlist (transistors) | 4.991 | not run | 4.990 |
+| i_pd_na, power-down with clk running | seqnetlist | 5.8 | not run | 303 |
+| i_run_ua, during the window | seqnetlist | 0.65 | not run | 1.12 |
+| i_done_na, after ready | seqnetlist | 70 | not run | 412 |
+
+The power-down current at the fast corner is ten times its budget, see failure_seq_leakage.md. The window current (0.65 uA at tt) is also well above the 0.1 uA planned for the sequencer, although it lasts only the settle window.
