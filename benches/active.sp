@@ -5,7 +5,7 @@ askrx active current, the whole macro in transistors through wake and data
 .include $ROOT/benches/stimulus.spice
 
 .param mod_index=0.05
-.param t_en=1.26u t_frame=7.0u t_data=3u
+.param t_en=0.26u t_frame=6.0u t_data=3u
 
 * data 010 after the settle window
 Vtx tx 0 pwl(0 1 {t_frame} 1 {t_frame+ramp} 0 {t_frame+bit} 0 {t_frame+bit+ramp} 1

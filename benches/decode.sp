@@ -5,8 +5,8 @@ askrx decode: wake on CW, then the 16-bit word
 .include $ROOT/benches/stimulus.spice
 
 .param mod_index=0.05
-.param t_en=1.26u t_frame=7.0u
-.param t_stop={t_frame + 16*bit + 1u}
+.param t_en=0.26u t_frame=6.0u
+.param t_stop={t_frame + 16*bit + 0.5u}
 
 * word 0001 0000 1110 1111, one = CW level
 Vtx tx 0 pwl(0 1 {t_frame} 1 {t_frame+ramp} 0

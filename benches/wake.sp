@@ -5,7 +5,7 @@ askrx wake: enable at the worst synchroniser phase, stage inputs from a rail, da
 .include $ROOT/benches/stimulus.spice
 
 .param mod_index=0.05 x_start=0
-.param t_en=1.26u t_frame=7.0u
+.param t_en=0.26u t_frame=6.0u
 .param t_stop={t_frame + 4*bit + 0.5u}
 
 * 1010, sent as soon as ready is up
