@@ -26,7 +26,8 @@ Renable enable_source en 1k
 
 * carrier
 * Trap, not gear, because gear damps the ideal tank by about 7% at a 50 ps step. KLU and
-* reltol 1e-3 keep a 45 us carrier run near 10 CPU minutes at a 100 ps step (11 points a carrier cycle).
+* reltol 1e-3 cut the run time by four. With any XSPICE bridge in the deck a 50 ps step is
+* faster than a longer one, which the bridges turn into rejected steps.
 .option method=trap reltol=1e-3 klu
 Bcarrier antenna 0 V = source_gain*v(amplitude)*sin(2*pi*f_carrier*time)
 Rantenna antenna rf 2k

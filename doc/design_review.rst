@@ -127,8 +127,8 @@ second reading of the plan and are kept with the same columns.
        always-on kit cells of the top add about 60 nA more.
      - serious
      - The sequencer is power-gated by a PMOS header on ``en``, with isolation gates on the
-       always-on rail and its reset held while the switched rail comes up. The delay cells moved onto
-       the switched rail and the ``ready`` buffer was dropped.
+       always-on rail and its reset held by an RC while the switched rail comes up. The delay cells
+       and the ``ready`` buffer were dropped.
      - ``powerdown_current`` row at every corner, and ``active_current`` and ``wake``, which run the
        gated sequencer.
    * - 17

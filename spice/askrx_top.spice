@@ -2,30 +2,28 @@
 .subckt askrx_top rf en clk sc0 sc1 sc2 sc3 data data_b ready vdd vss
 
 * enable, true and complement for the analog blocks
-Xen_buffer en_a en vdd vss sg13g2_buf_1
-Xen_invert en_b en_a vdd vss sg13g2_inv_1
+Xen_invert en_b en vdd vss sg13g2_inv_1
+Xen_restore en_a en_b vdd vss sg13g2_inv_1
 
 * sequencer on a switched supply
 * Its flops leak about 20 nA each at ff 85 C, so the whole domain is cut off in power-down.
 * A header, not a footer, lets the cut-off domain float low, so the flops' reset (en through
-* the RC and two delay cells on the switched rail) is still low while the rail comes up.
+* an RC) is still low while the rail comes up after en rises.
 Xseq_header seq_vdd en_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   $ short L for low off current, rail up in a few ns
-Xseq_rc_r en en_rc vss rppd w=0.5u l=390u b=0                    $ 200 kohm
-Xseq_rc_c en_rc vss cap_cmim w=8.2u l=8.2u                        $ 100 fF, reset held 15 ns past the rail
-Xseq_delay1 en_delay en_rc seq_vdd vss sg13g2_dlygate4sd3_1
-Xseq_delay2 en_seq en_delay seq_vdd vss sg13g2_dlygate4sd3_1
+Xseq_rc_r en en_seq vss rppd w=0.5u l=390u b=0                   $ 200 kohm
+Xseq_rc_c en_seq vss cap_cmim w=8.2u l=8.2u                       $ 100 fF, reset held about 15 ns past the rail
 Xseq clk en_seq sc0 sc1 sc2 sc3 seq_settle seq_rst2 seq_rst1 seq_ready seq_vdd vss askrx_seq
 
 * isolation on the always-on rail, reset values while en is low
 * These gates also rebuffer every sequencer output, so no logic output drives a switch gate.
-Xsettle_gate settle seq_settle en_b vdd vss sg13g2_or2_1
-Xsettle_invert settle_b settle vdd vss sg13g2_inv_1
-Xrst2_gate rst2 seq_rst2 en_b vdd vss sg13g2_or2_1
-Xrst2_invert rst2_b rst2 vdd vss sg13g2_inv_1
-Xrst1_gate rst1 seq_rst1 en_b vdd vss sg13g2_or2_1
-Xrst1_invert rst1_b rst1 vdd vss sg13g2_inv_1
-Xready_gate ready seq_ready en_a vdd vss sg13g2_and2_1
-Xready_invert ready_b ready vdd vss sg13g2_inv_1
+Xsettle_gate settle_b seq_settle en_b vdd vss sg13g2_nor2_1
+Xsettle_invert settle settle_b vdd vss sg13g2_inv_1
+Xrst2_gate rst2_b seq_rst2 en_b vdd vss sg13g2_nor2_1
+Xrst2_invert rst2 rst2_b vdd vss sg13g2_inv_1
+Xrst1_gate rst1_b seq_rst1 en_b vdd vss sg13g2_nor2_1
+Xrst1_invert rst1 rst1_b vdd vss sg13g2_inv_1
+Xready_gate ready_b seq_ready en_a vdd vss sg13g2_nand2_1
+Xready_invert ready ready_b vdd vss sg13g2_inv_1
 
 * analog chain
 Xbias en_a en_b pbias nbias vdd vss askrx_bias

@@ -22,6 +22,21 @@ An NMOS diode near threshold, AC-coupled from `rf`, detects the envelope. Two co
 
 RESULTS_TABLE
 
+## Benches
+
+| Bench | Deck | What it runs | Figures |
+|---|---|---|---|
+| decode | benches/decode.sp | en just after a falling clk edge, wake on CW, the word 0001 0000 1110 1111 at 450 kb/s | bit_errors, pwd_ns, t_first_bit_us, threshold_frac, rf_amp_v |
+| wake | benches/wake.sp | the same wake with both stage inputs from either rail (x_start), then 1010 | t_first_bit_us |
+| power | benches/power.sp | whole macro powered down, sequencer in transistors, clk running, 3 us | i_pd_na |
+| active | benches/active.sp | whole macro in transistors through wake and 3 us of data | i_active_ua, the larger of the settle and data averages |
+| noise | benches/noise.sp | .noise in the ready state, detector output to stage 2 output, 1 kHz to 2 MHz | vn_in_uv |
+| stability | benches/stability.sp | each stage loop broken at the reset switch in reset and at the pseudo-resistor in operation | pm_deg |
+| startup | benches/startup.sp | bias and detector enabled from zero current, no carrier | t_bias_us |
+| seq_bench | benches/seq_tb.sv | Icarus testbench of the sequencer, RTL and synthesised netlist | failures, unknown_outputs |
+
+Every carrier bench drives `rf` from a 900 MHz sine through 2 kohm into 1 pF tuned by a shunt inductor, with 50 ns envelope edges, and clocks the sequencer at 2 MHz through 1 kohm with 0.5 ns edges. benches/measure.py takes bit errors, pulse-width distortion, the wake time and the stored threshold from the waveform that decode and wake write. A bit is scored on both outputs at its centre plus the median output delay. The pulse-width distortion is the largest error of any pulse against its whole number of bit times, on either output, plus the largest skew between `data` and `data_b` edges. The wake time runs from the `en` edge to the first scored bit after which every bit is right.
+
 ## Commands
 
 | What | Command |

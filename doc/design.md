@@ -22,6 +22,6 @@ These figures come from the block bench of the bias and detector alone (a 2 kohm
 
 ## Top
 
-askrx_top buffers `en` into `en_a` and `en_b` for the analog blocks and puts the sequencer on a switched supply. Its flops leak about 20 nA each at ff and 85 C, so a PMOS header on `en_b` cuts the whole domain in power-down. Isolation gates on the always-on rail give the reset values while `en` is low (settle, rst2 and rst1 high, ready low) and rebuffer every sequencer output, so no logic output drives a switch gate. The flops' reset is `en` through a 200 kohm and 100 fF RC and two delay cells on the switched rail. The cut-off domain floats low, so the reset is still asserted while the rail comes up, and it is released about 15 ns after the rail is up.
+askrx_top makes `en_b` and `en_a` from `en` with two inverters for the analog blocks and puts the sequencer on a switched supply. Its flops leak about 20 nA each at ff and 85 C, so a PMOS header on `en_b` cuts the whole domain in power-down. Isolation gates on the always-on rail give the reset values while `en` is low (settle, rst2 and rst1 high, ready low) and rebuffer every sequencer output, so no logic output drives a switch gate. Isolation is a NOR2 (or a NAND2 for `ready`) followed by an inverter, which also gives each complement. The flops' reset is `en` through a 200 kohm and 100 fF RC. The cut-off domain floats low, so the reset is still asserted while the rail comes up, and it is released about 15 ns after the rail is up.
 
 In the transient benches the sequencer is the synthesised netlist in Icarus through d_cosim (benches/askrx_seq_cosim.spice), and the power and active benches simulate the same netlist from the kit's cell SPICE.

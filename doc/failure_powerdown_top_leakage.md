@@ -1,5 +1,5 @@
 # Power-down current of the top at the fast corner
 
-The first top put the sequencer behind an NMOS footer (W = 2 um, L = 0.5 um) and kept two sg13g2_dlygate4sd3_1 cells, the isolation gates and an output buffer on the always-on rail. The power bench gave 121 nA at the fast corner (ff, 1.3 V, 85 C) against the 100 nA limit. An operating point of each kit cell alone at that corner showed about 14 nA for each delay cell, 6 nA for sg13g2_buf_1 and sg13g2_and2_1, 2.5 nA for sg13g2_or2_1, 1.4 to 4.6 nA for sg13g2_inv_1, and 28 nA through the footered sequencer. The long footer leaks more than a short one, because a long sg13_lv device has a lower threshold.
+The first top put the sequencer behind an NMOS footer (W = 2 um, L = 0.5 um) and kept two sg13g2_dlygate4sd3_1 cells, OR and AND isolation gates and an output buffer on the always-on rail. The power bench gave 121 nA at the fast corner (ff, 1.3 V, 85 C) against the 100 nA limit. An operating point of each kit cell alone at that corner showed about 14 nA for each delay cell, 6 nA for sg13g2_buf_1 and sg13g2_and2_1, 2.5 nA for sg13g2_or2_1, 1.4 to 4.6 nA for sg13g2_inv_1, and 28 nA through the footered sequencer. The long footer leaks more than a short one, because a long sg13_lv device has a lower threshold.
 
-The sequencer now sits behind a PMOS header of minimum length (W = 2 um, L = 0.13 um), and both delay cells moved onto the switched rail. A header lets the cut-off domain float low, so the delay cells' output, which is the flops' reset, is still low while the rail comes up after `en` rises. A 200 kohm and 100 fF RC in front of the delay cells holds that reset for about 15 ns after the rail is up. The `ready` pin is driven by its isolation gate directly. The power bench then gave 74.7 nA at the fast corner and 3.2 nA at tt.
+The sequencer now sits behind a PMOS header of minimum length (W = 2 um, L = 0.13 um), and a header lets the cut-off domain float low. The flops' reset is `en` through a 200 kohm and 100 fF RC, so it is still low while the switched rail comes up after `en` rises, and the delay cells are gone. The isolation gates are NOR2 and NAND2 cells followed by inverters, which also give the complements, and `en_a` and `en_b` come from two inverters. The power bench then gave 61.2 nA at the fast corner.
