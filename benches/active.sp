@@ -21,7 +21,7 @@ X1 rf en clk sc0 sc1 sc2 sc3 data data_b ready vdd 0 askrx_top
 
 .csparam settle_from={t_en+0.5u} data_from={t_frame} data_to={t_frame+t_data} half_vdd={vdd/2}
 
-.tran 5n {t_frame+t_data} 0 50p
+.tran 5n {t_frame+t_data} 0 100p
 .control
 save i(Vsupply) v(ready)
 run

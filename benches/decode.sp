@@ -24,7 +24,7 @@ X1 rf en clk sc0 sc1 sc2 sc3 data data_b ready vdd 0 askrx_top
 
 .csparam cw_from={t_frame-1u} cw_to={t_frame-0.5u}
 
-.tran 5n {t_stop} 0 50p
+.tran 5n {t_stop} 0 100p
 .control
 save v(vdd) v(en) v(frame) v(tx) v(data) v(data_b) v(rf) v(x1.rst1) v(x1.xcore.in1)
 run

@@ -26,9 +26,11 @@ Renable enable_source en 1k
 
 * carrier
 * Trap, not gear, because gear damps the ideal tank by about 7% at a 50 ps step. KLU and
-* reltol 1e-3 cut the run time by four. With any XSPICE bridge in the deck a 50 ps step is
-* faster than a longer one, which the bridges turn into rejected steps.
-.option method=trap reltol=1e-3 klu
+* reltol 1e-3 cut the run time by four. ngspice drops trtol to 1 once an XSPICE bridge is in
+* the deck, which rejects about a third of the steps on the carrier, so xtrtol puts it back.
+* At -25 C some powered-down nodes float on leakage alone and the operating point fails
+* without a 1 Tohm shunt on every node.
+.option method=trap reltol=1e-3 klu xtrtol=7 rshunt=1e12
 Bcarrier antenna 0 V = source_gain*v(amplitude)*sin(2*pi*f_carrier*time)
 Rantenna antenna rf 2k
 Charvester rf 0 {c_harvester}

@@ -21,7 +21,7 @@ X1 rf en clk sc0 sc1 sc2 sc3 data data_b ready vdd 0 askrx_top
 * self-biased nodes start from a rail
 .ic v(x1.xcore.in1)={x_start*vdd} v(x1.xcore.in2)={x_start*vdd}
 
-.tran 5n {t_stop} 0 50p
+.tran 5n {t_stop} 0 100p
 .control
 save v(vdd) v(en) v(frame) v(tx) v(data) v(data_b)
 run
