@@ -125,7 +125,9 @@ def width_error(edge_times, bit_s):
 def pulse_width_distortion(wave, start, count, delay, bit_s, level):
     """Largest pulse-width error of either output plus the largest data to data_b skew."""
     time = column(wave, "time")
-    window = (start + delay - 0.25 * bit_s, start + delay + (count + 0.25) * bit_s)
+    # An output edge can't come before the word that causes it, and the ready edge just
+    # before the frame must not count as a pulse.
+    window = (start, start + delay + (count + 0.25) * bit_s)
     edges = {}
     every = {}
     for name in ("data", "data_b"):

@@ -87,6 +87,13 @@ def test_swapped_edge_delays_give_the_same_distortion():
     assert figures["pwd_ns"] == pytest.approx(60.0, abs=1.0)
 
 
+def test_ready_edge_just_before_the_frame_is_no_pulse():
+    # ready 0.49 us before the frame: data rises there, then falls with the first zero
+    figures = measure.measure(make_wave(start=6e-6, release=5.51e-6, enable=0.26e-6,
+                                        rise_delay=60e-9, fall_delay=60e-9), "decode")
+    assert figures["pwd_ns"] == pytest.approx(0.0, abs=0.5)
+
+
 def test_skew_adds_to_distortion_either_sign():
     late = measure.measure(make_wave(skew=25e-9), "decode")
     early = measure.measure(make_wave(skew=-25e-9), "decode")
