@@ -30,9 +30,9 @@ save v(vdd) v(en) v(frame) v(tx) v(data) v(data_b) v(rf) v(x1.rst1) v(x1.xcore.i
 run
 
 * carrier at the pin on CW, with the macro connected
-meas tran rf_high_max max v(rf) from=$&cw_from to=$&cw_to
-meas tran rf_high_min min v(rf) from=$&cw_from to=$&cw_to
-let rf_amp_v = (rf_high_max - rf_high_min)/2
+* Taken from the rms over 450 whole cycles, because the peaks of 11 points a cycle read low.
+meas tran rf_rms rms v(rf) from=$&cw_from to=$&cw_to
+let rf_amp_v = rf_rms*sqrt(2)
 print rf_amp_v
 
 * uniform samples for measure.py

@@ -2,10 +2,12 @@
 * needs: t_en, an envelope node amplitude, nodes rf en clk sc0..sc3 vdd
 
 .param bit={1/450k} ramp=50n f_carrier=900meg
-* The inductor also tunes out about 25 fF of detector input, and the source is 2.5% above
-* 0.5 V to make up for the drop of the rectified current in the antenna resistance.
+* The inductor also tunes out about 25 fF of detector input. The source is set 14% above
+* 0.5 V so that the pin sees 0.5 V on CW with the macro connected. It makes up for the drop
+* of the rectified current in the antenna resistance and for trap integration at a 100 ps
+* step, which moves the ideal tank's resonance by about 3%. decode prints the pin amplitude.
 .param c_harvester=1p c_tuned=1.025p l_harvester={1/(39.4784176*f_carrier*f_carrier*c_tuned)}
-.param source_gain=1.025
+.param source_gain=1.14
 
 * supply
 Vsupply vdd 0 {vdd}
