@@ -20,7 +20,23 @@ An NMOS diode near threshold, AC-coupled from `rf`, detects the envelope. Two co
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the schematic (every block as transistors with estimated wire loads; the core is not drawn yet), in the `signoff run` of commit 98054c6 on 2026-12-23, a clean clone run through `.ci/run`. Two things changed after that run. measure.py then counted the `ready` edge as a pulse, so the pulse-width figures below were measured again with the corrected measure.py on that run's own waveforms (doc/failure_pwd_window.md). And the carrier at the pin was 0.448 V instead of 0.5 V in that run, so the decode and wake rows were met at a carrier 10% low. The source now gives 0.498 V at the pin. The last column is one run of that decode deck at tt with the new source, in ngspice directly and not through signoff.
+
+| Row (limit) | tt | slow | fast | tt at 0.498 V |
+|---|---|---|---|---|
+| decode, bit errors in the 16-bit word (0) | 0 | 0 | 0 | 0 |
+| pwd, worst of the nominal run and 4 mismatch samples (150 ns) | 59.8 ns | 72.8 ns | 53.4 ns | 53.4 ns (nominal only) |
+| threshold below the one level, share of the step | 0.28 to 0.29 | 0.29 | 0.30 to 0.31 | 0.29 |
+| wake, enable to first correct bit, stage inputs from either rail (10 us) | 6.89 us | 6.90 us | 6.88 us | |
+| active current, larger of settle and data averages (8 uA, tt) | 6.00 uA | | | |
+| power-down current, clk running (100 nA) | 1.7 nA | 0.36 nA | 61.2 nA | |
+| noise at the detector output, 1 kHz to 2 MHz (300 uV) | 175 uV | 157 uV | 206 uV | |
+| phase margin of the stage loops (60 deg) | 90.3 deg | 75.6 deg | 92.7 deg | |
+| bias start-up to 1% (3 us) | 1.35 us | 1.39 us | 1.18 us | |
+| sequencer testbench failures and unknown outputs (0) | 0 and 0 | | | |
+
+The model rows, the sequencer's flow rows, the core layout and the planted faults are not built yet, and signoff/pending lists them with everything else that is open. The whole CI run took about 55 minutes on 8 cores, most of it in the 18 decode runs of about 18 minutes each.
+
 
 ## Benches
 

@@ -28,11 +28,11 @@ The input stage is a NOR of `in` and `hold`. While `hold` is high its PMOS stack
 
 ## Threshold capacitors
 
-C_B and C_k are built from one 4 x 4 um cap_cmim unit (24.6 fF). C_k is one unit and C_B is `cb_units` units, a parameter of askrx_core (default 46). The C_k bottom plate is switched from `env_ref` to `env` by a select that lags `rst1` by two slow inverters, so the stage 1 reset switch is open before the bottom plate moves. With a 250 mV CW rise the stage 1 input steps up by 5.0 mV, and the threshold lies 26% of a 20 mV step below the one level. The threshold scales as 1/(cb_units + 1 + about 1), so for a detector with a CW rise of V_CW the count is about 250 mV x 47/V_CW minus 2 for the same threshold.
+C_B and C_k are built from one 4 x 4 um cap_cmim unit (24.6 fF). C_k is one unit and C_B is `cb_units` units, a parameter of askrx_core (30 since the detector joined, and 46 in the block runs below). The C_k bottom plate is switched from `env_ref` to `env` by a select that lags `rst1` by two slow inverters, so the stage 1 reset switch is open before the bottom plate moves. With a 250 mV CW rise the stage 1 input steps up by 5.0 mV, and the threshold lies 26% of a 20 mV step below the one level. The threshold scales as 1/(cb_units + 1 + about 1), so for a detector with a CW rise of V_CW the count is about 250 mV x 47/V_CW minus 2 for the same threshold.
 
 ## Results
 
-These come from benches/core.sp and benches/stability.sp on the schematic with estimated wire loads, without mismatch.
+These come from a block deck of the core alone (an RC stand-in for the detector, 46 C_B units, not kept in the repository) and from benches/stability.sp, on the schematic with estimated wire loads, without mismatch.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|

@@ -6,4 +6,4 @@ The first envdet run integrated with gear, as every deck does by default, at a 5
 
 ## Fix
 
-benches/envdet.sp sets `.option method=trap` and keeps the 50 ps step. Any other bench that carries the tank must do the same, or use a much smaller step with gear. Otherwise it understates the carrier by about 7%. The 0.468 V left at `rf` with trap is real loading by the detector (mostly its rectified current and the input MIM), and it is not a solver artefact.
+The detector's block deck (not kept in the repository) set `.option method=trap` and keeps the 50 ps step. Any other bench that carries the tank must do the same, or use a much smaller step with gear. Otherwise it understates the carrier by about 7%. The 0.468 V left at `rf` with trap is real loading by the detector (mostly its rectified current and the input MIM), and it is not a solver artefact.

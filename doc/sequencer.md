@@ -37,7 +37,7 @@ scripts/seq_spice.py takes every pin order from the `.subckt` lines of the kit's
 
 The testbench starts with unknown flop states and `en` high, then checks every settle_cycles code, `en` dropping at every edge of the window, short `en` pulses after `ready`, `en` rising while `clk` is high, and the absence of gated clock edges in power-down and after `ready`. It prints `failures` and `unknown_outputs`, summed over both views.
 
-benches/askrx_seq_cosim.spice wraps the .vvp in adc and dac bridges (threshold at half supply, 100 ps output edges). In a deck run by signoff the model is named `$ROOT/build/seq/askrx_seq.vvp` (see failure_cosim_vvp_path.md). benches/seq_cosim_check.sp (bench seqcheck) and benches/seq_netlist_check.sp (bench seqnetlist) share one stimulus: `en` low for 3 us with `clk` running, then `en` rising 10 ns after a rising `clk` edge, code 7 from kit tie cells, and each output into an sg13g2_buf_1.
+benches/askrx_seq_cosim.spice wraps the .vvp in adc and dac bridges (threshold at half supply, 100 ps output edges). In a deck run by signoff the model is named `$ROOT/build/seq/askrx_seq.vvp` (see failure_cosim_vvp_path.md). The timing figures below come from two block decks of the first cut (seqcheck with the cosimulation, seqnetlist with the transistor netlist), which are not kept in the repository. They share one stimulus: `en` low for 3 us with `clk` running, then `en` rising 10 ns after a rising `clk` edge, code 7 from kit tie cells, and each output into an sg13g2_buf_1.
 
 ## Results
 
@@ -52,4 +52,4 @@ benches/askrx_seq_cosim.spice wraps the .vvp in adc and dac bridges (threshold a
 | i_run_ua, during the window | seqnetlist | 0.65 | not run | 1.12 |
 | i_done_na, after ready | seqnetlist | 70 | not run | 412 |
 
-The power-down current at the fast corner is ten times its budget, see failure_seq_leakage.md. The window current (0.65 uA at tt) is also well above the 0.1 uA planned for the sequencer, although it lasts only the settle window.
+The power-down current at the fast corner was ten times its budget, so the sequencer is now power-gated in the top (failure_seq_leakage.md). The window current (0.65 uA at tt) is also well above the 0.1 uA planned for the sequencer, although it lasts only the settle window.
