@@ -35,7 +35,7 @@ The figures below come from the schematic (every block as transistors with estim
 | bias start-up to 1% (3 us) | 1.35 us | 1.39 us | 1.18 us | |
 | sequencer testbench failures and unknown outputs (0) | 0 and 0 | | | |
 
-The model rows, the sequencer's flow rows, the core layout and the planted faults are not built yet, and signoff/pending lists them with everything else that is open. The whole CI run took about 55 minutes on 8 cores, most of it in the 18 decode runs of about 18 minutes each.
+The model rows, the sequencer's flow rows, the core layout and the planted faults are not built yet, and signoff/pending lists them with everything else that is open. The stretch row at a 3% index decoded the word without error at tt, slow and fast in the same run. That whole CI run took 46 minutes on 8 cores (2749 s, printed by .ci/run), most of it in the 21 decode runs of about 18 minutes each, eight at a time. Its verdict was SIGNOFF FAIL on the pwd row alone, from the measure.py fault described above.
 
 
 ## Benches
