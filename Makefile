@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/askrx.toml
 CORNER ?= tt
 
-.PHONY: all seq test pytest signoff decode sim clean
+.PHONY: all seq test pytest signoff decode sim crossings clean
 
 all: seq
 
@@ -26,6 +26,10 @@ decode: all
 # one bench at one corner: make sim BENCH=noise CORNER=slow
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# each block's shortest bench at the crossings of the ranges, outside CI: writes doc/crossings.md
+crossings: all
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

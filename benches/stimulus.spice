@@ -1,7 +1,7 @@
 * reader, harvester and tag-side sources shared by the carrier benches
 * needs: t_en, an envelope node amplitude, nodes rf en clk sc0..sc3 vdd
 
-.param bit={1/450k} ramp=50n f_carrier=900meg
+.param bit={1/450k} ramp=50n f_carrier=900meg t_clock=500n
 * The inductor also tunes out about 25 fF of detector input. The source is set 14% above
 * 0.5 V so that the pin sees 0.5 V on CW with the macro connected. It makes up for the drop
 * of the rectified current in the antenna resistance and for trap integration at a 100 ps
@@ -19,7 +19,7 @@ Rsc2 sc2 vdd 1k
 Rsc3 sc3 0 1k
 
 * tag clock, 2 MHz through 1 kohm with 0.5 ns edges
-Vclock clock_source 0 pulse(0 {vdd} 0 0.5n 0.5n 249.5n 500n)
+Vclock clock_source 0 pulse(0 {vdd} 0 0.5n 0.5n {t_clock/2-0.5n} {t_clock})
 Rclock clock_source clk 1k
 
 * enable just after a falling clock edge, so the first gated edge comes half a period later

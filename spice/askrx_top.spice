@@ -16,11 +16,15 @@ Xseq clk en_seq sc0 sc1 sc2 sc3 seq_settle seq_rst2 seq_rst1 seq_ready seq_vdd v
 
 * isolation on the always-on rail, reset values while en is low
 * These gates also rebuffer every sequencer output, so no logic output drives a switch gate.
-Xsettle_gate settle_b seq_settle en_b vdd vss sg13g2_nor2_1
+* The reset outputs are isolated until the flops' own reset lifts, not only until en rises,
+* because the sequencer's outputs read 0 while its rail is still coming up and would
+* release both stages for a nanosecond or so.
+Xiso_invert iso_b en_seq vdd vss sg13g2_inv_1
+Xsettle_gate settle_b seq_settle iso_b vdd vss sg13g2_nor2_1
 Xsettle_invert settle settle_b vdd vss sg13g2_inv_1
-Xrst2_gate rst2_b seq_rst2 en_b vdd vss sg13g2_nor2_1
+Xrst2_gate rst2_b seq_rst2 iso_b vdd vss sg13g2_nor2_1
 Xrst2_invert rst2 rst2_b vdd vss sg13g2_inv_1
-Xrst1_gate rst1_b seq_rst1 en_b vdd vss sg13g2_nor2_1
+Xrst1_gate rst1_b seq_rst1 iso_b vdd vss sg13g2_nor2_1
 Xrst1_invert rst1 rst1_b vdd vss sg13g2_inv_1
 Xready_gate ready_b seq_ready en_a vdd vss sg13g2_nand2_1
 Xready_invert ready ready_b vdd vss sg13g2_inv_1
@@ -43,4 +47,5 @@ Xw9 ready vss cparasitic c=3f
 Xw10 env vss cparasitic c=5f
 Xw11 env_ref vss cparasitic c=3f
 Xw12 seq_vdd vss cparasitic c=10f
+Xw13 iso_b vss cparasitic c=3f
 .ends askrx_top
