@@ -76,3 +76,23 @@ seq-bench: $(SEQ_BUILD)/seq_tb_rtl.vvp $(SEQ_BUILD)/seq_tb_netlist.vvp
 
 seq-clean:
 	rm -rf $(SEQ_BUILD)
+
+# Drawn core cells: GDS under build/layout, a picture for the docs, and our own rule check
+LAYOUT_BUILD := build/layout
+LAYOUT_CELLS := askrx_core askrx_mim askrx_splitter
+LAYOUT_GDS := $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds)
+PYTHON_EXE ?= /opt/eda/bin/python
+
+.PHONY: layout layout-rules
+
+layout: $(LAYOUT_GDS) doc/askrx_core_layout.png
+
+$(LAYOUT_GDS) &: layout/core.py spice/askrx_core.spice spice/askrx_splitter.spice $(wildcard spice/*.param)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/core.py $(LAYOUT_BUILD)
+
+doc/askrx_core_layout.png: $(LAYOUT_BUILD)/askrx_core.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
+
+layout-rules: $(LAYOUT_GDS)
+	@status=0; for gds in $(LAYOUT_GDS); do \
+	    $(PYTHON) scripts/layout_rules.py $$gds || status=1; done; exit $$status

@@ -4,9 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
-
-db = pytest.importorskip("klayout.db")
 
 SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "layout_rules.py"
 
