@@ -48,7 +48,8 @@ let rst2_edge = floor(t_rst2/clock_period + 0.5)
 let rst1_edge = floor(t_rst1/clock_period + 0.5)
 let ready_edge = floor(t_ready/clock_period + 0.5)
 let window_cycles = rst2_edge - 2
-meas tran ready_early max v(ready) from=$&enable_at to=$&t_rst1
+let early_to = t_rst1 - clock_period/2
+meas tran ready_early max v(ready) from=$&enable_at to=$&early_to
 let order_ok = 0
 if rst1_edge eq rst2_edge + 1
   if ready_edge eq rst1_edge
