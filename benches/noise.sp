@@ -1,4 +1,6 @@
 askrx noise: detector output to stage 2 output, bias path and stages in the ready state
+.include $ROOT/spice/askrx_units.spice
+.include $ROOT/spice/askrx_envdet.spice
 
 Vsupply vdd 0 {vdd}
 
@@ -12,6 +14,10 @@ Xrst1_b rst1_b en_a vdd 0 sg13g2_buf_1
 Xrst1 rst1 rst1_b vdd 0 sg13g2_inv_1
 Xrst2_b rst2_b en_a vdd 0 sg13g2_buf_1
 Xrst2 rst2 rst2_b vdd 0 sg13g2_inv_1
+
+* The splitter is held. Every stage sits exactly at its trip point here, and a splitter in its
+* gain region would feed its output back through its header gate into pbias_2.
+Xhold hold en_a vdd 0 sg13g2_buf_1
 Xsettle_b settle_b en_a vdd 0 sg13g2_buf_1
 Xsettle settle settle_b vdd 0 sg13g2_inv_1
 
@@ -29,16 +35,15 @@ Vprobe env env_core dc 0 ac 1
 * A DC op alone would leave each stage input where junction leakage puts it, not at the trip
 * point that reset stores, so an ideal 1 MH inductor (6 Gohm at 1 kHz) stands in for the
 * reset across each stage at DC only. The C_k switch, which is closed to env here, is left out.
-.param cb_units=30
-XcB in1 env_core cap_cmim w=4u l=4u m={cb_units}
-Xck in1 env_core cap_cmim w=4u l=4u
-Xstage1 in1 out1 rst1 rst1_b en_a en_b vdd 0 askrx_amp
+Xhbias pbias pbias_1 pbias_2 en_a vdd 0 askrx_hbias
+XcB in1 env_core cap_cmim w={mim_unit} l={mim_unit} m={cb_units}
+Xck in1 env_core cap_cmim w={mim_unit} l={mim_unit} m={ck_units}
+Xstage1 in1 out1 rst1 rst1_b en_a pbias_1 vdd 0 askrx_amp
 Lzero1 in1 out1 1meg
-Xcc1 in2 out1 cap_cmim w=4u l=4u
-Xcc2 in2 out1 cap_cmim w=4u l=4u
-Xstage2 in2 out2 rst2 rst2_b en_a en_b vdd 0 askrx_amp
+Xcc in2 out1 cap_cmim w={mim_unit} l={mim_unit} m={cc_units}
+Xstage2 in2 out2 rst2 rst2_b en_a pbias_2 vdd 0 askrx_amp
 Lzero2 in2 out2 1meg
-Xsplit out2 rst1 ready data data_b vdd 0 askrx_splitter
+Xsplit out2 hold ready data data_b pbias_2 vdd 0 askrx_splitter
 Xw1 in1 0 cparasitic c=5f
 Xw2 out1 0 cparasitic c=4f
 Xw3 in2 0 cparasitic c=3f

@@ -1,31 +1,37 @@
 askrx self-bias loop stability
+.include $ROOT/spice/askrx_units.spice
+.include $ROOT/spice/askrx_peakdet.spice
 * Each loop is broken between the stage output (a) and the feedback element (b) by
 * Middlebrook's double injection. The stage is split over two instances of the cell: one
 * amplifies with its own switch open, the other contributes only its reset switch or its
 * pseudo-resistor with its inverter gated off. The second instance adds its inverter's
-* gate and drain capacitance, which we accept for a first cut.
+* gate and drain capacitance, which we accept for a first cut. Its header is cut off by
+* tying its pbias to vdd. Each fixture has its own header reference, because the current
+* injection drives its loop to kilovolts and a shared pbias would carry that into the others.
 
-.param vcw=325m vref=75m
+* gate drive of the detector leaf for an env near its CW level, and env_ref
+.param vdrive=0.5 vref=75m
 
 Vdd vdd 0 {vdd}
 Vhi hi 0 {vdd}
 Vlo lo 0 0
 
-* stage 1 fixture: detector stand-in and threshold capacitors at the input,
+* stage 1 fixture: detector leaf and threshold capacitors at the input,
 * stage 2 in reset with the splitter as load
 .subckt loop1 a b brst brst_b vdd hi lo
-XA in1 a lo hi hi lo vdd lo askrx_amp
+Iref pbias lo 100n
+Xref pbias pbias vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xhbias pbias pbias_1 pbias_2 hi vdd lo askrx_hbias
+XA in1 a lo hi hi pbias_1 vdd lo askrx_amp
 XB in1 b brst brst_b lo hi vdd lo askrx_amp
-XcB in1 env cap_cmim w=4u l=4u m=46
-Xck in1 ck_bot cap_cmim w=4u l=4u
+XcB in1 env cap_cmim w={mim_unit} l={mim_unit} m={cb_units}
+Xck in1 ck_bot cap_cmim w={mim_unit} l={mim_unit} m={ck_units}
 Vck ck_bot lo {vref}
-Vsrc src lo {vcw}
-Rdet src env 750k
-Cdet env lo 200f
-Xcc1 in2 a cap_cmim w=4u l=4u
-Xcc2 in2 a cap_cmim w=4u l=4u
-X2 in2 out2 hi lo hi lo vdd lo askrx_amp
-Xs out2 hi lo d db vdd lo askrx_splitter
+Vdrive drive lo {vdrive}
+Xdet drive gate env lo askrx_peakdet
+Xcc in2 a cap_cmim w={mim_unit} l={mim_unit} m={cc_units}
+X2 in2 out2 hi lo hi pbias_2 vdd lo askrx_amp
+Xs out2 hi lo d db pbias_2 vdd lo askrx_splitter
 Xw1 in1 lo cparasitic c=5f
 Xw2 a lo cparasitic c=4f
 Xw3 in2 lo cparasitic c=3f
@@ -34,18 +40,19 @@ Xw4 out2 lo cparasitic c=3f
 
 * stage 2 fixture: stage 1 in reset drives the coupling capacitor, splitter as load
 .subckt loop2 a b brst brst_b vdd hi lo
-X1 in1 out1 hi lo hi lo vdd lo askrx_amp
-XcB in1 env cap_cmim w=4u l=4u m=46
-Xck in1 ck_bot cap_cmim w=4u l=4u
+Iref pbias lo 100n
+Xref pbias pbias vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+Xhbias pbias pbias_1 pbias_2 hi vdd lo askrx_hbias
+X1 in1 out1 hi lo hi pbias_1 vdd lo askrx_amp
+XcB in1 env cap_cmim w={mim_unit} l={mim_unit} m={cb_units}
+Xck in1 ck_bot cap_cmim w={mim_unit} l={mim_unit} m={ck_units}
 Vck ck_bot lo {vref}
-Vsrc src lo {vcw}
-Rdet src env 750k
-Cdet env lo 200f
-Xcc1 in2 out1 cap_cmim w=4u l=4u
-Xcc2 in2 out1 cap_cmim w=4u l=4u
-XA in2 a lo hi hi lo vdd lo askrx_amp
+Vdrive drive lo {vdrive}
+Xdet drive gate env lo askrx_peakdet
+Xcc in2 out1 cap_cmim w={mim_unit} l={mim_unit} m={cc_units}
+XA in2 a lo hi hi pbias_2 vdd lo askrx_amp
 XB in2 b brst brst_b lo hi vdd lo askrx_amp
-Xs a hi lo d db vdd lo askrx_splitter
+Xs a hi lo d db pbias_2 vdd lo askrx_splitter
 Xw1 in1 lo cparasitic c=5f
 Xw2 out1 lo cparasitic c=4f
 Xw3 in2 lo cparasitic c=3f

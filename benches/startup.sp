@@ -1,5 +1,7 @@
 askrx bias and detector start-up from zero current
-* Kit inverters make en, en_b, settle and settle_b from their own supply, so
+.include $ROOT/spice/askrx_envdet.spice
+.include $ROOT/spice/askrx_core.spice
+* Kit inverters make the controls from their own supply, and the core has its own, so
 * only the bias and the detector draw from vdd.
 
 vdd vdd 0 {vdd}
@@ -21,12 +23,16 @@ lharv rf 0 31.27n
 xbias en en_b pbias nbias vdd 0 askrx_bias
 xdet rf env env_ref settle settle_b en en_b pbias nbias vdd 0 askrx_envdet
 
-* stage 1 input load
-xcb env stage1 cap_cmim w=20u l=20u
-cstage1 stage1 0 40f
-rstage1 stage1 trip 10g
-vtrip trip 0 {vdd/2}
-cref env_ref 0 20f
+* The core is the load, held in reset as in the settle window. Stage 1 then holds its input
+* at its trip point, so env sees the whole of C_B, and the headers load pbias.
+vload vload 0 {vdd}
+xinv5 rst_b settle_in vlogic 0 sg13g2_inv_1
+xinv6 rst rst_b vlogic 0 sg13g2_inv_1
+xinv7 ready_b rst_b vlogic 0 sg13g2_inv_1
+xinv8 ready ready_b vlogic 0 sg13g2_inv_1
+xcore env env_ref data data_b rst rst_b rst rst_b ready ready_b en en_b pbias vload 0 askrx_core
+cdata data 0 10f
+cdata_b data_b 0 10f
 
 .tran 1n 10u
 .save v(env) v(env_ref) i(vdd) v(en)

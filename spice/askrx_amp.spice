@@ -1,14 +1,23 @@
 * askrx amplifier stage
-.subckt askrx_amp in out rst rst_b en en_b vdd vss
+.subckt askrx_amp in out rst rst_b en pbias vdd vss
 
-* power gating, off in power-down because the reset switch then holds the stage at its trip point
-Xhead vp en_b vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
-Xfoot vn en vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+* current header, ten times the bias current (2.5:1 from the local diode in askrx_hbias)
+Xhead vp pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=10
 
 * inverter
-* minimum NMOS width, L set for about 2 uA at the trip point and 2 MHz at slow
-Xmp out in vp vdd sg13_lv_pmos w=0.4u l=1.2u ng=1
-Xmn out in vn vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+* Both devices sit in weak inversion at 1 uA, so V_GS,n + |V_GS,p| leaves the header
+* saturated at 1.1 V and -25 C. The NMOS area is for flicker noise.
+Xmp out in vp vdd sg13_lv_pmos w=1u l=0.5u ng=1
+Xmn out in vn vss sg13_lv_nmos w=2u l=1u ng=1
+Xfoot vn en vss vss sg13_lv_nmos w=1u l=0.13u ng=1   $ short, so it leaks little in power-down
+
+* output clamp
+* With the current fixed by the header, the output runs to vdd once the NMOS takes less than
+* the header gives, and coming back through the trip point then takes the small excess that a
+* few mV of overdrive gives the NMOS. This weak diode (a hundredth of the input W/L) holds a
+* zero about 0.2 V above the trip point instead, which cuts that recovery and most of the
+* pulse-width distortion. It ends on vn, so the footer also cuts it off in power-down.
+Xclamp out out vn vss sg13_lv_nmos w=0.15u l=8u ng=1
 
 * pseudo-resistor
 * Gates sit at vdd, beyond either terminal, so both channels stay off for any swing and
@@ -26,4 +35,8 @@ Xsp1 in rst_b sp vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
 Xsp2 sp rst_b out vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
 Xsnh sn rst vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 Xspl sp rst_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* wire loads
+Xw1 vp vss cparasitic c=2f
+Xw2 vn vss cparasitic c=1f
 .ends askrx_amp

@@ -1,12 +1,21 @@
 * askrx core: threshold capacitors, two amplifier stages and the phase splitter
-.subckt askrx_core env env_ref data data_b rst1 rst1_b rst2 rst2_b ready ready_b en en_b vdd vss
-+ cb_units=30
+.include askrx_units.spice
+.include askrx_hbias.spice
+.include askrx_amp.spice
+.include askrx_splitter.spice
 
-* threshold capacitors, 24.6 fF units
+.subckt askrx_core env env_ref data data_b rst1 rst1_b rst2 rst2_b ready ready_b en en_b pbias vdd vss
+
+* header bias
+* Stage 1 has a filter of its own. The stage 2 and splitter headers swing between saturation
+* and triode with the data, and through their gate capacitance they kick the node that they
+* sit on by a few mV.
+Xhbias pbias pbias_1 pbias_2 en vdd vss askrx_hbias
+
+* threshold capacitors
 * cb_units sets C_B and is retuned from the detector's CW rise.
-* k = C_k/(C_B + C_k + C_in) is about 0.02, for 5 mV at in1 from a 250 mV rise.
-XcB in1 env cap_cmim w=4u l=4u m={cb_units}
-Xck in1 ck_bot cap_cmim w=4u l=4u
+XcB in1 env cap_cmim w={mim_unit} l={mim_unit} m={cb_units}
+Xck in1 ck_bot cap_cmim w={mim_unit} l={mim_unit} m={ck_units}
 
 * C_k bottom plate, env_ref in reset and env after
 * The select lags rst1 by two slow inverters so that the stage 1 reset switch is open
@@ -20,18 +29,13 @@ Xrp env_ref sel_b ck_bot vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 Xen env sel_b ck_bot vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xep env sel ck_bot vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
-* stage 1
-Xamp1 in1 out1 rst1 rst1_b en en_b vdd vss askrx_amp
-
-* stage 2 coupling, two units
-Xcc1 in2 out1 cap_cmim w=4u l=4u
-Xcc2 in2 out1 cap_cmim w=4u l=4u
-
-* stage 2
-Xamp2 in2 out2 rst2 rst2_b en en_b vdd vss askrx_amp
+* stages
+Xamp1 in1 out1 rst1 rst1_b en pbias_1 vdd vss askrx_amp
+Xcc in2 out1 cap_cmim w={mim_unit} l={mim_unit} m={cc_units}
+Xamp2 in2 out2 rst2 rst2_b en pbias_2 vdd vss askrx_amp
 
 * splitter, held by rst1 so that it also stays quiet while stage 2 alone has left reset
-Xsplit out2 rst1 ready data data_b vdd vss askrx_splitter
+Xsplit out2 rst1 ready data data_b pbias_2 vdd vss askrx_splitter
 
 * wire loads, MIM bottom plates included
 Xw1 in1 vss cparasitic c=5f

@@ -1,18 +1,15 @@
 * askrx envelope detector with replica and gate-bias follower
+.include askrx_peakdet.spice
+
 .subckt askrx_envdet rf env env_ref settle settle_b en en_b pbias nbias vdd vss
 
 * detector
 Xcin rf gate cap_cmim w=11.5u l=11.5u                $ 200 fF against about 25 fF on gate
-Xdiode gate gate env vss sg13_lv_nmos w=1u l=2u ng=1
-Xhold vdd env vdd vdd sg13_lv_pmos w=3u l=2u ng=1    $ hold capacitor, inverted while env stays low
-Xrd env vss vss rppd w=0.5u l=1460u b=0              $ 750 kohm
-Xrgb gbias gate vss rppd w=0.5u l=195u b=0           $ 100 kohm
+Xpeak gbias gate env vss askrx_peakdet
 
 * replica
 Xi0 rep pbias vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-Xrgbr rep gate_ref vss rppd w=0.5u l=195u b=0
-Xdioder gate_ref gate_ref env_ref vss sg13_lv_nmos w=1u l=2u ng=1
-Xrdr env_ref vss vss rppd w=0.5u l=1460u b=0
+Xpeak_ref rep gate_ref env_ref vss askrx_peakdet
 
 * follower input filter
 * NMOS switch only, because a PMOS drain in a well at vdd leaks pA into rep_hold

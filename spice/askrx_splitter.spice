@@ -1,12 +1,15 @@
 * askrx phase splitter
-.subckt askrx_splitter in hold ready data data_b vdd vss
+.subckt askrx_splitter in hold ready data data_b pbias vdd vss
 
 * gated input stage
-* While hold is high the series PMOS is open and the output is held low,
-* so an input at its trip point draws no crowbar current.
-Xgp1 gp hold vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1
-Xgp2 x in gp vdd sg13_lv_pmos w=0.3u l=0.3u ng=1
-Xgn1 x in vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1
+* The stage 2 output rests at the stage trip point, well below a plain inverter's, so the
+* input stage copies the stage: a header from pbias at a fifth of the stage current into an
+* NMOS at the same current density, which trips at the same level on every corner.
+* While hold is high the series PMOS is open and the output is held low.
+Xgh gh pbias vdd vdd sg13_lv_pmos w=2u l=4u ng=2     $ a fifth of the stage current
+Xgp1 gp hold gh vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+Xgp2 x in gp vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
+Xgn1 x in vss vss sg13_lv_nmos w=0.4u l=1u ng=1
 Xgn2 x hold vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * restore polarity
@@ -32,6 +35,7 @@ Xep data_b u vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 Xen data_b u vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * wire loads
+Xcg gh vss cparasitic c=1f
 Xcx x vss cparasitic c=1f
 Xca a vss cparasitic c=1f
 Xcb b vss cparasitic c=2f

@@ -28,7 +28,7 @@ Xready_invert ready ready_b vdd vss sg13g2_inv_1
 * analog chain
 Xbias en_a en_b pbias nbias vdd vss askrx_bias
 Xdet rf env env_ref settle settle_b en_a en_b pbias nbias vdd vss askrx_envdet
-Xcore env env_ref data data_b rst1 rst1_b rst2 rst2_b ready ready_b en_a en_b vdd vss askrx_core
+Xcore env env_ref data data_b rst1 rst1_b rst2 rst2_b ready ready_b en_a en_b pbias vdd vss askrx_core
 
 * wire loads
 Xw1 en_a vss cparasitic c=5f
