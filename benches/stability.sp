@@ -1,6 +1,7 @@
 askrx self-bias loop stability
 .include $ROOT/spice/askrx_units.spice
 .include $ROOT/spice/askrx_peakdet.spice
+.include $ROOT/spice/askrx_gbias.spice
 * Each loop is broken between the stage output (a) and the feedback element (b) by
 * Middlebrook's double injection. The stage is split over two instances of the cell: one
 * amplifies with its own switch open, the other contributes only its reset switch or its
@@ -59,6 +60,16 @@ Xw3 in2 lo cparasitic c=3f
 Xw4 a lo cparasitic c=3f
 .ends loop2
 
+* gate-bias follower fixture: broken at the inverting input (b), its output (a) loaded by the
+* detector leaf and the input capacitor, with settle high so the held input follows the
+* replica. rf sits on lo, because the tuned harvester is a short far below the carrier.
+.subckt loopf a b vdd hi lo
+Xbias hi lo pbias nbias vdd lo askrx_bias
+Xgbias a b env_ref hi lo hi lo pbias nbias vdd lo askrx_gbias
+Xpeak a gate env lo askrx_peakdet
+Xcin lo gate cap_cmim w={cin_side} l={cin_side}
+.ends loopf
+
 * reset loops (switch closed in the second instance)
 Xr1v a1 b1 hi lo vdd hi lo loop1
 Vz1 b1 a1 dc 0 ac 1
@@ -83,13 +94,20 @@ Xp2i a8 b8 lo hi vdd hi lo loop2
 Vz8 b8 a8 dc 0 ac 0
 Iz8 0 b8 dc 0 ac 1
 
+* follower loop
+Xfv a9 b9 vdd hi lo loopf
+Vz9 b9 a9 dc 0 ac 1
+Xfi a10 b10 vdd hi lo loopf
+Vz10 b10 a10 dc 0 ac 0
+Iz10 0 b10 dc 0 ac 1
+
 * The stage inputs in the pseudo-resistor loops are nearly floating, and at -25 C the
 * operating point fails without a shunt. 10 Pohm per node is below the junction leakage
 * at the other corners.
 .option rshunt=1e16
 
 .control
-save a1 b1 a3 b3 a5 b5 a7 b7 vz2#branch vz4#branch vz6#branch vz8#branch
+save a1 b1 a3 b3 a5 b5 a7 b7 a9 b9 vz2#branch vz4#branch vz6#branch vz8#branch vz10#branch
 ac dec 20 1m 10g
 
 * loop gain T = (Tv Ti - 1)/(Tv + Ti + 2)
@@ -105,11 +123,14 @@ let t_bias1 = (tv*ti - 1)/(tv + ti + 2)
 let tv = -v(a7)/v(b7)
 let ti = i(vz8)/(1 - i(vz8))
 let t_bias2 = (tv*ti - 1)/(tv + ti + 2)
+let tv = -v(a9)/v(b9)
+let ti = i(vz10)/(1 - i(vz10))
+let t_follow = (tv*ti - 1)/(tv + ti + 2)
 
 * phase margin of each loop; a loop whose gain never reaches unity is printed as 180
-let margins = vector(4)
+let margins = vector(5)
 let n = 0
-foreach loop t_reset1 t_reset2 t_bias1 t_bias2
+foreach loop t_reset1 t_reset2 t_bias1 t_bias2 t_follow
   let mag = db($loop)
   let phase = 180/pi*cph($loop)
   let peak = vecmax(mag)
@@ -128,11 +149,13 @@ let pm_reset1_deg = pm_t_reset1
 let pm_reset2_deg = pm_t_reset2
 let pm_bias1_deg = pm_t_bias1
 let pm_bias2_deg = pm_t_bias2
+let pm_follow_deg = pm_t_follow
+let f_follow_mhz = f_t_follow/1e6
 let pm_deg = vecmin(margins)
 let gain1 = 10^(dc_gain_t_reset1/20)
 let gain2 = 10^(dc_gain_t_reset2/20)
 let bias1_peak_db = vecmax(db(t_bias1))
 let bias2_peak_db = vecmax(db(t_bias2))
-print pm_reset1_deg pm_reset2_deg pm_bias1_deg pm_bias2_deg pm_deg gain1 gain2 bias1_peak_db bias2_peak_db
+print pm_reset1_deg pm_reset2_deg pm_bias1_deg pm_bias2_deg pm_follow_deg f_follow_mhz pm_deg gain1 gain2 bias1_peak_db bias2_peak_db
 .endc
 .end
