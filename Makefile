@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/askrx.toml
 CORNER ?= tt
 
-.PHONY: all seq test pytest signoff decode sim crossings clean
+.PHONY: all seq test pytest signoff decode sim crossings hold-time clean
 
 all: seq
 
@@ -30,6 +30,10 @@ sim: all
 # each block's shortest bench at the crossings of the ranges, outside CI: writes doc/crossings.md
 crossings: all
 	$(PYTHON) scripts/crossings.py
+
+# CW wait after ready stepped on the core bench at the fast corner, outside CI: writes doc/hold_time.md
+hold-time: all
+	$(PYTHON) scripts/hold_time.py
 
 clean:
 	rm -rf build

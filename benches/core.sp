@@ -4,9 +4,10 @@ askrx core: baseband copy of the detector, sequencer timing from kit cells, then
 
 .param mod_index=0.05 supply_step=0
 .param bit={1/450k} ramp=50n
-.param t_en=0.26u t_rst2=5.0u t_rst1=5.5u t_frame=6.0u
+.param t_en=0.26u t_rst2=5.0u t_rst1=5.5u t_hold=0
+.param t_frame={6.0u + t_hold}
 .param t_stop={t_frame + 16*bit + 0.5u}
-.param i_ref=100n env_gain=0.8 env_drop=0.067
+.param i_ref=100n env_gain=0.8 env_drop=0.067 drift=0
 
 * supply, moved by supply_step at 50 mV/us from the sixth bit on
 .param t_supply={t_frame + 5*bit} t_moved={t_supply + max(abs(supply_step), 1m)/50k}
@@ -47,7 +48,9 @@ Vframe frame 0 pwl(0 0 {t_frame} 0 {t_frame+1n} 1 {t_frame+16*bit} 1 {t_frame+16
 Xi0 rep pbias vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xpeak_ref rep gate_ref env_ref 0 askrx_peakdet
 Bamplitude amplitude 0 V = 0.5*min(time/100n, 1)*(1 - (1 - v(tx))*2*{mod_index}/(1 + {mod_index}))
-Bdrive drive 0 V = v(rep) + max({env_gain}*v(amplitude) - {env_drop}, 0)
+* drift (V/s) is the detector's own drift of env against env_ref once ready is high, which
+* the baseband copy lacks because it has no held follower input (bench drift).
+Bdrive drive 0 V = v(rep) + max({env_gain}*v(amplitude) - {env_drop}, 0) + {drift}*max(time - {t_rst1}, 0)
 Xpeak drive gate env 0 askrx_peakdet
 
 * wire loads of the detector and the top
@@ -62,6 +65,7 @@ Cdata_b data_b 0 10f
 
 .csparam cw_from={t_frame-0.3u} cw_to={t_frame} zero_from={t_frame+bit} zero_to={t_frame+3*bit}
 .csparam fall_from={t_frame} rise_from={t_frame+3*bit}
+.csparam cw_wait={t_hold} data_end={t_frame+16*bit} ready_at={t_rst1}
 
 * The core is powered down at the operating point, and its floating nodes need a shunt.
 .option rshunt=1e12
@@ -88,6 +92,11 @@ meas tran rise_end when v(env)=$&high rise=1 td=$&rise_from
 let fall_ns = (fall_end - fall_start)*1e9
 let rise_ns = (rise_end - rise_start)*1e9
 print rise_ns fall_ns
+
+* CW wait after ready, and the end of the word counted from ready (the hold-time measure)
+let wait_us = cw_wait*1e6
+let data_end_us = (data_end - ready_at)*1e6
+print wait_us data_end_us
 
 * uniform samples for measure.py
 linearize v(vdd) v(en) v(frame) v(tx) v(data) v(data_b) v(rst1) v(xcore.in1)
