@@ -1,22 +1,39 @@
 # Amplifier stages, phase splitter and core
 
-The core takes the detector output `env` and the replica level `env_ref`, and gives `data` and `data_b`. Stage 1 sees `env` through C_B and C_k, stage 2 sees stage 1 through a 49 fF coupling capacitor, and the splitter turns the stage 2 output into two gated logic outputs.
+The core takes the detector output `env` and the replica level `env_ref`, and gives `data` and `data_b`. Stage 1 sees `env` through C_B and C_k, stage 2 sees stage 1 through a two-unit coupling capacitor, and the splitter turns the stage 2 output into two gated logic outputs. Every stage draws a fixed current through a PMOS header, which askrx_hbias biases from the `pbias` pin.
 
 ## Amplifier stage (askrx_amp)
 
-Each stage is an inverter at its trip point (PMOS 0.4/1.2 um, NMOS 0.15/0.5 um) with a header and footer that `en` opens in power-down. The reset switch shorts input to output while `rst` is high and auto-zeroes the trip point. The pseudo-resistor is two series PMOS of 0.15/2 um with their gates at vdd, so their channels stay off for any swing. After reset the stage input is held by its charge alone, and the pseudo-resistor carries little more than its own junction leakage. We chose this over a gate at V_SG = 0 because a channel at the edge of conduction leaks hundreds of picoamps at ff 85 C. Note that the self-bias loop through the pseudo-resistor therefore never reaches unity gain (its peak loop gain is about -12 dB at every corner).
+Each stage is an inverter whose PMOS source is fed by a header (w=10u l=4u, ten fingers) at about ten times the bias current, so about 1 uA. The NMOS (w=2u l=1u) and the PMOS (w=1u l=0.5u) both sit in weak inversion. The header fixes the current, so the trip point is the NMOS gate voltage at that current and does not follow vdd. It lies low, at 0.21 V at fast to 0.34 V at slow. Below the header's drain pole the PMOS only cascodes, so the stage's transconductance is gm_n alone. A minimum-length footer on `en` cuts the stage off in power-down.
+
+The reset switch shorts input to output while `rst` is high and auto-zeroes the trip point. Because the trip point is low, the NMOS pair of the switch does the work and the PMOS pair only helps when a node starts near a rail. The pseudo-resistor is two series PMOS of 0.15/2 um with their gates at vdd, so their channels stay off for any swing. After reset the stage input is held by its charge alone. Note that the self-bias loop through the pseudo-resistor therefore never reaches unity gain.
+
+With a fixed current the output runs to vdd as soon as the NMOS takes less than the header gives, and it then has to come back through the trip point on the small excess current that a few mV of overdrive gives the NMOS. A weak diode-connected NMOS (w=0.15u l=8u) from the output to the footer node holds a zero about 0.2 V above the trip point, which keeps that recovery short. It costs some gain (15 instead of 23 at tt). doc/failure_stage_recovery.md has the numbers.
 
 | Port | Function |
 |---|---|
 | in | stage input, high impedance |
 | out | stage output |
 | rst, rst_b | reset switch closed while rst is high |
-| en, en_b | stage powered while en is high |
+| en | stage powered while en is high |
+| pbias | header gate |
+| vdd, vss | supply |
+
+## Header bias (askrx_hbias)
+
+The headers and their filters hold about 0.2 pC of gate charge, which the 100 nA bias diode cannot deliver inside the start-up time (doc/failure_header_bias_startup.md). askrx_hbias therefore copies `pbias` once with the same device as the detector's mirror (w=1u l=4u) and builds a local PMOS diode at about four times the bias current. Two RC filters (500 kohm rppd and a 90 fF PMOS capacitor on vdd) feed the headers, one for stage 1 alone and one for stage 2 and the splitter. The capacitors sit on vdd so that the headers keep their V_SG while vdd moves. Stage 1 has its own filter because the stage 2 and splitter headers kick their gate node by a few mV at every data edge (doc/failure_shared_header_bias.md). The local copy has its own footer on `en`.
+
+| Port | Function |
+|---|---|
+| pbias | bias from askrx_bias |
+| hb1 | stage 1 header gate |
+| hb2 | stage 2 and splitter header gate |
+| en | copy powered while en is high |
 | vdd, vss | supply |
 
 ## Phase splitter (askrx_splitter)
 
-The input stage is a NOR of `in` and `hold`. While `hold` is high its PMOS stack is open and its output is held low, so an input at its trip point draws no crowbar current. In the core `hold` is `rst1`, which is high in power-down, while stage 2 is in reset and in the clock cycle between the two releases (stage 2 then sits at its trip point). A NAND with `ready` holds `data` at 0 and `data_b` at 1 until `ready` rises. The true path then has a pass gate and one inverter, and the inverted path two inverters, so the two edges are within 0.03 ns of each other.
+Stage 2 rests at its own trip point, well below the threshold of a plain inverter, so the splitter's input stage is a copy of the stage at a fifth of the current. Its header (w=2u l=4u) and NMOS (w=0.4u l=1u) run at the same current density as the stage, so it trips at the stage 2 trip point on every corner (doc/failure_splitter_threshold.md). While `hold` is high a series PMOS opens the input stage and its output is held low. In the core `hold` is `rst1`, which is high in power-down, while stage 2 is in reset and in the clock cycle between the two releases. A NAND with `ready` holds `data` at 0 and `data_b` at 1 until `ready` rises. The true path then has a pass gate and one inverter, and the inverted path two inverters, so both paths have about the same delay. Their skew counts in pwd_ns.
 
 | Port | Function |
 |---|---|
@@ -24,39 +41,62 @@ The input stage is a NOR of `in` and `hold`. While `hold` is high its PMOS stack
 | hold | high to quiet the input stage (rst1 in the core) |
 | ready | low to hold data = 0 and data_b = 1 |
 | data, data_b | outputs |
+| pbias | input stage header gate (hb2 in the core) |
 | vdd, vss | supply |
 
 ## Threshold capacitors
 
-C_B and C_k are built from one 4 x 4 um cap_cmim unit (24.6 fF). C_k is one unit and C_B is `cb_units` units, a parameter of askrx_core (30 since the detector joined, and 46 in the block runs below). The C_k bottom plate is switched from `env_ref` to `env` by a select that lags `rst1` by two slow inverters, so the stage 1 reset switch is open before the bottom plate moves. With a 250 mV CW rise the stage 1 input steps up by 5.0 mV, and the threshold lies 26% of a 20 mV step below the one level. The threshold scales as 1/(cb_units + 1 + about 1), so for a detector with a CW rise of V_CW the count is about 250 mV x 47/V_CW minus 2 for the same threshold.
+C_B, C_k and the stage 2 coupling capacitor are built from one 4 x 4 um cap_cmim unit (24.6 fF). The unit counts live in spice/askrx_units.spice, which askrx_core and every bench that rebuilds the chain include. C_B is 30 units, C_k one and the coupling capacitor two. The C_k bottom plate is switched from `env_ref` to `env` by a select that lags `rst1` by two slow inverters, so the stage 1 reset switch is open before the bottom plate moves. With the detector's CW rise of about 220 mV the stage 1 input then steps up by 6 to 7 mV above its trip point, and the threshold lies about 0.26 of the step below the one level. The count was set on the core bench at tt. The threshold scales roughly as 1/(cb_units + 2), so a change of one unit moves it by about 0.01.
+
+## Core (askrx_core)
+
+| Port | Function |
+|---|---|
+| env, env_ref | detector output and replica level |
+| data, data_b | outputs |
+| rst1, rst1_b | stage 1 reset, also the splitter hold |
+| rst2, rst2_b | stage 2 reset |
+| ready, ready_b | output gate (ready_b is not used inside) |
+| en, en_b | power (en_b is not used inside) |
+| pbias | bias for askrx_hbias |
+| vdd, vss | supply |
+
+## Core bench
+
+benches/core.sp drives askrx_core from a baseband copy of the detector, so it needs no carrier and a run takes about 20 s. The detector leaf askrx_peakdet (R_gb, the diode, the hold capacitor and R_d) is used twice, as in askrx_envdet. The replica carries the standing current from a 1:1 PMOS mirror and gives `env_ref`. The main copy's R_gb is driven from the replica's top node plus `env_gain` x (carrier amplitude at the pin) - `env_drop`. The diode then charges the hold capacitor quickly on a rising envelope, and R_d discharges it on a falling one, as in the detector. A source behind R and C would have one time constant for both edges and would shorten every one by about 1.05 tau. With env_gain = 0.8 and env_drop = 0.067 V the copy gives a CW rise of 219 mV and a step of 26.9 mV at tt, against 219 mV and 25.8 mV from the envdet bench.
+
+A 100 nA reference into a kit PMOS diode (w=1u l=4u) gives `pbias`. It is switched on with `en`, so the header bias settles inside the bench's own window. Note that the stage current in the core bench is therefore about 1 uA at every corner, while in the macro it follows the bias from 0.75 to 1.66 uA (stage bench). The controls come from kit inverters at the sequencer's timing with the default code (`en` at 0.26 us, `rst2` falling at 5.0 us, `rst1` falling and `ready` rising at 5.5 us), and the word starts at 6.0 us with the CW level held until then. `supply_step` moves vdd by that much at 50 mV/us from the start of the sixth bit (default 0). The deck writes decode.txt, and `python3 benches/measure.py decode` gives bit_errors, pwd_ns and threshold_frac.
 
 ## Results
 
-These come from a block deck of the core alone (an RC stand-in for the detector, 46 C_B units, not kept in the repository) and from benches/stability.sp, on the schematic with estimated wire loads, without mismatch.
+Every figure below comes from the schematic with estimated wire loads. The stage bench (benches/stage.sp) builds the chain in the ready state from the leaf cells with the real bias, biases each stage at its trip point through a 1 MH inductor and holds the splitter, and measures each stage into its real load.
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| Bit errors, 16-bit word | 0 | 0 | 0 |
-| Threshold at stage 1 input (mV) | 5.04 | 5.27 | 5.04 |
-| Threshold, fraction of the step | 0.26 | 0.27 | 0.26 |
-| Stage 1 gain, 5 mV step | 33 | 47 | 22 |
-| Stage gain from the reset loop | 37.5 | 55.3 | 25.4 |
-| PWD on the RC stand-in (ns) | 166 | 166 | 160 |
-| PWD of the stages and splitter alone (ns) | 1.3 | 9.8 | 4.9 |
-| Splitter skew (ns) | 0.02 | 0.03 | 0.02 |
-| Stage 1 current over the data (uA) | 2.07 | 0.65 | 3.96 |
-| Stage 2 current over the data (uA) | 0.33 | 0.01 | 1.98 |
-| Core current over the data (uA) | 2.41 | 0.67 | 5.99 |
-| Core current in the settle window (uA) | 4.19 | 1.37 | 7.95 |
-| Core power-down current (nA) | 0.18 | 0.04 | 15.5 |
-| Stage 1 input drift over the word (mV) | 0.06 | -0.06 | 0.56 |
-| Phase margin, stage 1 reset loop (deg) | 90 | 76 | 93 |
-| Phase margin, stage 2 reset loop (deg) | 101 | 88 | 97 |
+| Figure | Run | tt | slow | fast |
+|---|---|---|---|---|
+| Stage current (uA) | stage | 1.14 | 0.75 | 1.66 |
+| Trip point (mV) | stage | 276 | 338 | 214 |
+| Header V_SD (mV) | stage | 400 | 224 | 582 |
+| Stage gain | stage | 15.2 | 18.1 | 13.4 |
+| Stage 1 bandwidth into stage 2 (MHz) | stage | 6.3 | 4.3 | 8.3 |
+| Stage 2 bandwidth into the splitter (MHz) | stage | 15.2 | 11.6 | 18.6 |
+| Phase margin, stage 1 and stage 2 reset loops (deg) | stability | 106, 99 | 100, 100 | 109, 99 |
+| Noise at the detector output, 1 kHz to 2 MHz (uV) | noise | 213 | 200 | 243 |
+| Bit errors, nominal | core | 0 | 0 | 0 |
+| PWD, nominal (ns) | core | 44.4 | 44.3 | 43.3 |
+| Threshold, fraction of the step | core | 0.26 | 0.27 | 0.28 |
+| PWD, worst of 4 mismatch samples (ns) | core (core_pwd) | 46.4 | 44.8 | 45.6 |
 
-The pulse-width distortion on the RC stand-in is dominated by the stand-in itself. Its 750 kohm and about 250 fF have the same time constant for both edges, and a threshold 26% below the one level is crossed 0.33 tau into a fall but 1.3 tau into a rise. The real detector rises through its diode much faster than it falls, which the near-one threshold is meant to offset. The row "PWD of the stages and splitter alone" takes each output edge from the stage 1 input crossing its trip point.
-
-The stage bandwidth was taken from a separate AC run of one stage into an ideal 20 fF load (about the stage 1 load). It is 5.1 MHz at tt and 2.0 MHz at slow. The stage draws 2.1 uA at its trip point at tt, above the 1.5 uA planned, because the NMOS is already at its minimum width and a longer channel would cost the slow-corner bandwidth.
+The header needs V_SD above 4 U_T (86 mV at -25 C) to stay saturated, so it keeps 138 mV in hand at the slow corner. The lowest stage bandwidth is at the slow corner, because the bias current there is lowest. The reset loops keep far more than the 60 deg that row 9 of the design review asks for, so the switch conductance rule holds with room at every corner. The stage, stability and noise runs are `signoff sim signoff/askrx.toml BENCH --corner C`. The nominal core runs are `signoff sim signoff/askrx_core.toml core --corner C --samples 0 --at supply_step=0`, and the mismatch row comes from `signoff run signoff/askrx_core.toml`.
 
 ## Supply movement while ready is high
 
-The stored threshold is charge on the stage 1 input, while the trip point moves with vdd by about 0.375 V/V at tt (from the operating point at 1.19 V and 1.21 V). A rise of vdd by about 13 mV moves the trip point past the 5 mV margin of the one level, and a fall of about 39 mV moves it past the 14.6 mV margin of the zero level. This estimate ignores the small capacitive coupling from vdd into the stage 1 input and has not been checked in a transient.
+The trip point is the NMOS gate voltage at the header current, and the header keeps its V_SG because its gate filter sits on vdd. The core bench moves vdd by 50 mV at 50 mV/us from the sixth bit of the word.
+
+| Case | bit_errors | pwd_ns | threshold_frac |
+|---|---|---|---|
+| slow, 1.1 V stepping up | 0 | 51.8 | 0.28 |
+| fast, 1.3 V stepping down | 0 | 43.5 | 0.27 |
+| tt, stepping up | 0 | 49.8 | 0.27 |
+| tt, stepping down | 0 | 44.5 | 0.25 |
+
+The slow and fast cases are the project rows of signoff/askrx_core.toml, and the typical ones come from `signoff sim signoff/askrx_core.toml core --corner tt --samples 0`. Against the nominal run the threshold moves by about 0.01 of the step for a 50 mV move, which is about 0.2 mV at the stage 1 input. The first landing's stages moved their trip point by about 0.375 V/V, and an estimate from their operating point lost the one level after a rise of about 13 mV.

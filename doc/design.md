@@ -4,21 +4,27 @@ The macro is a chain of four analog blocks and a small sequencer, all in sg13_lv
 
 ## Bias
 
-askrx_bias is a weak-inversion beta multiplier with K = 8 and a 668 kohm rppd resistor, about 118 nA a branch at tt. `pbias` feeds the PMOS mirrors and `nbias` the NMOS mirrors of the detector. A slow always-on pull-up of five long PMOS in series holds a start-up node high whenever `nbias` is low, and a 6 fF capacitor from `en` kicks that node at the enable edge, so the reference cannot rest in its zero state. In power-down the core is opened at its foot by a short NMOS and every held node is tied off through a short device. We use minimum-length devices on every power-down path, because a long sg13_lv device has a lower threshold and leaks more at ff and 85 C.
+askrx_bias is a weak-inversion beta multiplier with K = 8 and a 668 kohm rppd resistor, about 118 nA a branch at tt. `pbias` feeds the PMOS mirrors of the detector and askrx_hbias in the core (a single w=1u l=4u gate), and `nbias` the NMOS mirrors of the detector. A slow always-on pull-up of five long PMOS in series holds a start-up node high whenever `nbias` is low, and a 6 fF capacitor from `en` kicks that node at the enable edge, so the reference cannot rest in its zero state. In power-down the core is opened at its foot by a short NMOS and every held node is tied off through a short device. We use minimum-length devices on every power-down path, because a long sg13_lv device has a lower threshold and leaks more at ff and 85 C.
+
+The startup bench enables the bias and the detector from zero current, with the core held in reset as their load, so `env` also charges the whole of C_B. `env` settles to 1% in 1.78 us at tt, 2.20 us at slow and 1.85 us at fast (`signoff sim signoff/askrx.toml startup --corner C`, schematic).
 
 ## Envelope detector
 
-`rf` reaches the gate-drain of a diode-connected NMOS (1 um / 2 um) through a 200 fF MIM capacitor. The diode's source is `env`, held by a PMOS gate capacitor (3 um / 2 um, in inversion because `env` stays below 0.3 V) and discharged by a 750 kohm rppd resistor R_d, for a fall time constant of about 146 ns with the 195 fF at `env`. A 100 kohm rppd resistor R_gb biases the gate from a follower. The replica branch repeats R_gb, the diode and R_d with the same devices and carries the standing current from a 1:1 mirror of `pbias`, so its lower node `env_ref` sits at the no-carrier `env` level. The follower is an NMOS-input stage with a PMOS output device that copies the replica's top node onto R_gb and supplies the extra current that flows under CW. A 100 fF filter with a PMOS pseudo-resistor sits at the follower's input. An NMOS switch shorts the filter while `settle` is high and opens it at `ready`, which leaves the follower's noise frozen as a static offset.
+`rf` reaches the gate-drain of a diode-connected NMOS (1 um / 2 um) through a 200 fF MIM capacitor. The diode's source is `env`, held by a MOS capacitor and discharged by a 750 kohm rppd resistor R_d. A 100 kohm rppd resistor R_gb biases the gate from a follower. R_gb, the diode, the hold capacitor and R_d form the leaf cell askrx_peakdet, which askrx_envdet uses twice and the core bench uses as its baseband copy of the detector, so these sizes are written once.
 
-| Figure (bench envdet, schematic) | tt | slow | fast |
+The hold capacitor is a PMOS (5 um / 5.5 um) with its gate on `env` and its well, source and drain on vss. Its fixed plate is then on vss, so a supply step no longer reaches `env`. The first landing's hold capacitor had its channel on vdd and coupled about a quarter of any supply step into `env`. With `env` between 0.1 and 0.3 V the new device sits in depletion at about a quarter of its oxide capacitance, so it is drawn 4.5 times the area of the old one for the same 74 fF. A one-off run of the envdet bench at tt with the old capacitor put back (and an earlier stage 1 as load, not kept) gave the same CW rise and step within 0.2 mV and the same edges within 4 ns.
+
+The replica branch repeats askrx_peakdet and carries the standing current from a 1:1 mirror of `pbias`, so its lower node `env_ref` sits at the no-carrier `env` level. The follower is an NMOS-input stage with a PMOS output device that copies the replica's top node onto R_gb and supplies the extra current that flows under CW. A 100 fF filter with a PMOS pseudo-resistor sits at the follower's input. An NMOS switch shorts the filter while `settle` is high and opens it at `ready`, which leaves the follower's noise frozen as a static offset.
+
+| Figure (envdet bench, schematic) | tt | slow | fast |
 |---|---|---|---|
-| `env_ref` (V) | 0.0887 | 0.0685 | 0.1124 |
-| CW rise of `env` above `env_ref` (mV) | 203.5 | 218.4 | 186.3 |
-| step between one and zero at 5% (mV) | 24.1 | 25.3 | 22.7 |
-| rise and fall time of `env`, 10 to 90% (ns) | 106 / 110 | 110 / 110 | 103 / 105 |
-| bias and detector current, no carrier (uA) | 0.96 | 0.66 | 1.37 |
+| `env_ref` (V) | 0.0885 | 0.0683 | 0.1125 |
+| CW rise of `env` above `env_ref` (mV) | 219.0 | 234.5 | 201.0 |
+| step between one and zero at 5% (mV) | 25.8 | 27.1 | 24.3 |
+| rise and fall time of `env`, 10 to 90% (ns) | 70 / 106 | 72 / 99 | 63 / 99 |
+| bias and detector current, no carrier (uA) | 0.95 | 0.65 | 1.36 |
 
-These figures come from the block bench of the bias and detector alone (a 2 kohm source into 1 pF tuned at 900 MHz, the stage 1 input as load), which is not part of the committed benches.
+These come from `signoff sim signoff/askrx.toml envdet --corner C`. benches/envdet.sp runs the bias and the detector on a 900 MHz carrier from benches/stimulus.spice (2 kohm into 1 pF tuned by a shunt inductor, 0.498 V at the pin), with stage 1 of the core and its threshold capacitors as the load after `ready`. The carrier starts at 3 us, `settle` falls at 5.5 us, and a zero of two bits follows at 8 us. The first landing's table came from an uncommitted block deck with another load. It read about 15 mV less CW rise, about 1.7 mV less step and slower rising edges (103 to 110 ns).
 
 ## Top
 
