@@ -100,3 +100,15 @@ The trip point is the NMOS gate voltage at the header current, and the header ke
 | tt, stepping down | 0 | 44.5 | 0.25 |
 
 The slow and fast cases are the project rows of signoff/askrx_core.toml, and the typical ones come from `signoff sim signoff/askrx_core.toml core --corner tt --samples 0`. Against the nominal run the threshold moves by about 0.01 of the step for a 50 mV move, which is about 0.2 mV at the stage 1 input. The first landing's stages moved their trip point by about 0.375 V/V, and an estimate from their operating point lost the one level after a rise of about 13 mV.
+
+## Core bench against the decode bench
+
+One decode run of the whole macro at tt on the carrier (`signoff sim signoff/askrx.toml decode --corner tt --samples 0 --at mod_index=0.05`, schematic, no mismatch) is the reference for the core bench.
+
+| Figure at tt, nominal | core bench | decode bench |
+|---|---|---|
+| bit_errors | 0 | 0 |
+| pwd_ns | 44.4 | 48.4 |
+| threshold_frac | 0.26 | 0.35 |
+
+The pulse-width distortion agrees within 4 ns. The stored threshold does not: on the carrier it lies 0.35 of the step below the one level, against 0.26 on the core bench, so C_B was set on a bench that reads the threshold about 0.09 low. We have not yet found which difference causes it. The candidates are the stage current (1.14 uA in the macro against about 1 uA in the core bench) and the way the real follower and bias settle around the release of stage 1. Until that is settled, the core bench is not used to set `cb_units` alone. The decode was run once, at tt only.
