@@ -34,6 +34,10 @@ xcore env env_ref data data_b rst rst_b rst rst_b ready ready_b en en_b pbias vl
 cdata data 0 10f
 cdata_b data_b 0 10f
 
+* Powered down at -25 C, some nodes float on leakage alone, and at 1.3 V the operating
+* point fails without a shunt. 1 Tohm a node adds about a picoamp to i_pd_na.
+.option rshunt=1e12
+
 .tran 1n 10u
 .save v(env) v(env_ref) i(vdd) v(en)
 

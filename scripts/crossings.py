@@ -21,14 +21,14 @@ CROSSINGS = [
     ("fast_wcs", "ff", 1.3, 85, "wcs", "fast devices with slow passives"),
 ]
 
-# configuration, bench, block it stands for
+# configuration, bench, block it stands for, extra arguments
 BENCHES = [
-    ("askrx", "startup", "bias and detector start-up"),
-    ("askrx", "envdet", "envelope detector with the carrier"),
-    ("askrx", "noise", "detector output noise through the stages"),
-    ("askrx", "stability", "stage self-bias loops and the gate-bias follower"),
-    ("askrx", "power", "whole macro powered down"),
-    ("askrx_core", "core", "core on the baseband detector, the 16-bit word"),
+    ("askrx", "startup", "bias and detector start-up", []),
+    ("askrx", "envdet", "envelope detector with the carrier", []),
+    ("askrx", "noise", "detector output noise through the stages", []),
+    ("askrx", "stability", "stage self-bias loops and the gate-bias follower", []),
+    ("askrx", "power", "whole macro powered down", []),
+    ("askrx_core", "core", "core on the baseband detector, the 16-bit word, vdd held", ["--at", "supply_step=0"]),
 ]
 
 
@@ -43,10 +43,10 @@ def crossing_config(name):
     return path
 
 
-def run(config, bench, corner):
+def run(config, bench, corner, extra):
     out = BUILD / f"{bench}-{corner}"
     command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner,
-               "--samples", "0", "--out", str(out)]
+               "--samples", "0", "--out", str(out), *extra]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (BUILD / f"{bench}-{corner}.log").write_text(result.stdout + result.stderr)
     return result
@@ -59,8 +59,10 @@ def summary(bench, corner, result):
     prefix = re.compile(rf"^{re.escape(bench)} {re.escape(corner)}\S*: (.*)$")
     for line in result.stdout.splitlines():
         match = prefix.match(line)
-        if match:
+        if match and re.search(r"\w+=[-+0-9.eE]+", match.group(1)) and "rror" not in match.group(1):
             figures = match.group(1) if not figures else figures + "; " + match.group(1)
+        elif match:
+            rows.append(match.group(1))
         elif line.startswith("row "):
             rows.append(line[4:])
     if result.returncode != 0 and not rows:
@@ -81,9 +83,9 @@ def main(argv=None):
     BUILD.mkdir(parents=True, exist_ok=True)
     configs = {name: crossing_config(name) for name in {entry[0] for entry in BENCHES}}
     benches = [entry for entry in BENCHES if not args.bench or entry[1] in args.bench]
-    jobs = [(name, bench, corner[0]) for name, bench, _ in benches for corner in CROSSINGS]
+    jobs = [(name, bench, corner[0], extra) for name, bench, _, extra in benches for corner in CROSSINGS]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda job: run(configs[job[0]], job[1], job[2]), jobs))
+        results = list(pool.map(lambda job: run(configs[job[0]], *job[1:]), jobs))
 
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
@@ -106,9 +108,9 @@ def main(argv=None):
     lines += [f"| {c[0]} | {c[1]} | {c[2]} | {c[3]} | {c[4]} | {c[5]} |" for c in CROSSINGS]
     failed = 0
     broken = 0
-    for name, bench, about in benches:
+    for name, bench, about, _ in benches:
         lines += ["", f"## {bench} ({about})", "", "| Crossing | Figures | Rows |", "|---|---|---|"]
-        for (job_name, job_bench, corner), result in zip(jobs, results):
+        for (_, job_bench, corner, _), result in zip(jobs, results):
             if job_bench != bench:
                 continue
             figures, rows = summary(bench, corner, result)
