@@ -139,3 +139,67 @@ second reading of the plan and are kept with the same columns.
      - None in the circuit. The wake bench puts ``en`` just after a falling ``clk`` edge, and the
        0.24 us is kept in the wake margin (the row's figure plus 0.24 us is still under 10 us).
      - ``wake`` row, and the Icarus testbench, which accepts either outcome.
+
+Revision 2
+----------
+
+The second revision of the plan (current-limited stages, the hold capacitor on vss, the supply-movement
+rule, the drawn core under its own configuration) was read against the same three kinds of failure. The
+rows below keep the numbering of that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R2.1
+     - The falling edge of ``en`` resets the sequencer's flops, but the reset is lost when their switched
+       rail collapses. If the reset lifts before the rail is up, the flops wake in arbitrary states and
+       can release stage 1 after one cycle or raise ``ready`` at once. The cosimulated benches have no
+       supply to show it.
+     - serious
+     - The flops' reset is ``en`` through an always-on RC (200 kohm, 100 fF) held past the rail's rise.
+       The first runs of the check also showed both reset lines pulsing low for about 1.35 ns at wake,
+       because the isolation gates followed ``en_b`` while the sequencer's outputs still read 0. The
+       isolation now follows the RC-delayed reset (doc/failure_isolation_glitch.md).
+     - ``seq_window`` and ``seq_order`` project rows on the active bench, which runs the sequencer as
+       kit cell SPICE on its switched rail, at every corner.
+   * - R2.2
+     - A core bench that drives ``env`` from a source behind R and C has one time constant on both
+       edges, which shortens every one by about 1.05 tau, 157 ns of distortion before the core adds any.
+     - serious
+     - The core bench drives the core from a baseband copy of the detector: the detector leaf
+       (askrx_peakdet: R_gb, the diode, the hold capacitor and R_d) driven from the envelope, with a
+       replica of the same leaf for ``env_ref``.
+     - ``core_pwd`` row of signoff/askrx_core.toml. The core bench and the decode bench are compared at
+       tt in doc/askrx_core.md.
+   * - R2.3
+     - The carrier runs of the plan fill three waves of eight at about 17.5 CPU minutes each, so CI can't
+       hold 30 minutes.
+     - serious
+     - Both typical supply steps in one decode run, the cases that need many runs (mismatch on the core,
+       supply steps, the hold time) on the core bench without a carrier, and a faster decode run.
+     - CI wall time, printed by .ci/run and recorded in the README.
+   * - R2.4
+     - A 50 mV fall from 1.1 V at the slow corner takes the header out of saturation and moves the
+       threshold from 26% to 46% of the step, and a rise from 1.3 V leaves the kit's range.
+     - moderate
+     - Supply movement stays inside 1.1 to 1.3 V, so the slow corner steps up, the fast corner steps
+       down and the typical corner both ways. The header keeps 224 mV of V_SD at the slow corner
+       against the 86 mV that saturation needs.
+     - ``core_supply_up`` and ``core_supply_down`` project rows (with their PWD rows) on the core bench,
+       and the decode run at tt with vdd stepped both ways.
+   * - R2.5
+     - With the current fixed by a header the stage's transconductance is gm_n alone, so the stage is
+       slowest when hot, and the header and ``pbias`` noise reach the output directly.
+     - moderate
+     - Both stages sized for bandwidth at every corner, the input NMOS given area for flicker noise, a
+       long header, and ``pbias`` filtered in the core (askrx_hbias, with a filter of its own for
+       stage 1). With the bias current lower at the slow corner, the lowest stage bandwidth came out
+       at slow (4.3 MHz), not at fast.
+     - ``noise`` row at every corner, and the stage bench, whose gain and bandwidth at each corner are
+       in doc/askrx_core.md.
