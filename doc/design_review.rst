@@ -22,7 +22,7 @@ second reading of the plan and are kept with the same columns.
      - serious
      - Long stacked pseudo-resistor devices with their gates beyond their sources, for under 5 pA at
        ff and 85 C. The hold time is stated from the measured drift.
-     - Hold-time bench at the fast corner. Not built yet, listed in signoff/pending (``hold_time``).
+     - ``make hold-time`` at the fast corner, and the ``core_hold`` rows at the stated hold time.
    * - 2
      - The replica copied only the diode and R_d, while the main detector current also drops across the
        gate-bias resistor. With 0.6 uA and 100 kohm the threshold moves from 42% to 30% of the step, and
@@ -98,15 +98,18 @@ second reading of the plan and are kept with the same columns.
        holds vdd constant.
      - serious
      - The port table must state how far vdd may move while ``ready`` is high, and decode cases with a
-       step in both directions are needed, with a filtered or regulated stage supply if they fail.
-     - Not built yet, listed in signoff/pending (``supply_step``).
+       step in both directions are needed. The stages now draw a fixed current through a header, so
+       their trip point no longer follows vdd (Revision 2).
+     - Supply-step project rows on the core bench (R2.4) and the decode run at tt with vdd stepped both
+       ways.
    * - 13
      - The hold time was defined as the time for the whole margin to drain, so data that starts just
        within it meets no margin at all.
      - moderate
      - The hold time is defined as the latest end of data at which decoding and PWD still meet their
-       limits, with a fast-corner decode case that ends there.
-     - Not built yet, listed in signoff/pending (``hold_time``).
+       limits, with a fast-corner case that ends there.
+     - ``make hold-time`` (doc/hold_time.md), and the ``core_hold`` and ``core_hold_pwd`` project rows
+       on the core bench at the stated hold time.
    * - 14
      - The word starts 0001 and ``data`` is 0 while not ready, so a stage stuck at 0 until 12.5 us scores
        its first three bits right and passes a 10 us wake row.
