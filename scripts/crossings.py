@@ -43,12 +43,26 @@ def crossing_config(name):
     return path
 
 
-def run(config, bench, corner, extra):
+class Logged:
+    """A run read back from its log, as --reuse does."""
+
+    def __init__(self, text):
+        first, _, rest = text.partition("\n")
+        if not first.startswith("exit "):
+            raise SystemExit("crossings: a log without its exit line, run the bench again")
+        self.returncode = int(first.split()[1])
+        self.stdout, self.stderr = rest, ""
+
+
+def run(config, bench, corner, extra, reuse=False):
+    log = BUILD / f"{bench}-{corner}.log"
+    if reuse and log.is_file():
+        return Logged(log.read_text())
     out = BUILD / f"{bench}-{corner}"
     command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner,
                "--samples", "0", "--out", str(out), *extra]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (BUILD / f"{bench}-{corner}.log").write_text(result.stdout + result.stderr)
+    log.write_text(f"exit {result.returncode}\n" + result.stdout + result.stderr)
     return result
 
 
@@ -56,10 +70,10 @@ def summary(bench, corner, result):
     """Figures of the run and signoff's row lines, or why there are none."""
     figures = ""
     rows = []
-    prefix = re.compile(rf"^{re.escape(bench)} {re.escape(corner)}\S*: (.*)$")
+    prefix = re.compile(rf"^{re.escape(bench)} {re.escape(corner)}(?: [^:]*)?: (.*)$")
     for line in result.stdout.splitlines():
         match = prefix.match(line)
-        if match and re.search(r"\w+=[-+0-9.eE]+", match.group(1)) and "rror" not in match.group(1):
+        if match and re.search(r"\w+=[-+0-9.eE]+", match.group(1)) and not re.search(r"ngspice:|exited|Error", match.group(1)):
             figures = match.group(1) if not figures else figures + "; " + match.group(1)
         elif match:
             rows.append(match.group(1))
@@ -78,6 +92,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4, help="simulations at a time")
     parser.add_argument("--bench", action="append", help="only these benches")
     parser.add_argument("--doc", default=str(ROOT / "doc" / "crossings.md"))
+    parser.add_argument("--reuse", nargs="*", default=[], metavar="BENCH",
+                        help="read these benches' runs back from build/crossings instead of running them")
     args = parser.parse_args(argv)
 
     BUILD.mkdir(parents=True, exist_ok=True)
@@ -85,7 +101,7 @@ def main(argv=None):
     benches = [entry for entry in BENCHES if not args.bench or entry[1] in args.bench]
     jobs = [(name, bench, corner[0], extra) for name, bench, _, extra in benches for corner in CROSSINGS]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda job: run(configs[job[0]], *job[1:]), jobs))
+        results = list(pool.map(lambda job: run(configs[job[0]], *job[1:], reuse=job[1] in args.reuse), jobs))
 
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
