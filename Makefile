@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/askrx.toml
 CORNER ?= tt
 
-.PHONY: all seq test pytest signoff decode sim clean
+.PHONY: all seq test pytest signoff decode sim long-run clean
 
 all: seq
 
@@ -20,8 +20,21 @@ signoff: all
 	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	    signoff run $$config || status=1; done; exit $$status
 
+# one nominal decode run, without the mismatch samples, the 3% run or the supply step
+DECODE_NOMINAL := --samples 0 --at mod_index=0.05 --at vdd_step=0
+
 decode: all
-	signoff sim $(CONFIG) decode --corner $(CORNER)
+	signoff sim $(CONFIG) decode --corner $(CORNER) $(DECODE_NOMINAL)
+
+# the word sent WORDS times on one carrier run, outside CI: make long-run CORNER=slow
+WORDS ?= 4
+LONG_RUN := build/long_run/$(CORNER)_words$(WORDS)
+
+long-run: all
+	@mkdir -p $(LONG_RUN)
+	signoff sim $(CONFIG) decode --corner $(CORNER) $(DECODE_NOMINAL) --at words=$(WORDS) \
+		--out $(LONG_RUN)/signoff > $(LONG_RUN)/figures.txt 2>&1; \
+		status=$$?; cat $(LONG_RUN)/figures.txt; exit $$status
 
 # one bench at one corner: make sim BENCH=noise CORNER=slow
 sim: all

@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 BIT_S = 1.0 / 450e3
+RIPPLE_WINDOW_S = 20e-9
 
 
 class WaveformError(Exception):
@@ -61,6 +62,13 @@ def crossings(time, value, level):
 
 def sample(time, value, at):
     return np.interp(at, time, value)
+
+
+def mean_around(time, value, at, window):
+    """Mean of the linearly interpolated value over a window centred on each time."""
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(time))))
+    at = np.asarray(at, dtype=float)
+    return (np.interp(at + 0.5 * window, time, area) - np.interp(at - 0.5 * window, time, area)) / window
 
 
 def frame_bits(wave, bit_s):
@@ -153,14 +161,17 @@ def threshold_fraction(wave, bits, centres, level):
     released = edges[direction < 0]
     if released.size == 0:
         raise WaveformError("stage 1 is never released")
-    trip = sample(time, stage_input, released[-1] - 20e-9)
+    # The stage 1 input carries about 8 mV of carrier ripple against a 25 mV step, so each
+    # level is the mean over 20 ns. That is 18 carrier cycles and two periods of the 100 MHz
+    # alias that 1 ns or 5 ns samples make of the 900 MHz ripple.
+    trip = float(mean_around(time, stage_input, released[-1] - 20e-9, RIPPLE_WINDOW_S))
     steady = [i for i in range(1, bits.size - 1) if bits[i - 1] == bits[i] == bits[i + 1]]
     ones = [centres[i] for i in steady if bits[i]]
     zeros = [centres[i] for i in steady if not bits[i]]
     if not ones or not zeros:
         raise WaveformError("the word has no steady one and zero to measure the threshold")
-    one = float(np.median(sample(time, stage_input, ones)))
-    zero = float(np.median(sample(time, stage_input, zeros)))
+    one = float(np.median(mean_around(time, stage_input, ones, RIPPLE_WINDOW_S)))
+    zero = float(np.median(mean_around(time, stage_input, zeros, RIPPLE_WINDOW_S)))
     if one == zero:
         raise WaveformError("the stage 1 input does not move between one and zero")
     return (one - trip) / (one - zero)

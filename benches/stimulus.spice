@@ -2,15 +2,32 @@
 * needs: t_en, an envelope node amplitude, nodes rf en clk sc0..sc3 vdd
 
 .param bit={1/450k} ramp=50n f_carrier=900meg
-* The inductor also tunes out about 25 fF of detector input. The source is set 14% above
-* 0.5 V so that the pin sees 0.5 V on CW with the macro connected. It makes up for the drop
-* of the rectified current in the antenna resistance and for trap integration at a 100 ps
-* step, which moves the ideal tank's resonance by about 3%. decode prints the pin amplitude.
-.param c_harvester=1p c_tuned=1.025p l_harvester={1/(39.4784176*f_carrier*f_carrier*c_tuned)}
-.param source_gain=1.14
+
+* harvester tank
+* A deck that sets its own maximum step must give it here as step_cap. Trap integration at
+* a fixed step h tunes the ideal tank to (2/h) atan(w h/2), 2.6% low at 100 ps and 9% low at
+* 200 ps, so the inductor is pre-warped to resonate at the carrier at that step. It also
+* tunes out about 25 fF of detector input.
+.param step_cap=100p
+.param c_harvester=1p c_tuned=1.025p
+.param w_tuned={2/step_cap*tan(3.14159265358979*f_carrier*step_cap)}
+.param l_harvester={1/(w_tuned*w_tuned*c_tuned)}
+
+* The source is set 2.7% above 0.5 V for the drop of the rectified current in the antenna
+* resistance, so that the pin sees 0.5 V on CW at tt at a 100, 150 or 175 ps cap. A 200 ps
+* cap would need 6% more. decode prints the pin amplitude.
+.param source_gain=1.027
 
 * supply
+* With vdd_step set, vdd moves by that much at 50 mV/us from t_vdd_down and back from
+* t_vdd_up. Otherwise the source stays plain, so the other runs get no extra breakpoints.
+.param vdd_step=0 t_vdd_down=0 t_vdd_up=0 t_vdd_ramp={abs(vdd_step)/50k}
+.if (vdd_step == 0)
 Vsupply vdd 0 {vdd}
+.else
+Vsupply vdd 0 pwl(0 {vdd} {t_vdd_down} {vdd} {t_vdd_down+t_vdd_ramp} {vdd-vdd_step}
++ {t_vdd_up} {vdd-vdd_step} {t_vdd_up+t_vdd_ramp} {vdd})
+.endif
 
 * settle_cycles = 7
 Rsc0 sc0 vdd 1k
@@ -29,10 +46,16 @@ Renable enable_source en 1k
 * carrier
 * Trap, not gear, because gear damps the ideal tank by about 7% at a 50 ps step. KLU and
 * reltol 1e-3 cut the run time by four. ngspice drops trtol to 1 once an XSPICE bridge is in
-* the deck, which rejects about a third of the steps on the carrier, so xtrtol puts it back.
+* the deck, which rejects about a third of the steps on the carrier. xtrtol=15 keeps the
+* step at a 150 ps cap, where 7 still rejects a fifth of the steps.
 * At -25 C some powered-down nodes float on leakage alone and the operating point fails
 * without a 1 Tohm shunt on every node.
-.option method=trap reltol=1e-3 klu xtrtol=7 rshunt=1e12
+* ngspice with XSPICE merges breakpoints only within 1e-10 times the step cap, a few units
+* in the last place of the time after some tens of microseconds. Two sources that break at
+* the same nominal time (a clock edge and a data edge) then leave the solver stepping by
+* less than the time resolution, and the run can stop. minbreak=1e-14 merges them
+* (doc/failure_long_run.md).
+.option method=trap reltol=1e-3 klu xtrtol=15 rshunt=1e12 minbreak=1e-14
 Bcarrier antenna 0 V = source_gain*v(amplitude)*sin(2*pi*f_carrier*time)
 Rantenna antenna rf 2k
 Charvester rf 0 {c_harvester}

@@ -5,6 +5,7 @@ askrx wake: enable at the worst synchroniser phase, stage inputs from a rail, da
 .include $ROOT/benches/stimulus.spice
 
 .param mod_index=0.05 x_start=0
+.param step_cap=150p
 .param t_en=0.26u t_frame=6.0u
 .param t_stop={t_frame + 4*bit + 0.5u}
 
@@ -21,7 +22,7 @@ X1 rf en clk sc0 sc1 sc2 sc3 data data_b ready vdd 0 askrx_top
 * self-biased nodes start from a rail
 .ic v(x1.xcore.in1)={x_start*vdd} v(x1.xcore.in2)={x_start*vdd}
 
-.tran 5n {t_stop} 0 100p
+.tran 5n {t_stop} 0 {step_cap}
 .control
 save v(vdd) v(en) v(frame) v(tx) v(data) v(data_b)
 run

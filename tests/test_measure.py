@@ -155,6 +155,15 @@ def test_threshold_fraction_known_answer():
     assert below["threshold_frac"] == pytest.approx(0.5, abs=1e-3)
 
 
+def test_threshold_fraction_ignores_carrier_ripple():
+    # 8 mV peak to peak at 900 MHz on a 20 mV step; one sample a level would read 0.11 to 0.22
+    for phase in (0.0, 1.0, 2.5):
+        wave = make_wave(trip=0.6, one=0.605, zero=0.585)
+        ripple = 0.004 * np.sin(2 * np.pi * 900e6 * wave["time"] + phase)
+        wave["stage1_in"] = wave["stage1_in"] + ripple
+        assert measure.measure(wave, "decode")["threshold_frac"] == pytest.approx(0.25, abs=0.005)
+
+
 def test_threshold_above_the_one_level_is_negative():
     figures = measure.measure(make_wave(trip=0.61, one=0.605, zero=0.585), "decode")
     assert figures["threshold_frac"] == pytest.approx(-0.25, abs=1e-3)
