@@ -35,6 +35,10 @@ The figures below come from the schematic (every block as transistors with estim
 | bias start-up to 1% (3 us) | 1.35 us | 1.39 us | 1.18 us | |
 | sequencer testbench failures and unknown outputs (0) | 0 and 0 | | | |
 
+The threshold fractions above were read from single samples of the stage 1 input, which carries about 8 mV of carrier ripple. measure.py now averages each level over 20 ns, and the first landing's decode deck, run again at tt in `signoff sim` at commit e380c32, then reads 0.257 instead of 0.290 (doc/failure_step_cap.md). The carrier benches have since moved to a 150 ps step with a tank pre-warped for it, and one decode run at tt with the committed decks gives 0 bit errors, 60.4 ns and 0.262 at 0.500 V at the pin (`make decode`, schematic).
+
+The row decode_supply_step steps vdd down 50 mV at 50 mV/us on CW after `ready` and back up during the word. Its one run at tt (`signoff sim signoff/askrx.toml decode --corner tt --samples 0 --at mod_index=0.05 --at vdd_step=0.05`, schematic) decoded the word without error, with a pulse-width distortion of 244 ns.
+
 The model rows, the sequencer's flow rows, the core layout and the planted faults are not built yet, and signoff/pending lists them with everything else that is open. The stretch row at a 3% index decoded the word without error at tt, slow and fast in the same run. That whole CI run took 46 minutes on 8 cores (2749 s, printed by .ci/run), most of it in the 21 decode runs of about 18 minutes each, eight at a time. Its verdict was SIGNOFF FAIL on the pwd row alone, from the measure.py fault described above.
 
 
@@ -42,7 +46,7 @@ The model rows, the sequencer's flow rows, the core layout and the planted fault
 
 | Bench | Deck | What it runs | Figures |
 |---|---|---|---|
-| decode | benches/decode.sp | en just after a falling clk edge, wake on CW, the word 0001 0000 1110 1111 at 450 kb/s | bit_errors, pwd_ns, t_first_bit_us, threshold_frac, rf_amp_v |
+| decode | benches/decode.sp | en just after a falling clk edge, wake on CW, the word 0001 0000 1110 1111 at 450 kb/s; `words` repeats it, `vdd_step` steps vdd | bit_errors, pwd_ns, t_first_bit_us, threshold_frac, rf_amp_v |
 | wake | benches/wake.sp | the same wake with both stage inputs from either rail (x_start), then 1010 | t_first_bit_us |
 | power | benches/power.sp | whole macro powered down, sequencer in transistors, clk running, 3 us | i_pd_na |
 | active | benches/active.sp | whole macro in transistors through wake and 3 us of data | i_active_ua, the larger of the settle and data averages |
@@ -51,13 +55,14 @@ The model rows, the sequencer's flow rows, the core layout and the planted fault
 | startup | benches/startup.sp | bias and detector enabled from zero current, no carrier | t_bias_us |
 | seq_bench | benches/seq_tb.sv | Icarus testbench of the sequencer, RTL and synthesised netlist | failures, unknown_outputs |
 
-Every carrier bench drives `rf` from a 900 MHz sine through 2 kohm into 1 pF tuned by a shunt inductor, with 50 ns envelope edges, and clocks the sequencer at 2 MHz through 1 kohm with 0.5 ns edges. benches/measure.py takes bit errors, pulse-width distortion, the wake time and the stored threshold from the waveform that decode and wake write. A bit is scored on both outputs at its centre plus the median output delay. The pulse-width distortion is the largest error of any pulse against its whole number of bit times, on either output, plus the largest skew between `data` and `data_b` edges. The wake time runs from the `en` edge to the first scored bit after which every bit is right.
+Every carrier bench drives `rf` from a 900 MHz sine through 2 kohm into 1 pF tuned by a shunt inductor, with 50 ns envelope edges, and clocks the sequencer at 2 MHz through 1 kohm with 0.5 ns edges. decode and wake integrate with a 150 ps step cap, and the inductor is pre-warped so that trap integration at that cap keeps the tank on the carrier (doc/failure_step_cap.md). benches/measure.py takes bit errors, pulse-width distortion, the wake time and the stored threshold from the waveform that decode and wake write. A bit is scored on both outputs at its centre plus the median output delay. The pulse-width distortion is the largest error of any pulse against its whole number of bit times, on either output, plus the largest skew between `data` and `data_b` edges. The wake time runs from the `en` edge to the first scored bit after which every bit is right.
 
 ## Commands
 
 | What | Command |
 |---|---|
-| decode bench at the typical corner | `make decode` |
+| one decode run at the typical corner, without mismatch samples, the 3% run or the supply step | `make decode` |
+| the word sent four times on one carrier run, outside CI (doc/failure_long_run.md) | `make long-run CORNER=slow` |
 | tests (pytest, then `signoff run` on every configuration in signoff/) | `make test` |
 
 Both build everything they need from source. `make sim BENCH=noise CORNER=slow` runs one bench at one corner. CI runs `.ci/run`, which installs what it uses and then calls `make test`.
@@ -77,7 +82,7 @@ The project needs `signoff`, the sign-off tool installed on this machine, with n
 | ready | out | high once the threshold is set |
 | vdd, vss | supply | 1.1 to 1.3 V |
 
-`en` must be low while vdd ramps and for two `clk` cycles after. The reader must hold CW from before `en` rises until `ready` is high, and data may start once `ready` is high. How long the stored threshold holds, and how far vdd may move while `ready` is high, are not characterised yet (signoff/pending).
+`en` must be low while vdd ramps and for two `clk` cycles after. The reader must hold CW from before `en` rises until `ready` is high, and data may start once `ready` is high. How long the stored threshold holds is not characterised yet, and a vdd step of 50 mV while `ready` is high is checked at tt only (signoff/pending).
 
 ## Layout of the repository
 
