@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/askrx.toml
 CORNER ?= tt
 
-.PHONY: all seq test pytest signoff decode sim long-run crossings hold-time clean
+.PHONY: all seq test pytest signoff decode sim long-run crossings hold-time wake-codes clean
 
 all: seq
 
@@ -43,6 +43,10 @@ sim: all
 # each block's shortest bench at the crossings of the ranges, outside CI: writes doc/crossings.md
 crossings: all
 	$(PYTHON) scripts/crossings.py
+
+# wake at both ends of the legal settle_cycles range, outside CI: writes doc/wake_codes.md
+wake-codes: all
+	$(PYTHON) scripts/wake_codes.py
 
 # CW wait after ready stepped on the core bench at the fast corner, outside CI: writes doc/hold_time.md
 hold-time: all

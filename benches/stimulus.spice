@@ -29,11 +29,16 @@ Vsupply vdd 0 pwl(0 {vdd} {t_vdd_down} {vdd} {t_vdd_down+t_vdd_ramp} {vdd-vdd_st
 + {t_vdd_up} {vdd-vdd_step} {t_vdd_up+t_vdd_ramp} {vdd})
 .endif
 
-* settle_cycles = 7
-Rsc0 sc0 vdd 1k
-Rsc1 sc1 vdd 1k
-Rsc2 sc2 vdd 1k
-Rsc3 sc3 0 1k
+* settle_cycles pins, each tied to vdd or vss through 1 kohm by its bit of settle_code
+.param settle_code=7
+Esc0 sc0_tie 0 vdd 0 {floor(settle_code) - 2*floor(settle_code/2)}
+Esc1 sc1_tie 0 vdd 0 {floor(settle_code/2) - 2*floor(settle_code/4)}
+Esc2 sc2_tie 0 vdd 0 {floor(settle_code/4) - 2*floor(settle_code/8)}
+Esc3 sc3_tie 0 vdd 0 {floor(settle_code/8) - 2*floor(settle_code/16)}
+Rsc0 sc0_tie sc0 1k
+Rsc1 sc1_tie sc1 1k
+Rsc2 sc2_tie sc2 1k
+Rsc3 sc3_tie sc3 1k
 
 * tag clock, 2 MHz through 1 kohm with 0.5 ns edges
 Vclock clock_source 0 pulse(0 {vdd} 0 0.5n 0.5n {t_clock/2-0.5n} {t_clock})

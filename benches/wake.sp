@@ -6,7 +6,8 @@ askrx wake: enable at the worst synchroniser phase, stage inputs from a rail, da
 
 .param mod_index=0.05 x_start=0
 .param step_cap=150p
-.param t_en=0.26u t_frame=6.0u
+.param t_en=0.26u
+.param t_frame={(settle_code + 5)*t_clock}
 .param t_stop={t_frame + 4*bit + 0.5u}
 
 * 1010, sent as soon as ready is up
@@ -22,10 +23,14 @@ X1 rf en clk sc0 sc1 sc2 sc3 data data_b ready vdd 0 askrx_top
 * self-biased nodes start from a rail
 .ic v(x1.xcore.in1)={x_start*vdd} v(x1.xcore.in2)={x_start*vdd}
 
+.csparam code={settle_code}
+
 .tran 5n {t_stop} 0 {step_cap}
 .control
 save v(vdd) v(en) v(frame) v(tx) v(data) v(data_b)
 run
+let settle_cycles = code
+print settle_cycles
 linearize v(vdd) v(en) v(frame) v(tx) v(data) v(data_b)
 set wr_singlescale
 set wr_vecnames
