@@ -16,9 +16,14 @@ test: all pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, which is printed whole when it ends.
 signoff: all
-	@status=0; for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
-	    signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; status=0; runs=""; \
+	for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > build/logs/signoff-$$name.log 2>&1 & runs="$$runs $$!:$$name"; done; \
+	for run in $$runs; do \
+	    wait $${run%%:*} || status=1; cat build/logs/signoff-$${run#*:}.log; done; exit $$status
 
 # one nominal decode run, without the mismatch samples, the 3% run or the supply step
 DECODE_NOMINAL := --samples 0 --at mod_index=0.05 --at vdd_step=0
