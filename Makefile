@@ -87,7 +87,7 @@ seq-clean:
 
 # Drawn core cells: GDS under build/layout, a picture for the docs, and our own rule check
 LAYOUT_BUILD := build/layout
-LAYOUT_CELLS := askrx_core askrx_mim askrx_splitter
+LAYOUT_CELLS := askrx_core askrx_mim
 LAYOUT_GDS := $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds)
 PYTHON_EXE ?= /opt/eda/bin/python
 
@@ -95,7 +95,9 @@ PYTHON_EXE ?= /opt/eda/bin/python
 
 layout: $(LAYOUT_GDS) doc/askrx_core_layout.png
 
-$(LAYOUT_GDS) &: layout/core.py spice/askrx_core.spice spice/askrx_splitter.spice $(wildcard spice/*.param)
+LAYOUT_NETLISTS := $(addprefix spice/,askrx_core.spice askrx_amp.spice askrx_hbias.spice askrx_splitter.spice askrx_units.spice)
+
+$(LAYOUT_GDS) &: layout/core.py $(LAYOUT_NETLISTS)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/core.py $(LAYOUT_BUILD)
 
 doc/askrx_core_layout.png: $(LAYOUT_BUILD)/askrx_core.gds layout/png.py

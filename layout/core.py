@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Drawn cells of the askrx core, built with klayout.db and the IHP SG13G2 PCells."""
+"""Drawn askrx core, built with klayout.db and the IHP SG13G2 PCells."""
+import math
 import os
 import re
 import sys
@@ -7,14 +8,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE_NETLIST = ROOT / "spice" / "askrx_core.spice"
-SPLITTER_NETLIST = ROOT / "spice" / "askrx_splitter.spice"
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
-    "via4": (66, 0), "metal4": (50, 0), "metal5": (67, 0),
+    "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
     "topvia1": (125, 0), "topmetal1": (126, 0), "topvia2": (133, 0), "topmetal2": (134, 0),
-    "boundary": (189, 0),
+    "salblock": (28, 0), "extblock": (111, 0), "boundary": (189, 0),
 }
 LABEL_DATATYPE = 25
 
@@ -114,7 +114,7 @@ def spice_lines(path):
         raise LayoutError(f"no netlist at {path}")
     lines = []
     for raw in path.read_text().splitlines():
-        text = raw.split(";")[0].strip()
+        text = raw.split(";")[0].split("$ ")[0].strip()
         if not text or text.startswith("*"):
             continue
         if text.startswith("+"):
@@ -126,25 +126,33 @@ def spice_lines(path):
     return lines
 
 
-def read_subckt(path, name):
-    """(parameter values, instance lines) of one subcircuit. .param lines of the file and of
-    the files that it includes count as well, so a count can move into a small .param file."""
-    params, body, inside = {}, None, False
+def read_netlist(path):
+    """(parameter values, {subcircuit: (ports, instance lines)}) of a file and the files it includes."""
+    params, subckts, current = {}, {}, None
     for line in spice_lines(path):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".include":
-            params.update(read_subckt((path.parent / words[1].strip("'\"")).resolve(), None)[0])
+            more_params, more_subckts = read_netlist((path.parent / words[1].strip("'\"")).resolve())
+            params.update(more_params)
+            subckts.update(more_subckts)
         elif keyword == ".param":
             params.update(assignments(" ".join(words[1:])))
-        elif keyword == ".subckt" and len(words) > 1 and words[1] == name:
-            inside, body = True, []
-            params.update(assignments(line))
+        elif keyword == ".subckt" and len(words) > 1:
+            params.update(assignments(" ".join(words[2:])))
+            current = ([word for word in words[2:] if "=" not in word], [])
+            subckts[words[1]] = current
         elif keyword == ".ends":
-            inside = False
-        elif inside:
-            body.append(line)
-    return params, body
+            current = None
+        elif current is not None:
+            current[1].append(line)
+    return params, subckts
+
+
+def read_subckt(path, name):
+    """(parameter values, instance lines) of one subcircuit, or None for the lines if it is missing."""
+    params, subckts = read_netlist(path)
+    return params, subckts[name][1] if name in subckts else None
 
 
 def assignments(text):
@@ -206,284 +214,329 @@ def mim_units(path=CORE_NETLIST):
     return {name: counts[pair] for name, pair in named.items()}, (width, length)
 
 
-def splitter_devices(path=SPLITTER_NETLIST):
-    """{name: (model, drain, gate, source, bulk, w, l, ng)} of the splitter's MOS devices."""
-    _, body = read_subckt(path, "askrx_splitter")
-    if body is None:
-        raise LayoutError(f"{path} has no subcircuit askrx_splitter")
+class Device:
+    """One transistor or resistor of the flat core. Sizes are um strings, as the PCells take them."""
+
+    def __init__(self, name, kind, nets, w, l, fingers=1):
+        self.name, self.kind, self.nets = name, kind, nets
+        self.w, self.l, self.fingers = w, l, fingers
+
+    def params(self):
+        if self.kind == "rppd":
+            return dict(w=self.w, l=self.l, b="0")
+        return dict(w=self.w, l=self.l, ng=str(self.fingers))
+
+
+MOS_KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+
+
+def um_text(meters):
+    value = round(meters * 1e6, 4)
+    return f"{value:g}u"
+
+
+def flat_core(path=CORE_NETLIST, top="askrx_core"):
+    """(ports, {name: Device}) of the core with its subcircuits expanded. Names and inner nets
+    take the instance path with dots (amp1.head_a, amp1.vp). MIM units and wire loads are left out."""
+    params, subckts = read_netlist(path)
+    if top not in subckts:
+        raise LayoutError(f"{path} has no subcircuit {top}")
+    ports, lines = subckts[top]
     devices = {}
-    for line in body:
-        words = line.split()
-        if "cparasitic" in words:
-            continue
-        if len(words) < 6 or words[0][0].lower() != "x" or words[5] not in ("sg13_lv_nmos", "sg13_lv_pmos"):
-            raise LayoutError(f"{path}: cannot draw {line}")
-        values = values_of(line, path, "w", "l")
-        if values.get("m", "1") != "1":
-            raise LayoutError(f"{path}: {words[0]} has m={values['m']}, draw its copies as instances")
-        devices[words[0][1:]] = (words[5], *words[1:5], values["w"], values["l"], values.get("ng", "1"))
-    return devices
+
+    def expand(lines, prefix, nets):
+        for line in lines:
+            words = line.split()
+            nodes = [word for word in words[1:] if "=" not in word]
+            if not words[0].lower().startswith("x") or len(nodes) < 2:
+                raise LayoutError(f"{path}: cannot draw {line}")
+            model, nodes = nodes[-1], [nets.get(node, prefix + node) for node in nodes[:-1]]
+            name = prefix + words[0][1:].lower()
+            values = assignments(" ".join(words[1:]))
+            if values.get("m", "1") != "1" and model != "cap_cmim":
+                raise LayoutError(f"{name} has m={values['m']}; draw its copies as instances")
+            if model in MOS_KINDS:
+                size = values_of(line, path, "w", "l")
+                fingers = int(spice_number(values.get("ng", "1"), params))
+                devices[name] = Device(name, MOS_KINDS[model], dict(zip("dgsb", nodes)),
+                                       um_text(spice_number(size["w"], params)),
+                                       um_text(spice_number(size["l"], params)), fingers)
+            elif model == "rppd":
+                size = values_of(line, path, "w", "l")
+                if spice_number(values.get("b", "0"), params) != 0:
+                    raise LayoutError(f"{name}: only unbent rppd is drawn")
+                devices[name] = Device(name, "rppd", dict(zip("abs", nodes)),
+                                       um_text(spice_number(size["w"], params)),
+                                       um_text(spice_number(size["l"], params)))
+            elif model in ("cap_cmim", "cparasitic"):
+                continue
+            elif model in subckts:
+                inner_ports, inner_lines = subckts[model]
+                if len(inner_ports) != len(nodes):
+                    raise LayoutError(f"{name}: {len(nodes)} nodes for the {len(inner_ports)} ports of {model}")
+                expand(inner_lines, name + ".", dict(zip(inner_ports, nodes)))
+            else:
+                raise LayoutError(f"{path}: no way to draw {model} ({name})")
+
+    expand(lines, "", {port: port for port in ports})
+    return ports, devices
 
 
-# Phase splitter
+# Placement
+#
+# Rows from the top of the transistor area down. P rows sit in an NWell inside an N+ ring on
+# vdd, N rows inside a P+ ring on vss. gate_side says which channel of the row takes the
+# gates; sources and drains go to the other one. A "dummy:NAME" entry is one finger of NAME's
+# length and finger width with every terminal on the ring's rail.
 
-SPLITTER_COLUMNS = [
-    # P device, N device, terminal on the left of each, mirrored
-    ("dp", "dn", ("d", "d"), False),
-    ("tp", "tn", ("s", "s"), False),
-    ("gp1", "gn2", ("s", "s"), False),
-    ("gp2", "gn1", ("s", "s"), False),
-    ("ip", "in", ("s", "s"), False),
-    ("np1", "nn1", ("d", "d"), False),
-    ("np2", "nn2", ("s", "d"), False),
-    ("up", "un", ("s", "s"), True),
-    ("ep", "en", ("s", "s"), True),
+ROWS = [
+    ("headers", "pmos", "top", [
+        "dummy:amp1.head_a", "amp1.head_a", "amp2.head_a", "amp2.head_b", "amp1.head_b", "dummy:amp1.head_b"]),
+    ("stage_p", "pmos", "bottom", [
+        "amp1.snh", "amp1.sp2", "amp1.pr2", "amp1.sp1", "amp1.pr1",
+        "dummy:amp1.mp_a", "amp1.mp_a", "amp2.mp_a", "amp2.mp_b", "amp1.mp_b", "dummy:amp1.mp_b",
+        "amp2.pr1", "amp2.sp1", "amp2.pr2", "amp2.sp2", "amp2.snh"]),
+    ("stage_n", "nmos", "top", [
+        "amp1.foot", "amp1.clamp", "amp1.spl", "amp1.sn2", "amp1.sn1",
+        "dummy:amp1.mn_a", "amp1.mn_a", "amp2.mn_a", "amp2.mn_b", "amp1.mn_b", "dummy:amp1.mn_b",
+        "amp2.sn1", "amp2.sn2", "amp2.spl", "amp2.clamp", "amp2.foot"]),
+    ("bias_n", "nmos", "bottom", [
+        "d1n", "d2n", "rn", "en",
+        "hbias.foot", "hbias.nd", "hbias.nm",
+        "split.dn", "split.tn", "split.gn2", "split.gn1", "split.in", "split.nn1", "split.nn2", "split.un", "split.en"]),
+    ("bias_p", "pmos", "top", [
+        "d1p", "d2p", "rp", "ep",
+        "hbias.copy", "hbias.pd", "hbias.c1", "hbias.c2",
+        "split.dp", "split.tp", "split.gp1", "split.gp2", "split.gh", "split.ip", "split.np1", "split.np2",
+        "split.up", "split.ep"]),
 ]
-PIN_NETS = ("data", "data_b")
-RAIL_NETS = {"N": "vss", "P": "vdd"}
+RING_NET = {"nmos": "vss", "pmos": "vdd"}
 
-GAP = um(0.6)            # activ to activ between columns
-CHANNEL = um(1.6)        # N activ bottom to P activ bottom
-TRACK_PITCH = um(0.42)
-FIRST_TRACK = um(0.45)   # activ edge to the nearest track
-RAIL_SPACE = um(0.3)
-GATE_CONTACT = um(0.33)  # activ edge to the gate contact centre
-JOG = um(0.5)
+# Stage 1 inputs: their tracks get a rail line on each side, and no other column comes closer
+# than ISOLATION. 1 fF from a full swing moves such a node by about 4 mV.
+QUIET_NETS = ("in1",)
+
+DEVICE_GAP = um(0.6)       # activ to activ in a row
+GATE_CONTACT = um(0.33)    # activ edge to the gate contact centre
+GATE_PAD = um(0.30)        # poly round the gate contact
+GATE_METAL = um(0.26)
+CONTACT = um(0.16)
+STUB = um(0.16)            # Metal1 from a terminal to its track
 VIA = um(0.19)
 VIA1_PAD = um(0.29)
-STACK_PAD = um(0.39)
-GATE_METAL = um(0.26)
-WIRE = um(0.2)
-END = um(0.145)          # wire end beyond a via centre
+STACK_PAD = um(0.40)       # Metal2 under a lone Via2, large enough for M2.d
+WIRE = um(0.2)             # Metal2 tracks and Metal3 columns
+TRACK_PITCH = um(0.42)
+TRACK_GAP = um(0.3)        # end to end on one track line
+END = um(0.145)            # wire end beyond a via centre
+FIRST_SD_TRACK = um(0.5)   # activ edge to the first source and drain track
+FIRST_GATE_TRACK = um(0.3)  # gate pad edge to the first gate track
+COLUMN_PITCH = um(0.6)
+ISOLATION = um(2.0)
+RING_BAND = um(0.42)       # ring activ
+RING_METAL = um(0.30)      # exactly 0.3 um, so the ring is no wide line for M1.e
+RING_CLEAR_X = um(1.0)     # device activ to the ring's inner edge
+RING_CLEAR_Y = um(0.5)     # outermost track to the ring's inner edge
+WELL_MARGIN = um(0.4)
+ROW_GAP = um(2.0)          # ring to ring, room for the NWell margin and NW.b
+PORT_DROP = um(2.0)        # columns of ports end this far below the lowest ring
 
 
-class Splitter:
-    def __init__(self, drawing):
-        self.drawing = drawing
-        self.db = drawing.db
-        self.devices = splitter_devices()
-        placed = {name for column in SPLITTER_COLUMNS for name in column[:2]}
-        if placed != set(self.devices):
-            raise LayoutError(f"the splitter's placement and netlist differ in {sorted(placed ^ set(self.devices))}")
-        self.cell = drawing.layout.create_cell("askrx_splitter")
+class Row:
+    """One row of devices in its own cell, drawn with sources and drains down and gates up.
+    Rows whose gates face down are placed mirrored."""
+
+    def __init__(self, drawing, name, kind, gate_side, entries, devices):
+        self.drawing, self.db = drawing, drawing.db
+        self.name, self.kind, self.gate_side = name, kind, gate_side
+        self.rail = RING_NET[kind]
+        self.cell = drawing.layout.create_cell(f"row_{name}")
         self.shapes = Shapes(drawing, self.cell)
-        self.access = {"N": {}, "P": {}}   # zone: net: [(x, strip box)]
-        self.metal3 = {}                   # net: x of its Metal3 line
-        self.metal3_ends = {}              # net: [y of its via2s]
-        self.rail_lines = []               # Metal3 from a pass gate to a rail: (x, y0, y1)
-        self.labels = []
-
-    def draw(self):
-        self.place_devices()
-        self.plan_metal3()
-        self.tracks = {zone: self.track_plan(zone) for zone in ("N", "P")}
-        self.draw_wells_and_rails()
-        self.draw_gates()
-        self.draw_tracks()
-        self.draw_metal3()
-        self.draw_labels()
-        return self.cell
-
-    # Devices
-
-    def device_cell(self, name):
-        model, _, _, _, _, width, length, fingers = self.devices[name]
-        return self.drawing.pcell("pmos" if model.endswith("pmos") else "nmos", w=width, l=length, ng=fingers)
-
-    def geometry(self, cell, trans):
-        d = self.drawing
-        activ = d.region(cell, "activ").transformed(trans)
-        poly = d.region(cell, "poly").transformed(trans)
-        strips = sorted((p.bbox() for p in d.region(cell, "metal1").transformed(trans).each()), key=lambda box: box.left)
-        if len(strips) != 2:
-            raise LayoutError(f"{cell.name}: expected two source/drain strips, found {len(strips)}")
-        return {"activ": activ.bbox(), "gate": (poly & activ).bbox(), "poly": poly.bbox(), "strips": strips}
-
-    def place_devices(self):
-        self.y_n, self.y_p = 0, CHANNEL
-        self.columns, previous_right = [], None
-        for p_name, n_name, left_terminals, mirrored in SPLITTER_COLUMNS:
-            rotation = 2 if mirrored else 0
-            at_origin = {name: self.geometry(self.device_cell(name), self.db.Trans(rotation, mirrored, 0, 0))
-                         for name in (p_name, n_name)}
-            left_extent = max(g["gate"].center().x - g["activ"].left for g in at_origin.values())
-            right_extent = max(g["activ"].right - g["gate"].center().x for g in at_origin.values())
-            x = left_extent if previous_right is None else previous_right + GAP + left_extent
-            previous_right = x + right_extent
-
-            column = {"x": x, "left": x - left_extent, "right": previous_right, "p": p_name, "n": n_name, "shape": {}}
-            for name, zone, left in ((p_name, "P", left_terminals[0]), (n_name, "N", left_terminals[1])):
-                row_y = self.y_p if zone == "P" else self.y_n
-                dx = x - at_origin[name]["gate"].center().x
-                dy = row_y - at_origin[name]["activ"].bottom
-                trans = self.shapes.place(self.device_cell(name), dx, dy, mirror=mirrored, rotation=rotation)
-                shape = self.geometry(self.device_cell(name), trans)
-                column["shape"][name] = shape
-
-                _, drain, _, source, _, _, _, _ = self.devices[name]
-                nets = (drain, source) if left == "d" else (source, drain)
-                for strip, net in zip(shape["strips"], nets):
-                    self.access[zone].setdefault(net, []).append((strip.center().x, strip))
-            self.columns.append(column)
-
-        self.p_top = max(column["shape"][column["p"]]["activ"].top for column in self.columns)
-        self.pin_x = {PIN_NETS[0]: self.columns[0]["left"] - GAP - WIRE,
-                      PIN_NETS[1]: self.columns[-1]["right"] + GAP + WIRE}
-        self.x0 = self.pin_x[PIN_NETS[0]] - um(0.8)
-        self.x1 = self.pin_x[PIN_NETS[1]] + um(0.8)
-
-    def gate_nets(self, column):
-        return self.devices[column["p"]][2], self.devices[column["n"]][2]
-
-    def plan_metal3(self):
-        self.metal3.update(self.pin_x)
-        for column in self.columns:
-            p_gate, n_gate = self.gate_nets(column)
-            if p_gate == n_gate and any(p_gate in self.access[zone] for zone in ("N", "P")):
-                if p_gate in self.metal3:
-                    raise LayoutError(f"{p_gate} drives two gate columns")
-                self.metal3[p_gate] = column["x"]
-
-    # Metal2 tracks beside the rails
-
-    def track_plan(self, zone):
-        """Left-edge packing of each net's span onto tracks, the nearest to the row first."""
-        spans = []
-        for net, found in self.access[zone].items():
-            if net == RAIL_NETS[zone]:
-                continue
-            xs = [x for x, _ in found] + ([self.metal3[net]] if net in self.metal3 else [])
-            if len(xs) < 2:
-                raise LayoutError(f"the splitter's net {net} ends at one terminal")
-            spans.append((min(xs) - END, max(xs) + END, net))
-        tracks = []
-        for left, right, net in sorted(spans):
-            for track in tracks:
-                if track[-1][1] + um(0.25) <= left:
-                    track.append((left, right, net))
-                    break
+        self.entries = []
+        for entry in entries:
+            if entry.startswith("dummy:"):
+                model = devices[entry[6:]]
+                finger_width = spice_micron(model.w) / model.fingers
+                device = Device(entry, kind, {terminal: self.rail for terminal in "dgsb"},
+                                um_text(finger_width * 1e-6), model.l)
             else:
-                tracks.append([(left, right, net)])
-        return tracks
+                if entry not in devices:
+                    raise LayoutError(f"the row {name} places {entry}, which is not in the netlist")
+                device = devices[entry]
+            if device.kind != kind:
+                raise LayoutError(f"{device.name} is a {device.kind} in the {kind} row {name}")
+            if device.nets["b"] != self.rail:
+                raise LayoutError(f"{device.name} has its bulk on {device.nets['b']}, not on {self.rail}")
+            self.entries.append(device)
+        # channel: [(x, net, y of the terminal's Metal1 end)]
+        self.terminals = {"sd": [], "gate": []}
 
-    def track_y(self, zone, number):
-        if zone == "N":
-            return self.y_n - FIRST_TRACK - TRACK_PITCH * number
-        return self.p_top + FIRST_TRACK + TRACK_PITCH * number
+    def place(self):
+        x = 0
+        self.device_boxes = []
+        for device in self.entries:
+            cell = self.drawing.pcell(self.kind, **device.params())
+            activ = self.drawing.region(cell, "activ").bbox()
+            dx = x - activ.left
+            self.shapes.place(cell, dx, -activ.bottom)
+            trans = self.db.Trans(dx, -activ.bottom)
+            activ = activ.transformed(trans)
+            self.device_boxes.append(activ)
+            self.draw_terminals(device, cell, trans, activ)
+            x = activ.right + DEVICE_GAP
+        self.width = x - DEVICE_GAP
+        self.top = max(box.top for box in self.device_boxes)
 
-    # Wells, implant, rails and ties
+    def draw_terminals(self, device, cell, trans, activ):
+        d, s = self.drawing, self.shapes
+        strips = sorted((p.bbox().transformed(trans) for p in d.region(cell, "metal1").each()),
+                        key=lambda box: box.left)
+        if len(strips) != device.fingers + 1:
+            raise LayoutError(f"{device.name}: {len(strips)} source and drain strips for {device.fingers} fingers")
+        for number, strip in enumerate(strips):
+            net = device.nets["s" if number % 2 == 0 else "d"]
+            self.terminals["sd"].append((strip.center().x, net, strip.bottom))
 
-    def draw_wells_and_rails(self):
-        s, d = self.shapes, self.drawing
-        vss_top = self.track_y("N", len(self.tracks["N"]) - 1) - VIA1_PAD // 2 - RAIL_SPACE
-        vdd_bottom = self.track_y("P", len(self.tracks["P"]) - 1) + VIA1_PAD // 2 + RAIL_SPACE
-        self.rail = {"vss": (vss_top - um(0.8), vss_top), "vdd": (vdd_bottom, vdd_bottom + um(1.3))}
-        for low, high in self.rail.values():
-            s.box("metal1", self.x0, low, self.x1, high)
+        # the fingers are joined by a poly strap above the activ, with one contact in the middle
+        poly = d.region(cell, "poly").transformed(trans)
+        fingers = sorted((p.bbox() for p in (poly & self.db.Region(activ)).each()), key=lambda box: box.left)
+        if len(fingers) != device.fingers:
+            raise LayoutError(f"{device.name}: {len(fingers)} gates for {device.fingers} fingers")
+        poly_top = poly.bbox().top
+        y = activ.top + GATE_CONTACT
+        x = fingers[len(fingers) // 2].center().x
+        s.box("poly", fingers[0].left, poly_top - um(0.01), fingers[-1].right, y + GATE_PAD // 2)
+        s.square("poly", x, y, GATE_PAD)
+        s.square("cont", x, y, CONTACT)
+        s.square("metal1", x, y, GATE_METAL)
+        self.terminals["gate"].append((x, device.nets["g"], y + GATE_METAL // 2))
 
-        length = f"{(self.x1 - self.x0 - um(0.6)) / 1000:.3f}u"
-        # the tap PCells run along y, so they are turned by 90 degrees
-        s.place(d.pcell("ptap1", w="0.5u", l=length), self.x1 - um(0.3), self.rail["vss"][0] + um(0.15), rotation=1)
-        s.place(d.pcell("ntap1", w="1u", l=length), self.x1 - um(0.3), self.rail["vdd"][0] + um(0.15), rotation=1)
+    def nets(self, channel):
+        return {net for _, net, _ in self.terminals[channel]}
 
-        s.box("nwell", self.x0, self.y_p - um(0.6), self.x1, self.rail["vdd"][1] + um(0.3))
-        s.box("psd", self.x0 + um(0.3), self.y_p - um(0.3), self.x1 - um(0.3), self.p_top + um(0.3))
-        s.box("boundary", self.x0, self.rail["vss"][0], self.x1, self.rail["vdd"][1] + um(0.3))
+    # Tracks, once the columns are known
 
-    # Gates
+    def plan_tracks(self, columns):
+        """Left-edge packing of each net's span in each channel. columns: {channel: {net: [x]}} in row x."""
+        self.ring_x = (-RING_CLEAR_X - RING_BAND // 2, self.width + RING_CLEAR_X + RING_BAND // 2)
+        self.lines = {}
+        for channel in ("sd", "gate"):
+            reach = {}
+            for x, net, _ in self.terminals[channel]:
+                reach.setdefault(net, []).append(x)
+            for net, xs in columns.get(channel, {}).items():
+                reach.setdefault(net, []).extend(xs)
+            if self.rail in reach:
+                reach[self.rail] += list(self.ring_x)
 
-    def gate_pad(self, x, y_contact, poly_box, upwards):
+            spans = []
+            for net, xs in reach.items():
+                if len(xs) < 2 and net not in columns.get(channel, {}):
+                    raise LayoutError(f"the net {net} ends at one terminal in the {channel} channel of {self.name}")
+                left, right = min(xs) - END, max(xs) + END
+                if right - left < um(0.8):
+                    right = left + um(0.8)
+                spans.append((left, right, net))
+
+            lines = []
+            for left, right, net in sorted(span for span in spans if span[2] not in QUIET_NETS):
+                for line in lines:
+                    if line[-1][1] + TRACK_GAP <= left:
+                        line.append((left, right, net))
+                        break
+                else:
+                    lines.append([(left, right, net)])
+            # a quiet net takes the outer lines, between two lines of the ring's rail
+            shield = (self.ring_x[0] - END, self.ring_x[1] + END, self.rail)
+            for left, right, net in spans:
+                if net in QUIET_NETS:
+                    lines += [[shield], [(left, right, net)], [shield]]
+            self.lines[channel] = lines
+
+    def line_y(self, channel, number):
+        if channel == "sd":
+            return -FIRST_SD_TRACK - TRACK_PITCH * number
+        base = max(y for _, _, y in self.terminals["gate"]) + FIRST_GATE_TRACK + VIA1_PAD // 2
+        return base + TRACK_PITCH * number
+
+    def frame(self):
+        """Ring inner box in the row's frame."""
+        low = self.line_y("sd", max(len(self.lines["sd"]) - 1, 0)) - END - RING_CLEAR_Y
+        high = self.line_y("gate", max(len(self.lines["gate"]) - 1, 0)) + END + RING_CLEAR_Y
+        return low, high
+
+    def extent(self):
+        """(bottom, top) of the row cell once placed, in the row's frame before any mirror."""
+        low, high = self.frame()
+        margin = RING_BAND + (WELL_MARGIN if self.kind == "pmos" else 0)
+        return low - margin, high + margin
+
+    def draw_tracks(self, columns):
+        s, joined = self.shapes, set()
+        for channel, lines in self.lines.items():
+            for number, line in enumerate(lines):
+                y = self.line_y(channel, number)
+                for left, right, net in line:
+                    s.box("metal2", left, y - WIRE // 2, right, y + WIRE // 2)
+                    for terminal in self.terminals[channel]:
+                        x, terminal_net, end = terminal
+                        if terminal_net == net and left < x < right and terminal not in joined:
+                            self.stub(channel, x, end, y)
+                            joined.add(terminal)
+                    for x in columns.get(channel, {}).get(net, []):
+                        if left < x < right:
+                            s.square("via2", x, y, VIA)
+                    if net == self.rail:
+                        for x in self.ring_x:
+                            if left < x < right:
+                                s.square("via1", x, y, VIA)
+
+    def stub(self, channel, x, end, y):
         s = self.shapes
-        if upwards:
-            s.box("poly", poly_box.left, poly_box.top - um(0.01), poly_box.right, y_contact)
+        if channel == "sd":
+            s.box("metal1", x - STUB // 2, y, x + STUB // 2, end + um(0.05))
         else:
-            s.box("poly", poly_box.left, y_contact, poly_box.right, poly_box.bottom + um(0.01))
-        s.square("poly", x, y_contact, um(0.30))
-        s.square("cont", x, y_contact, um(0.16))
-        s.square("metal1", x, y_contact, GATE_METAL)
-
-    def stack(self, x, y):
-        """Metal1 up to Metal3 at one point."""
-        s = self.shapes
+            s.box("metal1", x - STUB // 2, end - um(0.05), x + STUB // 2, y)
         s.square("metal1", x, y, VIA1_PAD)
         s.square("via1", x, y, VIA)
-        s.square("metal2", x, y, STACK_PAD)
-        s.square("via2", x, y, VIA)
 
-    def draw_gates(self):
+    def draw_ring_and_wells(self):
         s = self.shapes
-        y_n_contact = self.y_n + um(0.3) + GATE_CONTACT
-        y_p_contact = self.y_p - GATE_CONTACT
-        y_middle = (y_n_contact + y_p_contact) // 2
-        for column in self.columns:
-            x = column["x"]
-            p_gate, n_gate = self.gate_nets(column)
-            self.gate_pad(x, y_n_contact, column["shape"][column["n"]]["poly"], True)
-            self.gate_pad(x, y_p_contact, column["shape"][column["p"]]["poly"], False)
+        low, high = self.frame()
+        x0, x1 = self.ring_x[0] - RING_BAND // 2, self.ring_x[1] + RING_BAND // 2
+        y0, y1 = low - RING_BAND, high + RING_BAND
+        band = RING_BAND
+        for box in ((x0, y0, x1, y0 + band), (x0, y1 - band, x1, y1),
+                    (x0, y0, x0 + band, y1), (x1 - band, y0, x1, y1)):
+            s.box("activ", *box)
+        half = RING_METAL // 2
+        cx0, cx1, cy0, cy1 = x0 + band // 2, x1 - band // 2, y0 + band // 2, y1 - band // 2
+        for box in ((cx0 - half, cy0 - half, cx1 + half, cy0 + half), (cx0 - half, cy1 - half, cx1 + half, cy1 + half),
+                    (cx0 - half, cy0 - half, cx0 + half, cy1 + half), (cx1 - half, cy0 - half, cx1 + half, cy1 + half)):
+            s.box("metal1", *box)
+        pitch = um(0.6)
+        for x in range(cx0 + pitch, cx1 - pitch // 2, pitch):
+            s.square("cont", x, cy0, CONTACT)
+            s.square("cont", x, cy1, CONTACT)
+        for y in range(cy0 + pitch, cy1 - pitch // 2, pitch):
+            s.square("cont", cx0, y, CONTACT)
+            s.square("cont", cx1, y, CONTACT)
 
-            if p_gate == n_gate:
-                s.box("metal1", x - GATE_METAL // 2, y_n_contact, x + GATE_METAL // 2, y_p_contact)
-                if self.metal3.get(p_gate) == x:
-                    self.stack(x, y_middle)
-                    self.metal3_ends.setdefault(p_gate, []).append(y_middle)
-                else:
-                    self.labels.append(("metal1", p_gate, x, y_middle))
-                continue
+        if self.kind == "nmos":
+            margin = um(0.1)
+            for box in ((x0, y0, x1, y0 + band), (x0, y1 - band, x1, y1),
+                        (x0, y0, x0 + band, y1), (x1 - band, y0, x1, y1)):
+                s.box("psd", box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)
+        else:
+            s.box("nwell", x0 - WELL_MARGIN, y0 - WELL_MARGIN, x1 + WELL_MARGIN, y1 + WELL_MARGIN)
+            # one pSD over the whole row, as the devices' own pSD would leave gaps under pSD.b
+            s.box("psd", -um(0.18), -um(0.3), self.width + um(0.18), self.top + GATE_CONTACT + GATE_PAD)
+        self.box = (x0, y0 - (WELL_MARGIN if self.kind == "pmos" else 0),
+                    x1, y1 + (WELL_MARGIN if self.kind == "pmos" else 0))
 
-            # A pass gate: its NMOS gate is tied to vdd and its PMOS gate to vss, each on a
-            # Metal3 line of its own, so the two gate contacts move apart sideways.
-            if (n_gate, p_gate) != ("vdd", "vss"):
-                raise LayoutError(f"the gates of {column['p']} ({p_gate}) and {column['n']} ({n_gate}) cannot be joined")
-            for net, y, side in (("vdd", y_n_contact, -1), ("vss", y_p_contact, +1)):
-                x_line = x + side * JOG
-                y_rail = sum(self.rail[net]) // 2
-                s.box("metal1", x, y - GATE_METAL // 2, x_line, y + GATE_METAL // 2)
-                self.stack(x_line, y)
-                self.stack(x_line, y_rail)
-                self.rail_lines.append((x_line, y, y_rail))
 
-    # Source and drain wiring
-
-    def draw_tracks(self):
-        s = self.shapes
-        for zone, tracks in self.tracks.items():
-            for number, track in enumerate(tracks):
-                y = self.track_y(zone, number)
-                for left, right, net in track:
-                    s.box("metal2", left, y - WIRE // 2, right, y + WIRE // 2)
-                    for x, strip in self.access[zone][net]:
-                        self.strip_to(strip, y)
-                        s.square("metal1", x, y, VIA1_PAD)
-                        s.square("via1", x, y, VIA)
-                    if net in self.metal3:
-                        s.square("via2", self.metal3[net], y, VIA)
-                        self.metal3_ends.setdefault(net, []).append(y)
-            rail = RAIL_NETS[zone]
-            for _, strip in self.access[zone].get(rail, []):
-                self.strip_to(strip, self.rail[rail][1] if zone == "N" else self.rail[rail][0])
-
-    def strip_to(self, strip, y):
-        self.shapes.box("metal1", strip.left, min(y, strip.bottom), strip.right, max(y, strip.top))
-
-    def draw_metal3(self):
-        lines = [(x, min(self.metal3_ends.get(net, [0])), max(self.metal3_ends.get(net, [0])), net)
-                 for net, x in self.metal3.items()]
-        lines += [(x, min(y0, y1), max(y0, y1), "pass gate") for x, y0, y1 in self.rail_lines]
-        for x, low, high, net in lines:
-            if high - low < TRACK_PITCH:
-                raise LayoutError(f"the Metal3 line of {net} joins nothing")
-            self.shapes.box("metal3", x - WIRE // 2, low - END, x + WIRE // 2, high + END)
-
-    def draw_labels(self):
-        s = self.shapes
-        for net in PIN_NETS:
-            ends = self.metal3_ends[net]
-            s.label("metal3", net, self.metal3[net], (min(ends) + max(ends)) // 2)
-        for layer, net, x, y in self.labels:
-            s.label(layer, net, x, y)
-        for net, (low, high) in self.rail.items():
-            s.label("metal1", net, self.x0 + um(0.4), (low + high) // 2)
-
+def spice_micron(text):
+    return spice_number(text, {}) * 1e6
 
 
 # MIM array
@@ -540,6 +593,7 @@ class MimArray:
         self.cell = drawing.layout.create_cell("askrx_mim")
         self.shapes = Shapes(drawing, self.cell)
         self.unit = drawing.pcell("cmim", w="4u", l="4u")
+        self.exits = {}
 
     def draw(self):
         inner, rows, columns = mim_roles(self.units)
@@ -598,12 +652,13 @@ class MimArray:
     def draw_exits(self):
         s = self.shapes
         middle = self.columns // 2
-        exits = {   # net: (inner column, metal that leaves the array)
-            "env": (max(middle - 2, 0), "metal4"),
-            "in1": (middle - 1, "topmetal2"),
-            "ck_bot": (middle, "metal4"),
-            "out1": (self.columns - self.units["C_c"], "metal4"),
-            "in2": (self.columns - 1, "topmetal2"),
+        exits = {   # net: (column of the full grid, metal that leaves the array)
+            "vss": (0, "metal4"),
+            "env": (max(middle - 2, 0) + 1, "metal4"),
+            "in1": (middle, "topmetal2"),
+            "ck_bot": (middle + 1, "metal4"),
+            "out1": (self.columns - self.units["C_c"] + 1, "metal4"),
+            "in2": (self.columns, "topmetal2"),
         }
         used = [column for column, _ in exits.values()]
         if len(set(used)) != len(used):
@@ -612,8 +667,8 @@ class MimArray:
         stack_y = -um(2.6)
         self.port_y = stack_y - um(2.0)
         for net, (column, metal) in exits.items():
-            row = self.rows // 2 + 1 if net == "ck_bot" else 1
-            slot = (row, column + 1)
+            row = self.rows // 2 + 1 if net == "ck_bot" else 0 if net == "vss" else 1
+            slot = (row, column)
             role = self.roles[slot]
             plate_net = MIM_BOTTOM_NET[role] if metal == "metal4" else MIM_TOP_NET[role]
             if plate_net != net:
@@ -635,23 +690,258 @@ class MimArray:
                 s.square("metal5", x, stack_y, um(1.0))
                 s.square("via4", x, stack_y, um(0.19))
                 s.box("metal4", x - um(0.2), self.port_y, x + um(0.2), stack_y + um(0.25))
+            self.exits[net] = (x, self.port_y)
             s.label("metal4", net, x, self.port_y + um(0.2))
-        s.label("metal5", "vss", um(2.0), -um(0.4))
 
 
-# Core floorplan
+# Filter resistors of the header bias
 
-EXIT_CHANNEL = um(4.0)   # room under the array for the Metal4 exits to turn
+RESISTOR_PITCH = um(1.0)
+RESISTOR_GAP = um(2.0)     # between the two resistors
 
 
-def core_cell(drawing, mim, splitter):
-    cell = drawing.layout.create_cell("askrx_core")
-    shapes = Shapes(drawing, cell)
-    mim_box, splitter_box = mim.bbox(), splitter.bbox()
-    shapes.place(mim, 0, 0)
-    shapes.place(splitter, mim_box.right - splitter_box.right,
-                 mim_box.bottom - EXIT_CHANNEL - splitter_box.top)
-    return cell
+class Resistors:
+    """Each rppd of the netlist as a string of equal unbent segments, joined head to head.
+    The two strings start side by side, so their common end is one short bar."""
+
+    def __init__(self, drawing, devices, height):
+        self.drawing = drawing
+        self.resistors = sorted((device for device in devices.values() if device.kind == "rppd"),
+                                key=lambda device: device.name)
+        if len(self.resistors) != 2:
+            raise LayoutError(f"the resistor block is drawn for two rppd, the netlist has {len(self.resistors)}")
+        first, second = self.resistors
+        if first.nets["a"] != second.nets["a"] or (first.w, first.l) != (second.w, second.l):
+            raise LayoutError("the two filter resistors must share their first end and their size")
+        length = um(spice_micron(first.l))
+        count = math.ceil(length / height)
+        count += count % 2     # an even count puts both ends at the bottom
+        while length % (count * 5):
+            count += 2
+        self.count, self.segment = count, length // count
+        self.cell = drawing.layout.create_cell("askrx_filter")
+        self.shapes = Shapes(drawing, self.cell)
+        self.ends = {}
+
+    def draw(self):
+        d, s = self.drawing, self.shapes
+        first, second = self.resistors
+        unit = d.pcell("rppd", w=first.w, l=f"{self.segment / 1000:g}u", b="0")
+        heads = sorted((p.bbox() for p in d.region(unit, "metal1").each()), key=lambda box: box.bottom)
+        low, high = heads
+
+        xs = [k * RESISTOR_PITCH for k in range(self.count)]
+        offset = self.count * RESISTOR_PITCH + RESISTOR_GAP
+        xs += [offset + k * RESISTOR_PITCH for k in range(self.count)]
+        for x in xs:
+            s.place(unit, x, 0)
+
+        # First string runs right to left from its start, the second left to right.
+        for string, order in ((0, list(range(self.count - 1, -1, -1))), (1, list(range(self.count, 2 * self.count)))):
+            for step in range(self.count - 1):
+                a, b = sorted((order[step], order[step + 1]))
+                head = high if step % 2 == 0 else low
+                s.box("metal1", xs[a] + head.left, head.bottom, xs[b] + head.right, head.top)
+            far = order[-1]
+            self.ends[self.resistors[string].nets["b"]] = (xs[far] + low.center().x, low.center().y)
+        a, b = self.count - 1, self.count
+        s.box("metal1", xs[a] + low.left, low.bottom, xs[b] + low.right, low.top)
+        self.ends[first.nets["a"]] = ((xs[a] + xs[b]) // 2 + low.center().x, low.center().y)
+
+        # one salicide block and implant over the whole block, so the segments leave no narrow gaps
+        region = d.region(unit, "salblock").bbox()
+        for layer in ("salblock", "extblock", "psd"):
+            box = d.region(unit, layer).bbox()
+            s.box(layer, box.left, box.bottom, xs[-1] + box.right, box.top)
+        del region
+        for net, (x, y) in self.ends.items():
+            s.square("via1", x, y, VIA)
+            s.square("metal2", x, y, STACK_PAD)
+            s.square("via2", x, y, VIA)
+        return self.cell
+
+
+# Core
+
+EXIT_CLEAR = um(1.5)       # from the MIM exits and resistor heads to the first ring
+
+
+class Core:
+    def __init__(self, drawing):
+        self.drawing, self.db = drawing, drawing.db
+        self.ports, self.devices = flat_core()
+        placed = [entry for _, _, _, entries in ROWS for entry in entries if not entry.startswith("dummy:")]
+        transistors = {name for name, device in self.devices.items() if device.kind != "rppd"}
+        if sorted(placed) != sorted(transistors):
+            twice = sorted({name for name in placed if placed.count(name) > 1})
+            raise LayoutError(f"the rows and the netlist differ: {sorted(set(placed) ^ transistors) + twice}")
+        self.cell = drawing.layout.create_cell("askrx_core")
+        self.shapes = Shapes(drawing, self.cell)
+
+    def draw(self):
+        d = self.drawing
+        self.mim = MimArray(d)
+        mim_cell = self.mim.draw()
+        mim_box = mim_cell.bbox()
+        self.filter = Resistors(d, self.devices, mim_box.height() - um(6))
+        filter_cell = self.filter.draw()
+
+        self.rows = [Row(d, *spec, self.devices) for spec in ROWS]
+        for row in self.rows:
+            row.place()
+        self.width = max([row.width + 2 * (RING_CLEAR_X + RING_BAND + WELL_MARGIN) for row in self.rows]
+                         + [mim_box.width() + um(2) + filter_cell.bbox().width()])
+
+        # top blocks: MIM array on the left, the resistors on the right
+        self.mim_at = (-mim_box.left, -mim_box.bottom)
+        self.shapes.place(mim_cell, *self.mim_at)
+        filter_box = filter_cell.bbox()
+        self.filter_at = (self.width - filter_box.right, -filter_box.bottom + um(1))
+        self.shapes.place(filter_cell, *self.filter_at)
+        fixed = {}
+        for net, (x, _) in self.mim.exits.items():
+            fixed.setdefault(net, []).append(x + self.mim_at[0])
+        for net, (x, _) in self.filter.ends.items():
+            fixed.setdefault(net, []).append(x + self.filter_at[0])
+        self.top_y = {net: y + self.mim_at[1] + um(0.2) for net, (_, y) in self.mim.exits.items()}
+        self.top_y.update({net: y + self.filter_at[1] for net, (_, y) in self.filter.ends.items()})
+
+        for row in self.rows:
+            row.x0 = (self.width - row.width) // 2
+        self.assign_columns(fixed)
+        self.stack_rows()
+        self.draw_columns()
+        self.draw_ports()
+        box = self.cell.bbox()
+        self.shapes.box("boundary", 0, self.bottom, self.width, box.top)
+        return self.cell
+
+    # Channels are numbered from the top: each row has its upper and lower channel.
+
+    def channels(self):
+        for number, row in enumerate(self.rows):
+            upper, lower = ("gate", "sd") if row.gate_side == "top" else ("sd", "gate")
+            yield 2 * number, row, upper
+            yield 2 * number + 1, row, lower
+
+    def assign_columns(self, fixed):
+        bottom = 2 * len(self.rows)
+        presence = {}   # net: {level: [x in core]}
+        for level, row, channel in self.channels():
+            for x, net, _ in row.terminals[channel]:
+                presence.setdefault(net, {}).setdefault(level, []).append(row.x0 + x)
+        for net in self.ports:
+            presence.setdefault(net, {})[bottom] = []
+        for net in fixed:
+            presence.setdefault(net, {})[-1] = []
+
+        wanted = []
+        for net, levels in presence.items():
+            if len(levels) < 2 and net not in fixed:
+                continue
+            span = (min(levels), max(levels))
+            wanted.append((net not in fixed, net not in QUIET_NETS, -(span[1] - span[0]), net, span))
+        self.columns = []   # (x, net, (first level, last level))
+        for _, _, _, net, span in sorted(wanted):
+            levels = presence[net]
+            if net in fixed:
+                for x in fixed[net]:
+                    self.columns.append((x, net, span))
+                continue
+            xs = sorted(x for values in levels.values() for x in values)
+            target = xs[len(xs) // 2] if xs else self.width // 2
+
+            def cost(x):
+                extension = 0
+                for values in levels.values():
+                    if values:
+                        extension += max(min(values) - x, 0) + max(x - max(values), 0)
+                return extension + abs(x - target) // 10
+
+            candidates = sorted(range(COLUMN_PITCH, self.width - COLUMN_PITCH, COLUMN_PITCH // 2), key=cost)
+            for x in candidates:
+                if self.column_fits(x, net, span):
+                    self.columns.append((x, net, span))
+                    break
+            else:
+                raise LayoutError(f"no room for the column of {net}")
+
+    def column_fits(self, x, net, span):
+        for other_x, other_net, other_span in self.columns:
+            if other_span[1] < span[0] or span[1] < other_span[0]:
+                continue
+            space = ISOLATION if (net in QUIET_NETS) != (other_net in QUIET_NETS) else COLUMN_PITCH
+            if other_net == net:
+                space = COLUMN_PITCH
+            if abs(x - other_x) < space:
+                return False
+        return True
+
+    def stack_rows(self):
+        for row in self.rows:
+            per_channel = {}
+            for level, other, channel in self.channels():
+                if other is not row:
+                    continue
+                per_channel[channel] = {}
+                for x, net, span in self.columns:
+                    if span[0] <= level <= span[1] and net in row.nets(channel) | {row.rail}:
+                        per_channel[channel].setdefault(net, []).append(x - row.x0)
+            row.plan_tracks(per_channel)
+            row.column_x = per_channel
+
+        y = min(self.top_y.values()) - EXIT_CLEAR
+        for row in self.rows:
+            low, high = row.extent()
+            if row.gate_side == "top":
+                row.y = y - high
+                row.trans = self.db.Trans(0, False, row.x0, row.y)
+            else:
+                row.y = y + low
+                row.trans = self.db.Trans(0, True, row.x0, row.y)
+            y -= high - low + ROW_GAP
+            row.draw_tracks(row.column_x)
+            row.draw_ring_and_wells()
+            self.cell.insert(self.db.CellInstArray(row.cell.cell_index(), row.trans))
+        self.bottom = y + ROW_GAP - PORT_DROP
+
+    def draw_columns(self):
+        s = self.shapes
+        bottom = 2 * len(self.rows)
+        for x, net, (first, last) in self.columns:
+            ys = []
+            for level, row, channel in self.channels():
+                if not first <= level <= last:
+                    continue
+                for number, line in enumerate(row.lines[channel]):
+                    if any(item[2] == net and item[0] < x - row.x0 < item[1] for item in line):
+                        local = row.line_y(channel, number)
+                        ys.append(row.y + (-local if row.gate_side == "bottom" else local))
+            if first == -1:
+                top = self.top_y[net]
+                ys.append(top)
+                if net in self.mim.exits:
+                    s.square("via3", x, top, VIA)
+            if last == bottom:
+                ys.append(self.bottom)
+            if len(ys) < 2:
+                raise LayoutError(f"the column of {net} at x = {x / 1000:.3f} joins nothing")
+            s.box("metal3", x - WIRE // 2, min(ys) - END, x + WIRE // 2, max(ys) + END)
+        self.column_ends = {net: x for x, net, (_, last) in self.columns if last == bottom}
+
+    def draw_ports(self):
+        """Labels in the order of the .subckt line. A port that no device uses gets a stub of its own."""
+        s = self.shapes
+        for net in self.ports:
+            if net in self.column_ends:
+                x = self.column_ends[net]
+            else:
+                span = (2 * len(self.rows), 2 * len(self.rows))
+                x = next(x for x in range(COLUMN_PITCH, self.width - COLUMN_PITCH, COLUMN_PITCH)
+                         if self.column_fits(x, net, span))
+                self.columns.append((x, net, span))
+                s.box("metal3", x - WIRE // 2, self.bottom - END, x + WIRE // 2, self.bottom + um(1.0))
+            s.label("metal3", net, x, self.bottom)
 
 
 def main(argv):
@@ -662,19 +952,18 @@ def main(argv):
     try:
         db = load_kit()
         drawing = Drawing(db)
-        splitter = Splitter(drawing).draw()
-        mim = MimArray(drawing).draw()
-        core = core_cell(drawing, mim, splitter)
+        core = Core(drawing)
+        cell = core.draw()
     except LayoutError as error:
         print(f"core.py: {error}", file=sys.stderr)
         return 1
     out.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.gds2_write_timestamps = False
-    for cell in (splitter, mim, core):
-        path = out / f"{cell.name}.gds"
-        cell.write(str(path), options)
-        box = cell.dbbox()
+    for written in (core.mim.cell, cell):
+        path = out / f"{written.name}.gds"
+        written.write(str(path), options)
+        box = written.dbbox()
         print(f"wrote {path}: {box.width():.2f} x {box.height():.2f} um")
     return 0
 

@@ -2,13 +2,18 @@
 .subckt askrx_amp in out rst rst_b en pbias vdd vss
 
 * current header, ten times the bias current (2.5:1 from the local diode in askrx_hbias)
-Xhead vp pbias vdd vdd sg13_lv_pmos w=10u l=4u ng=10
+* The header and the inverter pair are each drawn as two equal halves, so the layout can set
+* the two stages in common-centroid rows.
+Xhead_a vp pbias vdd vdd sg13_lv_pmos w=5u l=4u ng=5
+Xhead_b vp pbias vdd vdd sg13_lv_pmos w=5u l=4u ng=5
 
 * inverter
 * Both devices sit in weak inversion at 1 uA, so V_GS,n + |V_GS,p| leaves the header
 * saturated at 1.1 V and -25 C. The NMOS area is for flicker noise.
-Xmp out in vp vdd sg13_lv_pmos w=1u l=0.5u ng=1
-Xmn out in vn vss sg13_lv_nmos w=2u l=1u ng=1
+Xmp_a out in vp vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
+Xmp_b out in vp vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
+Xmn_a out in vn vss sg13_lv_nmos w=1u l=1u ng=1
+Xmn_b out in vn vss sg13_lv_nmos w=1u l=1u ng=1
 Xfoot vn en vss vss sg13_lv_nmos w=1u l=0.13u ng=1   $ short, so it leaks little in power-down
 
 * output clamp
@@ -35,8 +40,4 @@ Xsp1 in rst_b sp vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
 Xsp2 sp rst_b out vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
 Xsnh sn rst vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 Xspl sp rst_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-
-* wire loads
-Xw1 vp vss cparasitic c=2f
-Xw2 vn vss cparasitic c=1f
 .ends askrx_amp

@@ -36,14 +36,4 @@ Xamp2 in2 out2 rst2 rst2_b en pbias_2 vdd vss askrx_amp
 
 * splitter, held by rst1 so that it also stays quiet while stage 2 alone has left reset
 Xsplit out2 rst1 ready data data_b pbias_2 vdd vss askrx_splitter
-
-* wire loads, MIM bottom plates included
-Xw1 in1 vss cparasitic c=5f
-Xw2 out1 vss cparasitic c=4f
-Xw3 in2 vss cparasitic c=3f
-Xw4 out2 vss cparasitic c=3f
-Xw5 ck_bot vss cparasitic c=2f
-Xw6 env vss cparasitic c=10f
-Xw7 sel vss cparasitic c=1f
-Xw8 sel_b vss cparasitic c=1f
 .ends askrx_core

@@ -18,11 +18,4 @@ Xr1 plocal hb1 vss rppd w=0.5u l=960u b=0              $ 500 kohm
 Xc1 vdd hb1 vdd vdd sg13_lv_pmos w=3u l=3u ng=1        $ about 90 fF
 Xr2 plocal hb2 vss rppd w=0.5u l=960u b=0
 Xc2 vdd hb2 vdd vdd sg13_lv_pmos w=3u l=3u ng=1
-
-* wire loads
-Xw1 ncopy vss cparasitic c=2f
-Xw2 plocal vss cparasitic c=2f
-Xw3 hb1 vss cparasitic c=2f
-Xw4 hb2 vss cparasitic c=2f
-Xw5 foot vss cparasitic c=1f
 .ends askrx_hbias

@@ -33,12 +33,4 @@ Xup u b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 Xun u b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xep data_b u vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 Xen data_b u vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-
-* wire loads
-Xcg gh vss cparasitic c=1f
-Xcx x vss cparasitic c=1f
-Xca a vss cparasitic c=1f
-Xcb b vss cparasitic c=2f
-Xct t vss cparasitic c=1f
-Xcu u vss cparasitic c=1f
 .ends askrx_splitter
