@@ -312,8 +312,12 @@ ROWS = [
 ]
 RING_NET = {"nmos": "vss", "pmos": "vdd"}
 
-# Stage 1 inputs: their tracks get a rail line on each side, and no other column comes closer
-# than ISOLATION. 1 fF from a full swing moves such a node by about 4 mV.
+# Stage 2's input pair takes its gate contacts on the source and drain side of its row, so
+# in2 never runs in the channel that carries in1 across the common-centroid rows.
+GATES_ON_SOURCE_SIDE = {"amp2.mp_a", "amp2.mp_b", "amp2.mn_a", "amp2.mn_b"}
+
+# Stage 1 inputs: no other track runs on the line beside theirs, and no other column comes
+# closer than ISOLATION. 1 fF from a full swing moves such a node by about 4 mV.
 QUIET_NETS = ("in1",)
 
 DEVICE_GAP = um(0.6)       # activ to activ in a row
@@ -330,6 +334,7 @@ TRACK_PITCH = um(0.42)
 TRACK_GAP = um(0.3)        # end to end on one track line
 END = um(0.145)            # wire end beyond a via centre
 FIRST_SD_TRACK = um(0.5)   # activ edge to the first source and drain track
+FIRST_SD_TRACK_PAST_GATE = um(0.8)   # the same where gate contacts sit on that side
 FIRST_GATE_TRACK = um(0.3)  # gate pad edge to the first gate track
 COLUMN_PITCH = um(0.6)
 ISOLATION = um(2.0)
@@ -370,6 +375,7 @@ class Row:
             self.entries.append(device)
         # channel: [(x, net, y of the terminal's Metal1 end)]
         self.terminals = {"sd": [], "gate": []}
+        self.first_sd = FIRST_SD_TRACK
 
     def place(self):
         x = 0
@@ -402,14 +408,19 @@ class Row:
         fingers = sorted((p.bbox() for p in (poly & self.db.Region(activ)).each()), key=lambda box: box.left)
         if len(fingers) != device.fingers:
             raise LayoutError(f"{device.name}: {len(fingers)} gates for {device.fingers} fingers")
-        poly_top = poly.bbox().top
-        y = activ.top + GATE_CONTACT
         x = fingers[len(fingers) // 2].center().x
-        s.box("poly", fingers[0].left, poly_top - um(0.01), fingers[-1].right, y + GATE_PAD // 2)
+        if device.name in GATES_ON_SOURCE_SIDE:
+            y = activ.bottom - GATE_CONTACT
+            s.box("poly", fingers[0].left, poly.bbox().bottom + um(0.01), fingers[-1].right, y - GATE_PAD // 2)
+            self.terminals["sd"].append((x, device.nets["g"], y - GATE_METAL // 2))
+            self.first_sd = FIRST_SD_TRACK_PAST_GATE
+        else:
+            y = activ.top + GATE_CONTACT
+            s.box("poly", fingers[0].left, poly.bbox().top - um(0.01), fingers[-1].right, y + GATE_PAD // 2)
+            self.terminals["gate"].append((x, device.nets["g"], y + GATE_METAL // 2))
         s.square("poly", x, y, GATE_PAD)
         s.square("cont", x, y, CONTACT)
         s.square("metal1", x, y, GATE_METAL)
-        self.terminals["gate"].append((x, device.nets["g"], y + GATE_METAL // 2))
 
     def nets(self, channel):
         return {net for _, net, _ in self.terminals[channel]}
@@ -446,16 +457,19 @@ class Row:
                         break
                 else:
                     lines.append([(left, right, net)])
-            # a quiet net takes the outer lines, between two lines of the ring's rail
-            shield = (self.ring_x[0] - END, self.ring_x[1] + END, self.rail)
+            # A quiet net takes an outer line of its own, with the line inside it left empty
+            # along its span, so no other wire runs beside it.
             for left, right, net in spans:
                 if net in QUIET_NETS:
-                    lines += [[shield], [(left, right, net)], [shield]]
+                    inner = lines[-1] if lines else []
+                    if any(item[0] < right + TRACK_GAP and left - TRACK_GAP < item[1] for item in inner):
+                        lines.append([])
+                    lines.append([(left, right, net)])
             self.lines[channel] = lines
 
     def line_y(self, channel, number):
         if channel == "sd":
-            return -FIRST_SD_TRACK - TRACK_PITCH * number
+            return -self.first_sd - TRACK_PITCH * number
         base = max(y for _, _, y in self.terminals["gate"]) + FIRST_GATE_TRACK + VIA1_PAD // 2
         return base + TRACK_PITCH * number
 
@@ -548,7 +562,7 @@ MIM_BOTTOM_NET = {"C_B": "env", "C_k": "ck_bot", "C_c": "out1", "dummy": "vss"}
 
 def mim_grid(units):
     """Smallest odd by odd inner grid, no wider than two columns more than its height."""
-    needed = 1 + units["C_B"] + 2 * units["C_c"]
+    needed = 1 + units["C_B"] + 2 * (units["C_c"] - 1)
     best = None
     for rows in range(1, 41, 2):
         for columns in (rows, rows + 2):
@@ -560,24 +574,36 @@ def mim_grid(units):
 
 
 def mim_roles(units):
-    """{(row, column): role} over the inner grid, row 0 at the bottom."""
-    rows, columns = mim_grid(units)
-    roles = {(row, column): "C_B" for row in range(rows) for column in range(columns)}
-    roles[(rows // 2, columns // 2)] = "C_k"
+    """{(row, column): role} over the full grid, row 0 at the bottom, with the ring of dummies.
 
-    # The images of the coupling units and any spare units are dummies, in point-symmetric
-    # pairs, so the centroid of C_B stays on C_k.
+    C_k takes the centre of the inner grid and C_B the rest of it. The coupling units swing
+    with stage 2, so they sit in the bottom right corner of the ring, where every neighbour
+    is a dummy. Inner units above them are dummies as well, and so are their point images
+    and any spare units, in pairs, so the centroid of C_B stays on C_k.
+    """
+    rows, columns = mim_grid(units)
+    roles = {(row, column): "dummy" for row in range(rows + 2) for column in range(columns + 2)}
+    inner = [(row, column) for row in range(1, rows + 1) for column in range(1, columns + 1)]
+    for slot in inner:
+        roles[slot] = "C_B"
+    centre = (rows // 2 + 1, columns // 2 + 1)
+    roles[centre] = "C_k"
+
+    def image(slot):
+        return (2 * centre[0] - slot[0], 2 * centre[1] - slot[1])
+
     for k in range(units["C_c"]):
-        roles[(0, columns - 1 - k)] = "C_c"
-        roles[(rows - 1, k)] = "dummy"
+        roles[(0, columns + 1 - k)] = "C_c"
+        above = (1, columns + 1 - k)
+        if roles[above] == "C_B":
+            roles[above] = roles[image(above)] = "dummy"
     spare = sum(role == "C_B" for role in roles.values()) - units["C_B"]
-    candidates = sorted((slot for slot, role in roles.items() if role == "C_B"),
-                        key=lambda slot: (-abs(slot[0] - rows // 2) - abs(slot[1] - columns // 2), slot))
+    candidates = sorted((slot for slot in inner if roles[slot] == "C_B"),
+                        key=lambda slot: (-abs(slot[0] - centre[0]) - abs(slot[1] - centre[1]), slot))
     for slot in candidates:
         if spare <= 0:
             break
-        image = (rows - 1 - slot[0], columns - 1 - slot[1])
-        for one in (slot, image)[: min(spare, 2)]:
+        for one in (slot, image(slot))[: min(spare, 2)]:
             if roles[one] == "C_B":
                 roles[one] = "dummy"
                 spare -= 1
@@ -596,13 +622,10 @@ class MimArray:
         self.exits = {}
 
     def draw(self):
-        inner, rows, columns = mim_roles(self.units)
-        # the full grid has the dummy ring round the inner grid
-        self.roles = {(row, column): "dummy" for row in range(rows + 2) for column in range(columns + 2)}
-        self.roles.update({(row + 1, column + 1): role for (row, column), role in inner.items()})
+        self.roles, rows, columns = mim_roles(self.units)
         self.rows, self.columns = rows, columns
 
-        counted = {role: sum(r == role for r in inner.values()) for role in ("C_B", "C_k", "C_c")}
+        counted = {role: sum(r == role for r in self.roles.values()) for role in ("C_B", "C_k", "C_c")}
         if counted != self.units:
             raise LayoutError(f"the MIM grid holds {counted}, the netlist asks for {self.units}")
 
@@ -644,30 +667,30 @@ class MimArray:
         s = self.shapes
         for row in (0, self.rows + 1):
             for column in range(self.columns + 1):
-                x, y = self.origin((row, column))
-                s.square("topvia1", x + um(5.0), y + um(2.0), um(0.42))
+                if self.roles[(row, column)] == self.roles[(row, column + 1)] == "dummy":
+                    x, y = self.origin((row, column))
+                    s.square("topvia1", x + um(5.0), y + um(2.0), um(0.42))
 
     # Exits
 
     def draw_exits(self):
         s = self.shapes
-        middle = self.columns // 2
-        exits = {   # net: (column of the full grid, metal that leaves the array)
-            "vss": (0, "metal4"),
-            "env": (max(middle - 2, 0) + 1, "metal4"),
-            "in1": (middle, "topmetal2"),
-            "ck_bot": (middle + 1, "metal4"),
-            "out1": (self.columns - self.units["C_c"] + 1, "metal4"),
-            "in2": (self.columns, "topmetal2"),
+        middle = self.columns // 2 + 1
+        exits = {   # net: (row, column of the full grid, metal that leaves the array)
+            "vss": (0, 0, "metal4"),
+            "env": (1, max(middle - 2, 1), "metal4"),
+            "in1": (1, middle - 1, "topmetal2"),
+            "ck_bot": (self.rows // 2 + 1, middle, "metal4"),
+            "out1": (0, self.columns + 2 - self.units["C_c"], "metal4"),
+            "in2": (0, self.columns + 1, "topmetal2"),
         }
-        used = [column for column, _ in exits.values()]
+        used = [column for _, column, _ in exits.values()]
         if len(set(used)) != len(used):
             raise LayoutError(f"the MIM array is too narrow for its exits: {exits}")
 
         stack_y = -um(2.6)
         self.port_y = stack_y - um(2.0)
-        for net, (column, metal) in exits.items():
-            row = self.rows // 2 + 1 if net == "ck_bot" else 0 if net == "vss" else 1
+        for net, (row, column, metal) in exits.items():
             slot = (row, column)
             role = self.roles[slot]
             plate_net = MIM_BOTTOM_NET[role] if metal == "metal4" else MIM_TOP_NET[role]
@@ -696,65 +719,47 @@ class MimArray:
 
 # Filter resistors of the header bias
 
-RESISTOR_PITCH = um(1.0)
-RESISTOR_GAP = um(2.0)     # between the two resistors
+RESISTOR_PITCH = um(0.8)
+FILTER_GAP = um(1.5)       # between a filter resistor and the MIM array
 
 
-class Resistors:
-    """Each rppd of the netlist as a string of equal unbent segments, joined head to head.
-    The two strings start side by side, so their common end is one short bar."""
+class FilterResistor:
+    """One rppd of the netlist as a string of equal unbent segments, joined head to head. Its
+    first end is on the side given by start, and both ends are at the bottom."""
 
-    def __init__(self, drawing, devices, height):
-        self.drawing = drawing
-        self.resistors = sorted((device for device in devices.values() if device.kind == "rppd"),
-                                key=lambda device: device.name)
-        if len(self.resistors) != 2:
-            raise LayoutError(f"the resistor block is drawn for two rppd, the netlist has {len(self.resistors)}")
-        first, second = self.resistors
-        if first.nets["a"] != second.nets["a"] or (first.w, first.l) != (second.w, second.l):
-            raise LayoutError("the two filter resistors must share their first end and their size")
-        length = um(spice_micron(first.l))
+    def __init__(self, drawing, device, height, start):
+        self.drawing, self.device, self.start = drawing, device, start
+        length = um(spice_micron(device.l))
         count = math.ceil(length / height)
-        count += count % 2     # an even count puts both ends at the bottom
+        count += count % 2
         while length % (count * 5):
             count += 2
         self.count, self.segment = count, length // count
-        self.cell = drawing.layout.create_cell("askrx_filter")
+        self.cell = drawing.layout.create_cell(f"askrx_filter_{device.name.split('.')[-1]}")
         self.shapes = Shapes(drawing, self.cell)
         self.ends = {}
 
     def draw(self):
         d, s = self.drawing, self.shapes
-        first, second = self.resistors
-        unit = d.pcell("rppd", w=first.w, l=f"{self.segment / 1000:g}u", b="0")
-        heads = sorted((p.bbox() for p in d.region(unit, "metal1").each()), key=lambda box: box.bottom)
-        low, high = heads
+        unit = d.pcell("rppd", w=self.device.w, l=f"{self.segment / 1000:g}u", b="0")
+        low, high = sorted((p.bbox() for p in d.region(unit, "metal1").each()), key=lambda box: box.bottom)
 
         xs = [k * RESISTOR_PITCH for k in range(self.count)]
-        offset = self.count * RESISTOR_PITCH + RESISTOR_GAP
-        xs += [offset + k * RESISTOR_PITCH for k in range(self.count)]
         for x in xs:
             s.place(unit, x, 0)
+        order = list(range(self.count)) if self.start == "left" else list(range(self.count - 1, -1, -1))
+        for step in range(self.count - 1):
+            a, b = sorted((order[step], order[step + 1]))
+            head = high if step % 2 == 0 else low
+            s.box("metal1", xs[a] + head.left, head.bottom, xs[b] + head.right, head.top)
+        for net, slot in ((self.device.nets["a"], order[0]), (self.device.nets["b"], order[-1])):
+            self.ends[net] = (xs[slot] + low.center().x, low.center().y)
 
-        # First string runs right to left from its start, the second left to right.
-        for string, order in ((0, list(range(self.count - 1, -1, -1))), (1, list(range(self.count, 2 * self.count)))):
-            for step in range(self.count - 1):
-                a, b = sorted((order[step], order[step + 1]))
-                head = high if step % 2 == 0 else low
-                s.box("metal1", xs[a] + head.left, head.bottom, xs[b] + head.right, head.top)
-            far = order[-1]
-            self.ends[self.resistors[string].nets["b"]] = (xs[far] + low.center().x, low.center().y)
-        a, b = self.count - 1, self.count
-        s.box("metal1", xs[a] + low.left, low.bottom, xs[b] + low.right, low.top)
-        self.ends[first.nets["a"]] = ((xs[a] + xs[b]) // 2 + low.center().x, low.center().y)
-
-        # one salicide block and implant over the whole block, so the segments leave no narrow gaps
-        region = d.region(unit, "salblock").bbox()
+        # one salicide block and implant over the whole string, so the segments leave no narrow gaps
         for layer in ("salblock", "extblock", "psd"):
             box = d.region(unit, layer).bbox()
             s.box(layer, box.left, box.bottom, xs[-1] + box.right, box.top)
-        del region
-        for net, (x, y) in self.ends.items():
+        for x, y in self.ends.values():
             s.square("via1", x, y, VIA)
             s.square("metal2", x, y, STACK_PAD)
             s.square("via2", x, y, VIA)
@@ -783,28 +788,41 @@ class Core:
         self.mim = MimArray(d)
         mim_cell = self.mim.draw()
         mim_box = mim_cell.bbox()
-        self.filter = Resistors(d, self.devices, mim_box.height() - um(6))
-        filter_cell = self.filter.draw()
+
+        # The stage 1 filter goes left of the MIM array and the stage 2 filter right of it,
+        # each with its shared end next to the array.
+        resistors = sorted((device for device in self.devices.values() if device.kind == "rppd"),
+                           key=lambda device: device.name)
+        if len(resistors) != 2 or resistors[0].nets["a"] != resistors[1].nets["a"]:
+            raise LayoutError(f"the core is drawn for two filter resistors from one node, not {len(resistors)}")
+        height = mim_box.height() - um(6)
+        self.filters = [FilterResistor(d, resistors[0], height, "right"), FilterResistor(d, resistors[1], height, "left")]
+        filter_cells = [one.draw() for one in self.filters]
+        top_width = mim_box.width() + sum(cell.bbox().width() + FILTER_GAP for cell in filter_cells)
 
         self.rows = [Row(d, *spec, self.devices) for spec in ROWS]
         for row in self.rows:
             row.place()
-        self.width = max([row.width + 2 * (RING_CLEAR_X + RING_BAND + WELL_MARGIN) for row in self.rows]
-                         + [mim_box.width() + um(2) + filter_cell.bbox().width()])
+        self.width = max([row.width + 2 * (RING_CLEAR_X + RING_BAND + WELL_MARGIN) for row in self.rows] + [top_width])
 
-        # top blocks: MIM array on the left, the resistors on the right
-        self.mim_at = (-mim_box.left, -mim_box.bottom)
+        left_box, right_box = (cell.bbox() for cell in filter_cells)
+        mim_x = (self.width - mim_box.width()) // 2 - mim_box.left
+        self.mim_at = (mim_x, -mim_box.bottom)
         self.shapes.place(mim_cell, *self.mim_at)
-        filter_box = filter_cell.bbox()
-        self.filter_at = (self.width - filter_box.right, -filter_box.bottom + um(1))
-        self.shapes.place(filter_cell, *self.filter_at)
-        fixed = {}
-        for net, (x, _) in self.mim.exits.items():
+        filter_y = um(1) - min(left_box.bottom, right_box.bottom)
+        self.filter_at = [(mim_x + mim_box.left - FILTER_GAP - left_box.right, filter_y),
+                          (mim_x + mim_box.right + FILTER_GAP - right_box.left, filter_y)]
+        for cell, at in zip(filter_cells, self.filter_at):
+            self.shapes.place(cell, *at)
+
+        fixed, self.top_y = {}, {}
+        for net, (x, y) in self.mim.exits.items():
             fixed.setdefault(net, []).append(x + self.mim_at[0])
-        for net, (x, _) in self.filter.ends.items():
-            fixed.setdefault(net, []).append(x + self.filter_at[0])
-        self.top_y = {net: y + self.mim_at[1] + um(0.2) for net, (_, y) in self.mim.exits.items()}
-        self.top_y.update({net: y + self.filter_at[1] for net, (_, y) in self.filter.ends.items()})
+            self.top_y[x + self.mim_at[0]] = y + self.mim_at[1] + um(0.2)
+        for one, at in zip(self.filters, self.filter_at):
+            for net, (x, y) in one.ends.items():
+                fixed.setdefault(net, []).append(x + at[0])
+                self.top_y[x + at[0]] = y + at[1]
 
         for row in self.rows:
             row.x0 = (self.width - row.width) // 2
@@ -813,7 +831,7 @@ class Core:
         self.draw_columns()
         self.draw_ports()
         box = self.cell.bbox()
-        self.shapes.box("boundary", 0, self.bottom, self.width, box.top)
+        self.shapes.box("boundary", box.left, self.bottom, box.right, box.top)
         return self.cell
 
     # Channels are numbered from the top: each row has its upper and lower channel.
@@ -918,9 +936,9 @@ class Core:
                         local = row.line_y(channel, number)
                         ys.append(row.y + (-local if row.gate_side == "bottom" else local))
             if first == -1:
-                top = self.top_y[net]
+                top = self.top_y[x]
                 ys.append(top)
-                if net in self.mim.exits:
+                if net in self.mim.exits and x == self.mim.exits[net][0] + self.mim_at[0]:
                     s.square("via3", x, top, VIA)
             if last == bottom:
                 ys.append(self.bottom)
