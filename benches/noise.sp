@@ -50,6 +50,24 @@ Xw3 in2 0 cparasitic c=3f
 Xw4 out2 0 cparasitic c=3f
 Xw5 env_core 0 cparasitic c=10f
 
+* Wire loads inside the leaf cells. The drawn core takes these from its extraction, so the
+* cells no longer carry them and the chain built here adds them itself.
+Xw6 xstage1.vp 0 cparasitic c=2f
+Xw7 xstage1.vn 0 cparasitic c=1f
+Xw8 xstage2.vp 0 cparasitic c=2f
+Xw9 xstage2.vn 0 cparasitic c=1f
+Xw10 xhbias.ncopy 0 cparasitic c=2f
+Xw11 xhbias.plocal 0 cparasitic c=2f
+Xw12 pbias_1 0 cparasitic c=2f
+Xw13 pbias_2 0 cparasitic c=2f
+Xw14 xhbias.foot 0 cparasitic c=1f
+Xw15 xsplit.gh 0 cparasitic c=1f
+Xw16 xsplit.x 0 cparasitic c=1f
+Xw17 xsplit.a 0 cparasitic c=1f
+Xw18 xsplit.b 0 cparasitic c=2f
+Xw19 xsplit.t 0 cparasitic c=1f
+Xw20 xsplit.u 0 cparasitic c=1f
+
 * The stage inputs hang on pseudo-resistors of teraohms, and the operating point only
 * converges with gmin well below that conductance and, at -25 C, a 10 Tohm shunt on every node.
 .option gmin=1e-15 rshunt=1e13

@@ -37,6 +37,24 @@ Xw1 in1 lo cparasitic c=5f
 Xw2 a lo cparasitic c=4f
 Xw3 in2 lo cparasitic c=3f
 Xw4 out2 lo cparasitic c=3f
+* wire loads inside the leaf cells, which no longer carry them
+Xw5 xa.vp lo cparasitic c=2f
+Xw6 xa.vn lo cparasitic c=1f
+Xw7 xb.vp lo cparasitic c=2f
+Xw8 xb.vn lo cparasitic c=1f
+Xw9 x2.vp lo cparasitic c=2f
+Xw10 x2.vn lo cparasitic c=1f
+Xw11 xhbias.ncopy lo cparasitic c=2f
+Xw12 xhbias.plocal lo cparasitic c=2f
+Xw13 pbias_1 lo cparasitic c=2f
+Xw14 pbias_2 lo cparasitic c=2f
+Xw15 xhbias.foot lo cparasitic c=1f
+Xw16 xs.gh lo cparasitic c=1f
+Xw17 xs.x lo cparasitic c=1f
+Xw18 xs.a lo cparasitic c=1f
+Xw19 xs.b lo cparasitic c=2f
+Xw20 xs.t lo cparasitic c=1f
+Xw21 xs.u lo cparasitic c=1f
 .ends loop1
 
 * stage 2 fixture: stage 1 in reset drives the coupling capacitor, splitter as load
@@ -58,6 +76,24 @@ Xw1 in1 lo cparasitic c=5f
 Xw2 out1 lo cparasitic c=4f
 Xw3 in2 lo cparasitic c=3f
 Xw4 a lo cparasitic c=3f
+* wire loads inside the leaf cells, which no longer carry them
+Xw5 x1.vp lo cparasitic c=2f
+Xw6 x1.vn lo cparasitic c=1f
+Xw7 xa.vp lo cparasitic c=2f
+Xw8 xa.vn lo cparasitic c=1f
+Xw9 xb.vp lo cparasitic c=2f
+Xw10 xb.vn lo cparasitic c=1f
+Xw11 xhbias.ncopy lo cparasitic c=2f
+Xw12 xhbias.plocal lo cparasitic c=2f
+Xw13 pbias_1 lo cparasitic c=2f
+Xw14 pbias_2 lo cparasitic c=2f
+Xw15 xhbias.foot lo cparasitic c=1f
+Xw16 xs.gh lo cparasitic c=1f
+Xw17 xs.x lo cparasitic c=1f
+Xw18 xs.a lo cparasitic c=1f
+Xw19 xs.b lo cparasitic c=2f
+Xw20 xs.t lo cparasitic c=1f
+Xw21 xs.u lo cparasitic c=1f
 .ends loop2
 
 * gate-bias follower fixture: broken at the inverting input (b), its output (a) loaded by the

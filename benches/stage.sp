@@ -39,6 +39,24 @@ Xw2 out1 0 cparasitic c=4f
 Xw3 in2 0 cparasitic c=3f
 Xw4 out2 0 cparasitic c=3f
 
+* Wire loads inside the leaf cells. The drawn core takes these from its extraction, so the
+* cells no longer carry them and the chain built here adds them itself.
+Xw5 xstage1.vp 0 cparasitic c=2f
+Xw6 xstage1.vn 0 cparasitic c=1f
+Xw7 xstage2.vp 0 cparasitic c=2f
+Xw8 xstage2.vn 0 cparasitic c=1f
+Xw9 xhbias.ncopy 0 cparasitic c=2f
+Xw10 xhbias.plocal 0 cparasitic c=2f
+Xw11 pbias_1 0 cparasitic c=2f
+Xw12 pbias_2 0 cparasitic c=2f
+Xw13 xhbias.foot 0 cparasitic c=1f
+Xw14 xsplit.gh 0 cparasitic c=1f
+Xw15 xsplit.x 0 cparasitic c=1f
+Xw16 xsplit.a 0 cparasitic c=1f
+Xw17 xsplit.b 0 cparasitic c=2f
+Xw18 xsplit.t 0 cparasitic c=1f
+Xw19 xsplit.u 0 cparasitic c=1f
+
 .option gmin=1e-15 rshunt=1e13
 .control
 op
