@@ -7,11 +7,11 @@ CORNER ?= tt
 
 .PHONY: all seq test pytest signoff decode sim crossings hold-time clean
 
-all: seq
+all: seq layout-gds
 
 seq: seq-cosim seq-spice
 
-test: all pytest signoff
+test: all pytest layout-rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -91,9 +91,11 @@ LAYOUT_CELLS := askrx_core askrx_mim
 LAYOUT_GDS := $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds)
 PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: layout layout-rules
+.PHONY: layout layout-gds layout-rules
 
 layout: $(LAYOUT_GDS) doc/askrx_core_layout.png
+
+layout-gds: $(LAYOUT_GDS)
 
 LAYOUT_NETLISTS := $(addprefix spice/,askrx_core.spice askrx_amp.spice askrx_hbias.spice askrx_splitter.spice askrx_units.spice)
 

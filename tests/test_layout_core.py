@@ -1,4 +1,6 @@
-"""Tests of layout/core.py: netlist reading, the MIM grid and a whole run."""
+"""Tests of layout/core.py: netlist reading, the MIM grid, the rows and a whole run."""
+import collections
+import json
 import os
 import subprocess
 import sys
@@ -60,6 +62,66 @@ def test_the_core_netlist_is_read():
     assert units["C_k"] == 1 and units["C_c"] >= 1 and units["C_B"] > 0
 
 
+# Flat netlist
+
+LEAF = """* test stage
+.subckt stage in out vdd vss
+Xp out in vdd vdd sg13_lv_pmos w=2u l=1u ng=2
+Xn out in vss vss sg13_lv_nmos w=1u l={length}
+Xw1 out vss cparasitic c=1f
+.ends stage
+"""
+TOP = """* test top
+.param length=0.5u
+.include stage.spice
+.subckt top a y vdd vss
+Xs1 a mid vdd vss stage
+Xs2 mid y vdd vss stage
+Xr y vss vss rppd w=0.5u l=10u b=0
+.ends top
+"""
+
+
+def test_flat_netlist_names_and_sizes(tmp_path):
+    (tmp_path / "stage.spice").write_text(LEAF)
+    (tmp_path / "top.spice").write_text(TOP)
+    ports, devices = core.flat_core(tmp_path / "top.spice", "top")
+    assert ports == ["a", "y", "vdd", "vss"]
+    assert sorted(devices) == ["r", "s1.n", "s1.p", "s2.n", "s2.p"]
+    assert devices["s2.p"].nets == {"d": "y", "g": "mid", "s": "vdd", "b": "vdd"}
+    assert (devices["s1.p"].w, devices["s1.p"].l, devices["s1.p"].fingers) == ("2u", "1u", 2)
+    assert devices["s1.n"].l == "0.5u"
+    assert devices["r"].kind == "rppd" and devices["r"].nets["a"] == "y"
+
+
+def test_flat_netlist_refuses_what_it_cannot_draw(tmp_path):
+    (tmp_path / "stage.spice").write_text(LEAF.replace("ng=2", "ng=2 m=2"))
+    (tmp_path / "top.spice").write_text(TOP)
+    with pytest.raises(core.LayoutError, match="m=2"):
+        core.flat_core(tmp_path / "top.spice", "top")
+
+
+def test_rows_place_every_transistor_once():
+    _, devices = core.flat_core()
+    placed = [entry for *_, entries in core.ROWS for entry in entries if not entry.startswith("dummy:")]
+    transistors = [name for name, device in devices.items() if device.kind in ("nmos", "pmos")]
+    assert sorted(placed) == sorted(transistors)
+
+
+def test_matched_rows_are_common_centroid():
+    _, devices = core.flat_core()
+    for _, _, _, entries in core.ROWS:
+        for kind in ("head", "mp", "mn"):
+            slots = {stage: [k for k, entry in enumerate(entries) if entry.startswith(f"{stage}.{kind}_")]
+                     for stage in ("amp1", "amp2")}
+            if not slots["amp1"]:
+                continue
+            assert len(slots["amp1"]) == len(slots["amp2"]) == 2
+            assert sum(slots["amp1"]) == sum(slots["amp2"])
+            assert entries[min(slots["amp1"]) - 1].startswith("dummy:")
+            assert entries[max(slots["amp1"]) + 1].startswith("dummy:")
+
+
 # MIM grid
 
 @pytest.mark.parametrize("units", [
@@ -71,19 +133,23 @@ def test_the_core_netlist_is_read():
 def test_grid_holds_the_units_with_c_k_at_the_centre(units):
     roles, rows, columns = core.mim_roles(units)
     assert rows % 2 == 1 and columns % 2 == 1
+    assert len(roles) == (rows + 2) * (columns + 2)
     assert {role: sum(r == role for r in roles.values()) for role in units} == units
-    assert roles[(rows // 2, columns // 2)] == "C_k"
-    assert all(slot[0] == 0 for slot, role in roles.items() if role == "C_c")
-    if (rows * columns - 1 - units["C_B"]) % 2 == 0:
-        for axis, middle in ((0, rows // 2), (1, columns // 2)):
-            assert sum(slot[axis] - middle for slot, role in roles.items() if role == "C_B") == 0
+    centre = (rows // 2 + 1, columns // 2 + 1)
+    assert roles[centre] == "C_k"
+    for axis in (0, 1):
+        assert sum(slot[axis] - centre[axis] for slot, role in roles.items() if role == "C_B") == 0
+    ring = [slot for slot in roles if slot[0] in (0, rows + 1) or slot[1] in (0, columns + 1)]
+    assert all(roles[slot] in ("dummy", "C_c") for slot in ring)
 
 
-def test_splitter_netlist_matches_the_placement():
-    devices = core.splitter_devices()
-    placed = {name for column in core.SPLITTER_COLUMNS for name in column[:2]}
-    assert placed == set(devices)
-    assert len(devices) == 18
+@pytest.mark.parametrize("units", [{"C_B": 30, "C_k": 1, "C_c": 2}, {"C_B": 20, "C_k": 1, "C_c": 3}])
+def test_coupling_units_have_no_stage_1_neighbour(units):
+    roles, _, _ = core.mim_roles(units)
+    for (row, column), role in roles.items():
+        if role == "C_c":
+            for neighbour in ((row + 1, column), (row - 1, column), (row, column + 1), (row, column - 1)):
+                assert roles.get(neighbour, "dummy") in ("dummy", "C_c")
 
 
 # Whole run
@@ -115,15 +181,53 @@ def read(path, top):
     layout.read(str(path))
     assert [cell.name for cell in layout.top_cells()] == [top]
     cell = layout.cell(top)
-    labels = set()
+    labels = []
     for index in layout.layer_indexes():
         if layout.get_info(index).datatype == core.LABEL_DATATYPE:
-            labels |= {shape.text.string for shape in cell.shapes(index).each() if shape.is_text()}
-    children = [layout.cell(instance.cell_index).basic_name() for instance in cell.each_inst()]
-    return cell, labels, children
+            labels += [shape.text.string for shape in cell.shapes(index).each() if shape.is_text()]
+    return layout, cell, labels
 
 
-@pytest.mark.parametrize("name", ["askrx_core", "askrx_mim", "askrx_splitter"])
+def region(layout, cell, layer):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+
+
+def measured(layout, cell):
+    """(kind, w, l, ng) of a kit device cell, measured on its own shapes, in the netlist's form."""
+    kind = cell.name.split("$")[0]
+
+    def text(value):
+        return f"{round(value * layout.dbu, 4):g}u"
+
+    if kind in ("nmos", "pmos"):
+        gates = list((region(layout, cell, (5, 0)) & region(layout, cell, (1, 0))).each())
+        lengths = {gate.bbox().width() for gate in gates}
+        assert len(lengths) == 1
+        return kind, text(sum(gate.bbox().height() for gate in gates)), text(lengths.pop()), str(len(gates))
+    if kind == "rppd":
+        body = region(layout, cell, (128, 0)).bbox()
+        return kind, text(body.width()), text(body.height()), None
+    if kind == "cmim":
+        plate = region(layout, cell, (36, 0)).bbox()
+        return kind, text(plate.width()), text(plate.height()), None
+    return None
+
+
+def devices_in(layout, cell):
+    """Counter of (kind, w, l, ng) over every kit device instance under the cell."""
+    found = collections.Counter()
+    for instance in cell.each_inst():
+        child = layout.cell(instance.cell_index)
+        device = measured(layout, child)
+        if device:
+            found[device] += instance.size()
+        else:
+            for key, count in devices_in(layout, child).items():
+                found[key] += count * instance.size()
+    return found
+
+
+@pytest.mark.parametrize("name", ["askrx_core", "askrx_mim"])
 def test_drawn_cells_pass_our_rule_check(drawn, name):
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / "layout_rules.py"), str(drawn / f"{name}.gds")],
                             capture_output=True, text=True)
@@ -131,16 +235,62 @@ def test_drawn_cells_pass_our_rule_check(drawn, name):
     assert f"0 violations in {name}" in result.stdout
 
 
-def test_splitter_has_every_device_and_port(drawn):
-    _, labels, children = read(drawn / "askrx_splitter.gds", "askrx_splitter")
-    assert sorted(name for name in children if name in ("nmos", "pmos")) == ["nmos"] * 9 + ["pmos"] * 9
-    assert {"ptap1", "ntap1"} <= set(children)
-    assert labels == {"in", "hold", "ready", "data", "data_b", "vdd", "vss"}
+def test_core_ports_are_labelled_in_subckt_order(drawn):
+    ports, _ = core.flat_core()
+    _, _, labels = read(drawn / "askrx_core.gds", "askrx_core")
+    assert labels == ports
+
+
+def test_core_draws_every_transistor_at_its_netlist_size(drawn):
+    _, devices = core.flat_core()
+    layout, cell, _ = read(drawn / "askrx_core.gds", "askrx_core")
+    found = devices_in(layout, cell)
+    for device in devices.values():
+        if device.kind in ("nmos", "pmos"):
+            key = (device.kind, device.w, device.l, str(device.fingers))
+            assert found[key] > 0, device.name
+            found[key] -= 1
+    leftover = {key: count for key, count in found.items() if count and key[0] in ("nmos", "pmos")}
+    assert all(key[3] == "1" for key in leftover), leftover   # only the one-finger dummies are left
+
+
+def test_filter_resistors_add_up_to_the_netlist(drawn):
+    _, devices = core.flat_core()
+    layout, cell, _ = read(drawn / "askrx_core.gds", "askrx_core")
+    found = devices_in(layout, cell)
+    drawn_length = sum(core.spice_micron(key[2]) * count for key, count in found.items() if key[0] == "rppd")
+    wanted = sum(core.spice_micron(device.l) for device in devices.values() if device.kind == "rppd")
+    assert drawn_length == pytest.approx(wanted)
 
 
 def test_mim_array_has_its_units_and_ports(drawn):
     units, _ = core.mim_units()
     _, rows, columns = core.mim_roles(units)
-    _, labels, children = read(drawn / "askrx_mim.gds", "askrx_mim")
-    assert children.count("cmim") == (rows + 2) * (columns + 2)
-    assert labels == {"in1", "in2", "env", "ck_bot", "out1", "vss"}
+    layout, cell, labels = read(drawn / "askrx_mim.gds", "askrx_mim")
+    assert devices_in(layout, cell)[("cmim", "4u", "4u", None)] == (rows + 2) * (columns + 2)
+    assert sorted(labels) == sorted(["in1", "in2", "env", "ck_bot", "out1", "vss"])
+
+
+COLUMNS = """
+import json, sys
+sys.path.insert(0, sys.argv[1])
+import core
+layout = core.Core(core.Drawing(core.load_kit()))
+layout.draw()
+print(json.dumps({"isolation": core.ISOLATION, "quiet": list(core.QUIET_NETS), "columns": layout.columns}))
+"""
+
+
+def test_stage_1_input_column_keeps_its_distance():
+    env = dict(os.environ, PDK_ROOT=PDK_ROOT, KLAYOUT_PATH=f"{PDK_ROOT}/ihp-sg13g2/libs.tech/klayout")
+    result = subprocess.run([PYTHON_EXE, "-c", COLUMNS, str(ROOT / "layout")], capture_output=True, text=True, env=env)
+    assert result.returncode == 0, result.stderr
+    found = json.loads(result.stdout)
+    quiet = [(x, span) for x, net, span in found["columns"] if net in found["quiet"]]
+    assert quiet
+    for x, net, span in found["columns"]:
+        if net in found["quiet"]:
+            continue
+        for quiet_x, quiet_span in quiet:
+            if span[0] <= quiet_span[1] and quiet_span[0] <= span[1]:
+                assert abs(x - quiet_x) >= found["isolation"], net
