@@ -11,7 +11,7 @@ all: seq layout-gds
 
 seq: seq-cosim seq-spice
 
-test: all pytest layout-rules signoff
+test: all pytest layout-rules coupling signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -91,7 +91,7 @@ LAYOUT_CELLS := askrx_core askrx_mim
 LAYOUT_GDS := $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds)
 PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: layout layout-gds layout-rules
+.PHONY: layout layout-gds layout-rules coupling
 
 layout: $(LAYOUT_GDS) doc/askrx_core_layout.png
 
@@ -108,3 +108,11 @@ doc/askrx_core_layout.png: $(LAYOUT_BUILD)/askrx_core.gds layout/png.py
 layout-rules: $(LAYOUT_GDS)
 	@status=0; for gds in $(LAYOUT_GDS); do \
 	    $(PYTHON) scripts/layout_rules.py $$gds || status=1; done; exit $$status
+
+# Wiring capacitance into the stage 1 input from stage 2 and the splitter, on the extracted core.
+# 1 fF from a full swing moves in1 by about 4 mV against its 5 mV margin, so we allow 0.5 fF in all.
+COUPLING_AGGRESSORS := in2 out2 'xamp2_*' 'xsplit_*' data data_b ready rst2 rst2_b pbias_2
+
+coupling: $(LAYOUT_GDS)
+	signoff extract signoff/askrx_core.toml askrx_core
+	$(PYTHON) scripts/coupling.py build/extracted/askrx_core.spice --victim in1 --aggressors $(COUPLING_AGGRESSORS) --max 0.5
