@@ -1,51 +1,101 @@
 # Drawn core
 
-The core is drawn by layout/core.py with klayout.db and the kit's PCells (SG13_dev: nmos, pmos, cmim, ptap1, ntap1). So far it holds the phase splitter and the MIM array. The two amplifier stages are being resized and are not drawn yet. Every wire is drawn by the script itself, and every device and unit count comes from the netlists in spice/, so a change there shows up in the layout on the next `make layout`.
+The whole of askrx_core is drawn by layout/core.py with klayout.db and the kit's PCells (SG13_dev: nmos, pmos, rppd, cmim). The script reads spice/askrx_core.spice and the leaf cells it includes, expands them into one flat list of devices, and draws every transistor as a PCell of exactly its netlist w, l and ng. The MIM unit counts and the filter resistor length come from the same files, so a change there shows up on the next `make layout`. Every wire is drawn by the script, and it stops with a message if the kit, a PCell or a netlist line that it needs is missing, or if its rows and the netlist disagree.
 
 ![Drawn core](askrx_core_layout.png)
 
-`make layout` writes one GDS per cell under build/layout/ and redraws the picture above. `make layout-rules` runs our own rule check (below) on the three files. The script runs under `$PYTHON_EXE` with `KLAYOUT_PATH` set to the kit's libs.tech/klayout, and stops with a message if the kit, a PCell or a netlist line it needs is missing.
+`make layout` writes build/layout/askrx_core.gds and askrx_mim.gds and redraws the picture above. The core is 104.80 x 103.44 um (10,841 um2).
 
-| Cell | Size (um) | Contents |
+## Floorplan
+
+The capacitors and resistors sit on top and the transistors below them, in five rows, each inside a ring of its own.
+
+| Block | Size (um) | Contents |
 |---|---|---|
-| askrx_splitter | 15.75 x 8.07 | the 18 transistors of spice/askrx_splitter.spice, rails and ties |
-| askrx_mim | 53.20 x 45.20 | C_B, C_k and the stage 2 coupling units, ringed by dummies |
-| askrx_core | 53.20 x 57.27 | the two cells above, placed but not yet wired |
+| MIM array, centre top | 53.20 x 45.20 | C_B, C_k and the stage 2 coupling units, ringed by dummies |
+| Filter resistors, either side of the array | 24.1 x 33.2 each | the two 500 kohm rppd of askrx_hbias, 30 segments of 32 um each |
+| headers (P) | 104.0 x 7.0 | both stage headers in common centroid |
+| stage_p (P) | 34.9 x 9.6 | the stage PMOS, input pair in common centroid |
+| stage_n (N) | 46.0 x 9.5 | the stage NMOS, input pair in common centroid |
+| bias_n (N) | 43.2 x 7.5 | C_k select, header bias and splitter NMOS |
+| bias_p (P) | 63.6 x 13.2 | C_k select, header bias, filter capacitors and splitter PMOS |
 
-The sizes are those printed by `make layout`.
+The row sizes are those of the ring, with the NWell round it for P rows. Tracks may run past a ring to reach a column.
 
-## Phase splitter
+## Transistor rows
 
-The splitter is one row of PMOS over one row of NMOS, with a column for each gate net. Every device is a PCell of exactly the netlist's w, l and ng. The P and N gates of a column meet in Metal1 across the channel between the rows. Sources and drains run away from the channel, to the rail or to Metal2 tracks between the row and its rail. A net that has to cross from one row to the other, or reach a gate, does it on a single Metal3 line, which for a gate net sits over that gate's column.
+Each row is a line of PCells with 0.6 um between active areas. Sources and drains go to the channel on one side of the row and gates to the channel on the other. The fingers of a device are joined by a poly strap with one contact in the middle. A P row sits in one NWell inside an N+ ring on vdd, and an N row inside a P+ ring on vss. The rings are the guard rings round the stage inputs and also the substrate and well ties, so every N+ area outside a well has a substrate tie a few um away.
 
-The true path (pass gate, then the `data` inverter) is on the left and the inverted path (two inverters to `data_b`) is on the right. Their columns are mirror images about the middle of the cell, so both outputs see the same device geometry and the same distance from `b`. The pass gate column is the one exception to the shared gates, since its NMOS gate is tied to vdd and its PMOS gate to vss. Each of those contacts steps sideways by 0.5 um and goes to its rail on Metal3.
+The stage header and the stage inverter pair are split into two equal halves in spice/askrx_amp.spice (`_a` and `_b`), so that each matched row can be a common centroid. Reading from the left, a matched row is a dummy, stage 1 half A, stage 2 half A, stage 2 half B, stage 1 half B and a dummy. A dummy is one finger of the same length and finger width with every terminal on the ring's rail. LVS drops it as a shorted device. The rest of each stage sits beside its pair, stage 1 on the left and stage 2 mirrored on the right.
 
-A 0.5 um substrate tie runs the length of the vss rail and a 1 um NWell tie (the width NBL.a asks of ntap1) the length of the vdd rail, so every NMOS lies within about 2 um of a tie.
-
-| Port | Metal | Place |
+| Row | Gates | Devices, left to right |
 |---|---|---|
-| in, hold, ready | Metal1 | gate strap of their column, mid-channel |
-| data, data_b | Metal3 | vertical line at the left and right edge |
-| vdd, vss | Metal1 | top and bottom rail |
+| headers | up | dummy, head_a of stage 1 and 2, head_b of stage 2 and 1, dummy |
+| stage_p | down | snh, sp2, pr2, sp1, pr1 of stage 1, the mp quad with its dummies, the same five of stage 2 mirrored |
+| stage_n | up | foot, clamp, spl, sn2, sn1 of stage 1, the mn quad with its dummies, the same five of stage 2 mirrored |
+| bias_n | down | C_k select (d1n, d2n, rn, en), header bias (foot, nd, nm), splitter |
+| bias_p | up | C_k select (d1p, d2p, rp, ep), header bias (copy, pd, c1, c2), splitter |
+
+The C_k select inverters and switches take the left end of the two bias rows, under stage 1. The splitter takes the right end, with its true path (pass gate and `data` inverter) on the left and the inverted path (two inverters to `data_b`) on the right, mirror images about its middle.
+
+## Routing
+
+Each channel holds horizontal Metal2 tracks, packed from the row outward. A terminal reaches its track on a Metal1 stub. Nets that leave a channel do it on vertical Metal3 columns at 0.6 um pitch, with a Via2 on each track they join, and the MIM exits come down to their columns through a Via3. Every port is a column that runs to the bottom edge, where its label sits on Metal3. The labels are written in the order of the .subckt line. `ready_b` and `en_b` have no device in the core and get a stub of their own.
+
+The stage 1 input `in1` is kept apart from anything that swings. Its track is always the outermost line of a channel, and the line inside it stays empty along its span. No other column comes within 2 um of the `in1` column. Stage 2's input pair takes its gate contacts on the source and drain side of its rows, so `in2` never shares a channel with `in1` across the quad. doc/failure_in1_coupling.md tells why.
 
 ## MIM array
 
-Every capacitor of the core uses the same 4 x 4 um cap_cmim unit on a 6 um pitch. `mim_units()` in core.py reads the counts from spice/askrx_core.spice (C_B is `cb_units` units, C_k one unit and the coupling capacitor two), and follows an `.include` to a `.param` file if the count moves there. The inner grid is the smallest odd by odd grid that holds them, 5 x 7 for 30 C_B units. C_k sits in the centre. The coupling units take the right end of the bottom row and their point images are dummies, so the C_B centroid lands exactly on C_k. A full ring of dummies surrounds the inner grid, with both plates on vss.
+Every capacitor uses the same 4 x 4 um cap_cmim unit on a 6 um pitch. The inner grid is the smallest odd by odd grid that holds C_B, C_k and the dummies that keep C_B centred on C_k, 5 x 7 for 30 C_B units. C_k takes the centre. The two coupling units sit in the bottom right corner of the dummy ring, and the inner unit above one of them is a dummy, as is its point image, so every neighbour of an `in2` plate is on vss. Spare inner units are dummies too, in point-symmetric pairs. A full ring of dummies surrounds the inner grid, with both plates on vss.
 
-Top plates are joined on TopMetal1 and bottom plates on Metal5, each net only to its own neighbours. Every net leaves along the bottom edge on Metal4. The bottom plates get there through a Via4 in the plate margin, clear of the MIM. The two top-plate nets (`in1` and `in2`) cannot pass the dummy ring on TopMetal1, because a 1.64 um line does not fit between two dummy plates with 1.64 um space on each side. They cross it on TopMetal2 instead and come down through a via stack below the ring. From left to right the exits are `env`, `in1`, `ck_bot`, `out1` and `in2`, 6 um or more apart, so `out1` and `in2` never run beside `in1`.
+Top plates are joined on TopMetal1 and bottom plates on Metal5, each net only to its own neighbours. Every net leaves along the bottom edge on Metal4, from left to right `vss`, `env`, `in1`, `ck_bot`, `out1` and `in2`. The top-plate nets cross the dummy ring on TopMetal2, because a 1.64 um TopMetal1 line does not fit between two dummy plates at their 1.64 um space.
 
-| Port | Metal | Net in askrx_core |
+| Net | Plate | Exit |
 |---|---|---|
-| env | Metal4 | C_B bottom plates |
-| in1 | Metal4 | C_B and C_k top plates, stage 1 input |
-| ck_bot | Metal4 | C_k bottom plate |
-| out1 | Metal4 | coupling bottom plates, stage 1 output |
-| in2 | Metal4 | coupling top plates, stage 2 input |
-| vss | Metal5 | dummy ring |
+| env | C_B bottom | Metal4 from an inner unit |
+| in1 | C_B and C_k top | TopMetal2, then a via stack to Metal4 |
+| ck_bot | C_k bottom | Metal4 from the centre unit |
+| out1 | coupling bottom | Metal4 |
+| in2 | coupling top | TopMetal2, then a via stack to Metal4 |
+| vss | dummy ring | Metal4 from the corner unit |
 
-## Core floorplan
+## Filter resistors
 
-The MIM array sits on top with its exits along its bottom edge, and a 4 um channel under it leaves room for the Metal4 exits to turn. The stage row goes under the array: stage 1 below the `in1` and `ck_bot` exits, stage 2 below `out1` and `in2`, and the splitter at the right-hand end. Once their sizes are fixed, the stages will be placed side by side, with NMOS and PMOS fingers interdigitated in common-centroid rows and a guard ring round each stage input. The C_k select switches belong in the same row, next to stage 1.
+Each 960 um rppd of askrx_hbias is a string of equal unbent segments, joined head to head in Metal1, with both ends at the bottom. LVS merges the segments back into one resistor of the netlist length. The segment count is the smallest even one whose length fits beside the MIM array and lies on the 5 nm grid (30 of 32 um). The stage 1 filter (`hb1`) is on the left and the stage 2 filter (`hb2`) on the right, each with its shared end (`plocal`) next to the array. One SalBlock, EXTBlock and pSD shape covers each string.
+
+## Ports
+
+| Port | Metal | Place |
+|---|---|---|
+| every port of the .subckt line | Metal3 | foot of its column at the bottom edge |
+| vss | Metal3 | the column from the MIM ring exit, also tied to every N row ring |
+| vdd | Metal3 | its column, tied to every P row ring |
+
+## Results
+
+Every figure below comes from the extracted core. `signoff run signoff/askrx_core.toml` ran in full (DRC, LVS, extraction, the core rows and the planted fault), and `make layout-rules` and `make coupling` ran on the same GDS.
+
+| Check | Result |
+|---|---|
+| DRC, kit KLayout decks (main and maximal, no density) | no violation |
+| LVS | 71 devices and 15 ports match |
+| Extraction, capacitance only | 752 fF of wiring (`askrx_core.wiring_fF`) |
+| Our rule check, LU.b and wide-metal space | 0 violations in askrx_core and askrx_mim |
+| Wiring capacitance on `in1` (`make coupling`) | 41.1 fF in all, 0.29 fF from stage 2 and the splitter (bound 0.5 fF) |
+| Planted fault ck_in_cb | caught by LVS |
+
+| Row | Limit | Worst on the extraction | Where |
+|---|---|---|---|
+| core_pwd, 4 mismatch samples a corner | 150 ns | 63.5 ns | fast, sample 4 (12 values from 44.9 to 63.5 ns) |
+| core_supply_up and its PWD | 0 errors, 150 ns | 0, 58.1 ns | slow |
+| core_supply_down and its PWD | 0 errors, 150 ns | 0, 58.5 ns | fast |
+| core_hold and its PWD | 0 errors, 150 ns | 0, 87.5 ns | fast, word ending 200 us after the wait |
+
+Most of the wiring capacitance on `in1` lies between the MIM plates (20.5 fF to `env` and 14 fF to vss). It adds to C_B and to the stage input capacitance alike, so it moves the stored threshold by a few percent of its value and not by a fixed voltage.
+
+## Planted fault
+
+tests/faults/ck_in_cb.patch makes the bottom-plate bridges of the MIM array compare top-plate nets. The C_k unit then gets Metal5 bridges to its four C_B neighbours, and its bottom plate joins `env`, a slip that DRC and our own rule check both pass. signoff's LVS finds one MIM capacitor too few and the nets `in1` and `ck_bot` unmatched. The fault is the [[fault]] entry of signoff/askrx_core.toml, rebuilt with `make layout`.
 
 ## Our rule check
 
@@ -65,8 +115,8 @@ M1.e    top at (0.600, 1.000) um: space 0.200 um < 0.22 um beside a Metal1 line 
 LU.b    sub at (2.500, 3.500) um: N+ area 1.000 x 1.000 um farther than 20 um from a substrate tie
 ```
 
-tests/test_layout_rules.py builds small layouts with one violation of each rule and width class, clean ones at the limits, and files that cannot be read. `make layout-rules` finds no violation in the three drawn cells.
+tests/test_layout_rules.py builds small layouts with one violation of each rule and width class, clean ones at the limits, and files that cannot be read. `make test` builds the layout and runs `make layout-rules` and `make coupling` on it, so a GDS that cannot be built fails there.
 
-## What is not done yet
+## What was not run
 
-The kit's DRC deck and LVS are signoff's checks and run on these cells once signoff/askrx_core.toml lists them with their layout. The stages, the C_k select switches and the wiring of the core are not drawn, so the core row in signoff/pending stays open.
+The macro configuration (signoff/askrx.toml) now runs the extracted core in every bench that holds it. Of those, only power at the fast corner and active at tt were run on the extraction here. Decode, wake and the other corners of active were not.
