@@ -117,6 +117,14 @@ LU.b    sub at (2.500, 3.500) um: N+ area 1.000 x 1.000 um farther than 20 um fr
 
 tests/test_layout_rules.py builds small layouts with one violation of each rule and width class, clean ones at the limits, and files that cannot be read. `make test` builds the layout and runs `make layout-rules` and `make coupling` on it, so a GDS that cannot be built fails there.
 
-## What was not run
+## The macro on the extracted core
 
-The macro configuration (signoff/askrx.toml) now runs the extracted core in every bench that holds it. Of those, only power at the fast corner and active at tt were run on the extraction here. Decode, wake and the other corners of active were not.
+signoff/askrx.toml lists askrx_core with its layout, so every bench that holds the core runs its extraction, while the stage, header bias and splitter cells stay schematics for the benches that build a chain from them. Two of those benches were run here, and each run's cells.spice holds the core as extracted by Magic.
+
+| Run | Figure | Value | Limit |
+|---|---|---|---|
+| `signoff sim signoff/askrx.toml power --corner fast` | i_pd_na | 65.0 nA | 100 nA |
+| `signoff sim signoff/askrx.toml active --corner tt` | i_active_ua | 4.73 uA | 8 uA |
+| the same | window_cycles, order_ok | 8, 1 | 8, 1 |
+
+Decode, wake, the other corners of power and active, and the whole of signoff/askrx.toml were not run on the extracted core.
