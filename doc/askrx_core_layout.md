@@ -73,7 +73,7 @@ Each 960 um rppd of askrx_hbias is a string of equal unbent segments, joined hea
 
 ## Results
 
-Every figure below comes from the extracted core. `signoff run signoff/askrx_core.toml` ran in full (DRC, LVS, extraction, the core rows and the planted fault), and `make layout-rules` and `make coupling` ran on the same GDS.
+Every figure below comes from the extracted core. `signoff run signoff/askrx_core.toml` ran in full (DRC, LVS, extraction, the core rows and the planted fault) and ended with SIGNOFF PASS. `make layout-rules` and `make coupling` ran on the same GDS.
 
 | Check | Result |
 |---|---|
