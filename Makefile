@@ -7,11 +7,11 @@ CORNER ?= tt
 
 .PHONY: all seq test pytest signoff decode sim long-run crossings hold-time wake-codes clean
 
-all: seq
+all: seq layout-gds
 
 seq: seq-cosim seq-spice
 
-test: all pytest signoff
+test: all pytest layout-rules coupling signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -109,15 +109,19 @@ seq-clean:
 
 # Drawn core cells: GDS under build/layout, a picture for the docs, and our own rule check
 LAYOUT_BUILD := build/layout
-LAYOUT_CELLS := askrx_core askrx_mim askrx_splitter
+LAYOUT_CELLS := askrx_core askrx_mim
 LAYOUT_GDS := $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds)
 PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: layout layout-rules
+.PHONY: layout layout-gds layout-rules coupling
 
 layout: $(LAYOUT_GDS) doc/askrx_core_layout.png
 
-$(LAYOUT_GDS) &: layout/core.py spice/askrx_core.spice spice/askrx_splitter.spice $(wildcard spice/*.param)
+layout-gds: $(LAYOUT_GDS)
+
+LAYOUT_NETLISTS := $(addprefix spice/,askrx_core.spice askrx_amp.spice askrx_hbias.spice askrx_splitter.spice askrx_units.spice)
+
+$(LAYOUT_GDS) &: layout/core.py $(LAYOUT_NETLISTS)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/core.py $(LAYOUT_BUILD)
 
 doc/askrx_core_layout.png: $(LAYOUT_BUILD)/askrx_core.gds layout/png.py
@@ -126,3 +130,11 @@ doc/askrx_core_layout.png: $(LAYOUT_BUILD)/askrx_core.gds layout/png.py
 layout-rules: $(LAYOUT_GDS)
 	@status=0; for gds in $(LAYOUT_GDS); do \
 	    $(PYTHON) scripts/layout_rules.py $$gds || status=1; done; exit $$status
+
+# Wiring capacitance into the stage 1 input from stage 2 and the splitter, on the extracted core.
+# 1 fF from a full swing moves in1 by about 4 mV against its 5 mV margin, so we allow 0.5 fF in all.
+COUPLING_AGGRESSORS := in2 out2 'xamp2_*' 'xsplit_*' data data_b ready rst2 rst2_b pbias_2
+
+coupling: $(LAYOUT_GDS)
+	signoff extract signoff/askrx_core.toml askrx_core
+	$(PYTHON) scripts/coupling.py build/extracted/askrx_core.spice --victim in1 --aggressors $(COUPLING_AGGRESSORS) --max 0.5
