@@ -48,9 +48,11 @@ class Logged:
 
     def __init__(self, text):
         first, _, rest = text.partition("\n")
-        if not first.startswith("exit "):
-            raise SystemExit("crossings: a log without its exit line, run the bench again")
-        self.returncode = int(first.split()[1])
+        fields = first.split()
+        if len(fields) != 4 or fields[0] != "exit" or fields[2] != "commit":
+            raise SystemExit("crossings: a log without its exit and commit line, run the bench again")
+        self.returncode = int(fields[1])
+        self.commit = fields[3]
         self.stdout, self.stderr = rest, ""
 
 
@@ -62,8 +64,18 @@ def run(config, bench, corner, extra, reuse=False):
     command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner,
                "--samples", "0", "--out", str(out), *extra]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    log.write_text(f"exit {result.returncode}\n" + result.stdout + result.stderr)
+    log.write_text(f"exit {result.returncode} commit {revision()}\n" + result.stdout + result.stderr)
+    result.commit = revision()
     return result
+
+
+def revision():
+    """The commit that a run simulates, marked + where the tracked files differ from it."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return commit + ("+" if dirty else "")
 
 
 def summary(bench, corner, result):
@@ -103,10 +115,7 @@ def main(argv=None):
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda job: run(configs[job[0]], *job[1:], reuse=job[1] in args.reuse), jobs))
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
+    commits = sorted({result.commit for result in results})
     lines = [
         "# Crossings",
         "",
@@ -115,7 +124,7 @@ def main(argv=None):
         "corners leave out. Every figure is from the schematic, without mismatch samples. A row line is "
         "signoff's verdict on that figure at that crossing, and a missed row is kept as it was printed.",
         "",
-        f"Run of commit {commit}{' with uncommitted changes' if dirty else ''} on "
+        f"Runs of commit {', '.join(commits)} (+ marks uncommitted changes), written on "
         f"{datetime.date.today().isoformat()}.",
         "",
         "| Crossing | Process | vdd (V) | Temperature (C) | Passives | What it crosses |",
