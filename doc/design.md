@@ -14,7 +14,16 @@ The startup bench enables the bias and the detector from zero current, with the 
 
 The hold capacitor is a PMOS (5 um / 5.5 um) with its gate on `env` and its well, source and drain on vss. Its fixed plate is then on vss, so a supply step no longer reaches `env`. The first landing's hold capacitor had its channel on vdd and coupled about a quarter of any supply step into `env`. With `env` between 0.1 and 0.3 V the new device sits in depletion at about a quarter of its oxide capacitance, so it is drawn 4.5 times the area of the old one for the same 74 fF. A one-off run of the envdet bench at tt with the old capacitor put back (and an earlier stage 1 as load, not kept) gave the same CW rise and step within 0.2 mV and the same edges within 4 ns.
 
-The replica branch repeats askrx_peakdet and carries the standing current from a 1:1 mirror of `pbias`, so its lower node `env_ref` sits at the no-carrier `env` level. The follower is an NMOS-input stage with a PMOS output device that copies the replica's top node onto R_gb and supplies the extra current that flows under CW. A 100 fF filter with a PMOS pseudo-resistor sits at the follower's input. An NMOS switch shorts the filter while `settle` is high and opens it at `ready`, which leaves the follower's noise frozen as a static offset.
+The replica branch repeats askrx_peakdet and carries the standing current from a 1:1 mirror of `pbias`, so its lower node `env_ref` sits at the no-carrier `env` level. The follower is an NMOS-input stage with a PMOS output device that copies the replica's top node onto R_gb and supplies the extra current that flows under CW. A 100 fF filter with a PMOS pseudo-resistor sits at the follower's input. An NMOS switch shorts the filter while `settle` is high and opens it at `ready`, which leaves the follower's noise frozen as a static offset. The replica, the filter and the follower form the leaf askrx_gbias, whose inverting input is a port of its own. askrx_envdet closes it on the follower's output, and the stability bench breaks it there.
+
+| Figure (stability bench, schematic) | tt | slow | fast |
+|---|---|---|---|
+| follower loop phase margin (deg) | 74.0 | 72.9 | 74.7 |
+| follower loop crossover (MHz) | 2.47 | 1.88 | 3.17 |
+
+The follower fixture loads the broken loop with askrx_peakdet and the 200 fF input capacitor, with `rf` on vss because the tuned harvester is a short far below the carrier, and holds `settle` high so that the follower's input follows the replica (`signoff sim signoff/askrx.toml stability --corner C` at commit 630397e).
+
+Once `ready` is high the held follower input drifts on leakage, and `env` with it. The drift bench (benches/drift.sp: bias and detector without a carrier, the core released as their load) measures `env` against `env_ref` 4 to 9 us and 35 to 40 us after `ready`. At commit 79b4edc it read 21.8 uV/us at fast, -6.4 uV/us at tt and -11.9 uV/us at slow (`signoff sim signoff/askrx.toml drift --corner C`, schematic). The hold time (doc/hold_time.md) adds the fast-corner rate to the core bench.
 
 | Figure (envdet bench, schematic) | tt | slow | fast |
 |---|---|---|---|
@@ -28,6 +37,8 @@ These come from `signoff sim signoff/askrx.toml envdet --corner C`. benches/envd
 
 ## Top
 
-askrx_top makes `en_b` and `en_a` from `en` with two inverters for the analog blocks and puts the sequencer on a switched supply. Its flops leak about 20 nA each at ff and 85 C, so a PMOS header on `en_b` cuts the whole domain in power-down. Isolation gates on the always-on rail give the reset values while `en` is low (settle, rst2 and rst1 high, ready low) and rebuffer every sequencer output, so no logic output drives a switch gate. Isolation is a NOR2 (or a NAND2 for `ready`) followed by an inverter, which also gives each complement. The flops' reset is `en` through a 200 kohm and 100 fF RC. The cut-off domain floats low, so the reset is still asserted while the rail comes up, and it is released about 15 ns after the rail is up.
+askrx_top makes `en_b` and `en_a` from `en` with two inverters for the analog blocks and puts the sequencer on a switched supply. Its flops leak about 20 nA each at ff and 85 C, so a PMOS header on `en_b` cuts the whole domain in power-down. Isolation gates on the always-on rail give the reset values while `en` is low (settle, rst2 and rst1 high, ready low) and rebuffer every sequencer output, so no logic output drives a switch gate. Isolation is a NOR2 (or a NAND2 for `ready`) followed by an inverter, which also gives each complement. The flops' reset is `en` through a 200 kohm and 100 fF RC (`en_seq`). The cut-off domain floats low, so the reset is still asserted while the rail comes up, and it is released about 15 ns after the rail is up. The NOR2 gates of `settle`, `rst2` and `rst1` take an inverted `en_seq` rather than `en_b`, so they hold the reset values until the flops drive them (doc/failure_isolation_glitch.md). `ready` keeps its NAND2 with `en_a` and falls as soon as `en` does.
+
+The active bench runs the sequencer as kit cell SPICE on its switched rail and counts each release in clock cycles. Its figures `window_cycles` (8 for the default code) and `order_ok` (stage 2 released one cycle before stage 1, `ready` in the cycle of stage 1 and never earlier) are project rows at every corner.
 
 In the transient benches the sequencer is the synthesised netlist in Icarus through d_cosim (benches/askrx_seq_cosim.spice), and the power and active benches simulate the same netlist from the kit's cell SPICE.
