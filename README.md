@@ -39,7 +39,7 @@ The threshold fractions above were read from single samples of the stage 1 input
 
 The row decode_supply_step steps vdd down 50 mV at 50 mV/us on CW after `ready` and back up during the word. Its one run at tt (`signoff sim signoff/askrx.toml decode --corner tt --samples 0 --at mod_index=0.05 --at vdd_step=0.05`, schematic) decoded the word without error, with a pulse-width distortion of 244 ns.
 
-The model rows, the sequencer's flow rows, the core layout and the planted faults are not built yet, and signoff/pending lists them with everything else that is open. The stretch row at a 3% index decoded the word without error at tt, slow and fast in the same run. That whole CI run took 46 minutes on 8 cores (2749 s, printed by .ci/run), most of it in the 21 decode runs of about 18 minutes each, eight at a time. Its verdict was SIGNOFF FAIL on the pwd row alone, from the measure.py fault described above.
+The model rows, the sequencer's flow rows, the core layout and the planted faults are not built yet, and signoff/pending lists them with everything else that is open. The stretch row at a 3% index decoded the word without error at tt, slow and fast in the same run. That whole CI run took 46 minutes on 8 cores (2749 s, printed by .ci/run), most of it in the 21 decode runs of about 18 minutes each, eight at a time. Its verdict was SIGNOFF FAIL on the pwd row alone, from the measure.py fault described above. doc/ci_time.md counts the carrier runs of the current configuration and estimates its CI time at 43 to 49 minutes. No whole CI run has been made since.
 
 
 ## Benches

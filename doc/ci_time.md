@@ -1,0 +1,47 @@
+# CI time
+
+Almost all of the CI time goes into the carrier runs, each a single-threaded ngspice process, eight at a time on the 8 cores. This note counts them for the current configuration and estimates the wall time from run times measured here. It is an estimate, not a measurement of a whole `signoff run`, which was not run.
+
+## Carrier runs in a whole `signoff run signoff/askrx.toml`
+
+signoff runs each bench once for every distinct corner, parameter set and sample that its rows ask for, so rows with the same conditions share a run.
+
+| Bench | Rows | Runs | Simulated time |
+|---|---|---|---|
+| decode | decode_tt and decode (nominal at tt, slow, fast) | 3 | 42.1 us |
+| decode | pwd (4 mismatch samples at each corner) | 12 | 42.1 us |
+| decode | decode_3pct (mod_index 0.03 at each corner) | 3 | 42.1 us |
+| decode | decode_supply_step (tt) | 1 | 43.6 us |
+| wake | wake (x_start 0 and 1 at each corner) | 6 | 15.4 us |
+| active | active_current (tt) | 1 | 9 us |
+
+That is 26 carrier runs, of which the supply-step row adds one. The power bench (3 runs of 3 us with no carrier) and the noise, stability, startup and sequencer benches are short and are left out below.
+
+## Run times
+
+These are user CPU times of one run of each bench, on the schematic, with two to five simulations sharing the machine.
+
+| Run | Step cap | CPU time | Command |
+|---|---|---|---|
+| decode, tt | 150 ps | 565 s | `make decode` |
+| decode, slow, scaled from the 148.7 us long run | 150 ps | 592 s | `make long-run CORNER=slow` |
+| wake, tt, each of the two runs | 150 ps | 223 s | `signoff sim signoff/askrx.toml wake --corner tt -j 1` |
+| active, tt, sequencer in transistors | 100 ps | 838 s | `signoff sim signoff/askrx.toml active --corner tt` |
+| decode, tt, first landing's deck | 100 ps | 749 s wall | `signoff sim` at commit e380c32 |
+
+A run takes longer with eight at a time. The first landing's decode run took 12.5 min here beside two others, and 18 to 25 min in CI. Counting the first landing's runs with the times measured here (844 s for a decode run at 100 ps, and about 330 s for a wake run, scaled from 150 ps) gives 300 CPU minutes, against the 437 that its CI run used. We therefore take a factor of 1.46 for a full machine.
+
+## Estimate
+
+With that factor a decode run takes about 14 min, a wake run 5.4 min and the active run 20 min. The runs add up to about 320 CPU minutes. Packed longest first onto 8 cores they take 43 min, and in the order the rows are written (decode first) 49 min. The build, the install and the short benches come on top. The same model gives 62 min for the first landing, which measured 46 to 70 min.
+
+Four more carrier runs of the active bench's length and one more decode run add about 95 CPU minutes if the four keep the sequencer in transistors at 100 ps, and the estimate becomes 57 to 60 min. Even perfectly packed, 415 CPU minutes cannot fit into 45 min on 8 cores (360 CPU minutes).
+
+## What would bring it under 45 minutes
+
+The decode runs set the pace. Twenty of them at 14 min need three rounds of 8, which is 43 min before anything else, so the margin has to come from these runs.
+
+- The four new 9 us runs should use the cosimulated sequencer and the 150 ps cap, as decode does. Each then costs about 3 min instead of 20, and the estimate with all five new runs is 45 to 46 min.
+- The active bench can take the 150 ps cap after the same kind of check against 100 ps that decode had (doc/failure_step_cap.md). That saves about 6 min of its 20, but it is not on the critical path once decode runs dominate.
+- Every decode-length run must get about 15% cheaper for the three rounds to fit in about 36 min with the rest alongside. A larger step does not give that without losing the PWD accuracy, so it would have to come from fewer devices on the carrier runs or fewer decode-length runs. The 12 mismatch samples of the pwd row are the largest group, and their count is set by the locked limits.
+- signoff should start the longest runs first. The order of the rows alone moves the estimate by 6 min.
