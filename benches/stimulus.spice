@@ -4,7 +4,7 @@
 .param bit={1/450k} ramp=50n f_carrier=900meg
 
 * harvester tank
-* A deck that sets its own maximum step must give it here as step_cap. Trap integration at
+* A deck with another step cap sets step_cap after including this file. Trap integration at
 * a fixed step h tunes the ideal tank to (2/h) atan(w h/2), 2.6% low at 100 ps and 9% low at
 * 200 ps, so the inductor is pre-warped to resonate at the carrier at that step. It also
 * tunes out about 25 fF of detector input.

@@ -10,13 +10,13 @@ In the carrier benches such pairs come from the data and the clock. A bit is 20/
 
 ## Smallest check
 
-tests/cases/coincident_breakpoints.sp is two PWL sources into resistors, one of them repeating the word, with a 200 ps cap. Both break at 112.667 us. At ngspice's default it takes 28 steps of zero length there, and with `minbreak=1e-14` it takes none. tests/test_breakpoints.py runs both cases, so the first test will fail once ngspice merges such breakpoints itself, and the option can then go. With the 2 MHz clock in place of the frame and a 100 ps cap, the same kind of deck takes zero-length steps at 66 us and 86 us.
+tests/cases/coincident_breakpoints.sp is two PWL sources into resistors, one of them repeating the word, with a 200 ps cap. Both break at 112.667 us. At ngspice's default it takes 28 steps of zero length there, and with `minbreak=1e-14` it takes none. tests/test_breakpoints.py runs both cases, so the first test will fail once ngspice merges such breakpoints itself, and the option can then go. A variant of it (not kept) with the 2 MHz clock in place of the frame and a 100 ps cap took zero-length steps at 66 us and 86 us.
 
 We also ran a copy of the first landing's decode deck with the word sent three times, at the slow corner, in ngspice outside signoff. It printed the d_cosim message at 66.0 us. After that point the repeating data source stayed low to the end of the run, so its figures were meaningless. The same copy with `minbreak=1e-14` printed no such message, its data source kept all 48 bits, and the word decoded without error three times over.
 
 ## Fix and long runs
 
-`minbreak=1e-14` is far below any edge in the benches (the shortest is 0.5 ns) and far above the time resolution of any run shorter than a few milliseconds. `make long-run CORNER=...` keeps one such run outside CI. It sends the word four times (WORDS=4, 148.7 us) on the decode bench through signoff and writes the figures to build/long_run. The figures below come from those runs on the schematic with the committed decks.
+`minbreak=1e-14` is far below any edge in the benches (the shortest is 0.5 ns) and far above the time resolution of any run shorter than a second. `make long-run CORNER=...` keeps one such run outside CI. It sends the word four times (WORDS=4, 148.7 us) on the decode bench through signoff and writes the figures to build/long_run. The figures below come from those runs on the schematic with the committed decks.
 
 | Corner | Bit errors in 64 bits | PWD (ns) | Threshold fraction | Pin (V) | CPU time | d_cosim messages |
 |---|---|---|---|---|---|---|
