@@ -192,7 +192,7 @@ rows below keep the numbering of that reading.
        threshold from 26% to 46% of the step, and a rise from 1.3 V leaves the kit's range.
      - moderate
      - Supply movement stays inside 1.1 to 1.3 V, so the slow corner steps up, the fast corner steps
-       down and the typical corner both ways. The header keeps 224 mV of V_SD at the slow corner
+       down and the typical corner both ways. The header keeps 217 mV of V_SD at the slow corner
        against the 86 mV that saturation needs.
      - ``core_supply_up`` and ``core_supply_down`` project rows (with their PWD rows) on the core bench,
        and the decode run at tt with vdd stepped both ways.

@@ -10,6 +10,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from records import revision
+
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "crossings"
 
@@ -60,22 +62,15 @@ def run(config, bench, corner, extra, reuse=False):
     log = BUILD / f"{bench}-{corner}.log"
     if reuse and log.is_file():
         return Logged(log.read_text())
+    simulated = revision()
     out = BUILD / f"{bench}-{corner}"
     command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner,
                "--samples", "0", "--out", str(out), *extra]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    log.write_text(f"exit {result.returncode} commit {revision()}\n" + result.stdout + result.stderr)
-    result.commit = revision()
+    log.write_text(f"exit {result.returncode} commit {simulated}\n" + result.stdout + result.stderr)
+    result.commit = simulated
     return result
 
-
-def revision():
-    """The commit that a run simulates, marked + where the tracked files differ from it."""
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return commit + ("+" if dirty else "")
 
 
 def summary(bench, corner, result):

@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from records import revision
+
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "hold"
 CORNER = "fast"
@@ -67,6 +69,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     BUILD.mkdir(parents=True, exist_ok=True)
+    simulated = revision()
     drift = measured_drift()
     results = sweep(drift, args.jobs)
 
@@ -76,10 +79,6 @@ def main(argv=None):
         if not passes(results[wait]):
             break
         hold = results[wait]
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
     lines = [
         "# Hold time",
         "",
@@ -91,7 +90,7 @@ def main(argv=None):
         "as a ramp from `ready` on, at the rate that bench `drift` (benches/drift.sp, bias and detector without a "
         "carrier, the core as load) measures at the fast corner. Every figure is from the schematic.",
         "",
-        f"Run of commit {commit}{' with uncommitted changes' if dirty else ''} on {datetime.date.today().isoformat()}, "
+        f"Run of commit {simulated} (+ marks uncommitted changes) on {datetime.date.today().isoformat()}, "
         f"corner {CORNER}, drift {drift:.4g} uV/us.",
         "",
         "| CW wait after ready (us) | End of data after ready (us) | Bit errors | PWD (ns) | Threshold, share of the step |",

@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from records import revision
+
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "wake_codes"
 
@@ -27,6 +29,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     BUILD.mkdir(parents=True, exist_ok=True)
+    simulated = revision()
     command = ["signoff", "sim", "signoff/askrx.toml", "wake", "--corner", ",".join(CORNERS),
                "--at", f"settle_code={CODE_LOW},{CODE_HIGH}", "-j", str(args.jobs), "--out", str(BUILD / "signoff")]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -44,10 +47,6 @@ def main(argv=None):
     expected = [(corner, code, start) for corner in CORNERS for code in (CODE_LOW, CODE_HIGH) for start in (0.0, 1.0)]
     missing = [key for key in expected if key not in runs]
 
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
     lines = [
         "# Wake at the ends of the settle_cycles range",
         "",
@@ -57,7 +56,7 @@ def main(argv=None):
         f"t_first_bit_us, the time from `en` to the first bit after which every bit is right (limit "
         f"{WAKE_LIMIT_US:g} us). The core is as signoff/askrx.toml simulates it.",
         "",
-        f"Run of commit {commit}{' with uncommitted changes' if dirty else ''} on {datetime.date.today().isoformat()}.",
+        f"Run of commit {simulated} (+ marks uncommitted changes) on {datetime.date.today().isoformat()}.",
         "",
         "| Corner | settle_cycles | Stage inputs from | t_first_bit_us |",
         "|---|---|---|---|",

@@ -4,7 +4,7 @@ The core takes the detector output `env` and the replica level `env_ref`, and gi
 
 ## Amplifier stage (askrx_amp)
 
-Each stage is an inverter whose PMOS source is fed by a header (w=10u l=4u, ten fingers) at about ten times the bias current, so about 1 uA. The NMOS (w=2u l=1u) and the PMOS (w=1u l=0.5u) both sit in weak inversion. The header fixes the current, so the trip point is the NMOS gate voltage at that current and does not follow vdd. It lies low, at 0.21 V at fast to 0.34 V at slow. Below the header's drain pole the PMOS only cascodes, so the stage's transconductance is gm_n alone. A minimum-length footer on `en` cuts the stage off in power-down.
+Each stage is an inverter whose PMOS source is fed by a header (w=10u l=4u in all) at about ten times the bias current, so about 1 uA. The NMOS (w=2u l=1u in all) and the PMOS (w=1u l=0.5u in all) both sit in weak inversion. The header and each inverter device are written as two equal halves, so that the layout can place the two stages' halves in common-centroid rows (doc/askrx_core_layout.md). Each half then has a mismatch draw of its own, as a drawn finger has. The header fixes the current, so the trip point is the NMOS gate voltage at that current and does not follow vdd. It lies low, at 0.21 V at fast to 0.34 V at slow. Below the header's drain pole the PMOS only cascodes, so the stage's transconductance is gm_n alone. A minimum-length footer on `en` cuts the stage off in power-down.
 
 The reset switch shorts input to output while `rst` is high and auto-zeroes the trip point. Because the trip point is low, the NMOS pair of the switch does the work and the PMOS pair only helps when a node starts near a rail. The pseudo-resistor is two series PMOS of 0.15/2 um with their gates at vdd, so their channels stay off for any swing. After reset the stage input is held by its charge alone. Note that the self-bias loop through the pseudo-resistor therefore never reaches unity gain.
 
@@ -69,24 +69,24 @@ A 100 nA reference into a kit PMOS diode (w=1u l=4u) gives `pbias`. It is switch
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads. The stage bench (benches/stage.sp) builds the chain in the ready state from the leaf cells with the real bias, biases each stage at its trip point through a 1 MH inductor and holds the splitter, and measures each stage into its real load.
+The stage, stability and noise figures below come from the schematic at commit 630397e, with the estimated wire loads that these benches now add themselves, since the drawn cells no longer carry them. The core bench figures come from the schematic before the core was drawn (commit 46ef5e2), and the extracted core's figures are in the README. The stage bench (benches/stage.sp) builds the chain in the ready state from the leaf cells with the real bias, biases each stage at its trip point through a 1 MH inductor and holds the splitter, and measures each stage into its real load.
 
 | Figure | Run | tt | slow | fast |
 |---|---|---|---|---|
 | Stage current (uA) | stage | 1.14 | 0.75 | 1.66 |
-| Trip point (mV) | stage | 276 | 338 | 214 |
-| Header V_SD (mV) | stage | 400 | 224 | 582 |
-| Stage gain | stage | 15.2 | 18.1 | 13.4 |
-| Stage 1 bandwidth into stage 2 (MHz) | stage | 6.3 | 4.3 | 8.3 |
-| Stage 2 bandwidth into the splitter (MHz) | stage | 15.2 | 11.6 | 18.6 |
-| Phase margin, stage 1 and stage 2 reset loops (deg) | stability | 106, 99 | 100, 100 | 109, 99 |
-| Noise at the detector output, 1 kHz to 2 MHz (uV) | noise | 213 | 200 | 243 |
+| Trip point (mV) | stage | 280 | 346 | 215 |
+| Header V_SD (mV) | stage | 400 | 217 | 590 |
+| Stage gain | stage | 15.4 | 17.8 | 13.7 |
+| Stage 1 bandwidth into stage 2 (MHz) | stage | 6.2 | 4.3 | 8.1 |
+| Stage 2 bandwidth into the splitter (MHz) | stage | 14.8 | 11.4 | 18.1 |
+| Phase margin, stage 1 and stage 2 reset loops (deg) | stability | 106, 99 | 100, 100 | 109, 100 |
+| Noise at the detector output, 1 kHz to 2 MHz (uV) | noise | 212 | 201 | 243 |
 | Bit errors, nominal | core | 0 | 0 | 0 |
 | PWD, nominal (ns) | core | 44.4 | 44.3 | 43.3 |
 | Threshold, fraction of the step | core | 0.26 | 0.27 | 0.28 |
 | PWD, worst of 4 mismatch samples (ns) | core (core_pwd) | 46.4 | 44.8 | 45.6 |
 
-The header needs V_SD above 4 U_T (86 mV at -25 C) to stay saturated, so it keeps 138 mV in hand at the slow corner. The lowest stage bandwidth is at the slow corner, because the bias current there is lowest. The reset loops keep far more than the 60 deg that row 9 of the design review asks for, so the switch conductance rule holds with room at every corner. The stage, stability and noise runs are `signoff sim signoff/askrx.toml BENCH --corner C`. The nominal core runs are `signoff sim signoff/askrx_core.toml core --corner C --samples 0 --at supply_step=0`, and the mismatch row comes from `signoff run signoff/askrx_core.toml`.
+The header needs V_SD above 4 U_T (86 mV at -25 C) to stay saturated, so it keeps 131 mV in hand at the slow corner. The lowest stage bandwidth is at the slow corner, because the bias current there is lowest. The reset loops keep far more than the 60 deg that row 9 of the design review asks for, so the switch conductance rule holds with room at every corner. The stage, stability and noise runs are `signoff sim signoff/askrx.toml BENCH --corner C`. The nominal core runs are `signoff sim signoff/askrx_core.toml core --corner C --samples 0 --at supply_step=0`, and the mismatch row comes from `signoff run signoff/askrx_core.toml`.
 
 ## Supply movement while ready is high
 
