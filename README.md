@@ -20,7 +20,7 @@ An NMOS diode near threshold, AC-coupled from `rf`, detects the envelope onto a 
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The macro's rows are judged by `signoff run signoff/askrx.toml` with the bias, the detector and the core as schematics, and the drawn core's rows by `signoff run signoff/askrx_core.toml` on its extraction. The whole CI run of this revision has not finished yet, so no figure of it is given here. doc/askrx_core.md, doc/design.md, doc/askrx_core_layout.md and the recorded runs (doc/hold_time.md, doc/wake_codes.md, doc/crossings.md) give the block figures, each with its run.
 
 ## Benches
 
