@@ -20,7 +20,32 @@ An NMOS diode near threshold, AC-coupled from `rf`, detects the envelope onto a 
 
 ## Results
 
-The macro's rows are judged by `signoff run signoff/askrx.toml` with the bias, the detector and the core as schematics, and the drawn core's rows by `signoff run signoff/askrx_core.toml` on its extraction. The whole CI run of this revision has not finished yet, so no figure of it is given here. doc/askrx_core.md, doc/design.md, doc/askrx_core_layout.md and the recorded runs (doc/hold_time.md, doc/wake_codes.md, doc/crossings.md) give the block figures, each with its run.
+The figures below come from one clean-clone run of `.ci/run` at commit 46f99b2 on 2026-12-24 (an empty HOME, beside a copy of ../shared), which ended SIGNOFF OPEN for askrx and SIGNOFF PASS for askrx_core and took 2396 s on 8 cores (printed by .ci/run). For its first five minutes the machine also ran four wake simulations of `make wake-codes`. The macro's rows come from `signoff run signoff/askrx.toml`, which simulates every block as transistors on the schematic with estimated wire loads, the core included. The drawn core's rows come from `signoff run signoff/askrx_core.toml`, which checks DRC and LVS and simulates the core's extraction. Later commits changed only documents, the pending list and the scripts of the recorded make targets.
+
+| Row (limit) | tt | slow | fast | Source |
+|---|---|---|---|---|
+| decode, bit errors in the 16-bit word at 5% (0) | 0 | 0 | 0 | schematic |
+| pwd, nominal run (150 ns) | 58.3 ns | 56.4 ns | 50.4 ns | schematic |
+| pwd, 4 mismatch samples (150 ns) | 57.5 to 64.9 ns | 56.9 to 61.6 ns | 50.3 to 55.5 ns | schematic |
+| threshold below the one level, share of the step, nominal | 0.33 | 0.31 | 0.44 | schematic |
+| decode at 3% (stretch, 0) | 0, threshold 0.52 | 0, threshold 0.50 | 0, threshold 0.65 | schematic |
+| decode with vdd stepped 50 mV down on CW and up in the word (0, project row) | 0, pwd 45.4 ns | | | schematic |
+| wake, enable to first correct bit, stage inputs from either rail (10 us) | 6.89 us | 6.89 us | 6.89 us | schematic |
+| active current, larger of settle and data averages (8 uA, tt) | 4.71 uA | | | schematic |
+| power-down current, clk running (100 nA) | 1.44 nA | 0.21 nA | 64.7 nA | schematic |
+| noise at the detector output, 1 kHz to 2 MHz (300 uV) | 212 uV | 201 uV | 243 uV | schematic |
+| phase margin, worst of the stage loops and the follower loop (60 deg) | 74.0 deg | 72.9 deg | 74.7 deg | schematic |
+| bias start-up to 1% (3 us) | 1.87 us | 1.77 us | 1.85 us | schematic |
+| settle window and release order, sequencer as cell SPICE (8 cycles, order 1, project rows) | 8, 1 | 8, 1 | 8, 1 | schematic |
+| sequencer testbench failures and unknown outputs (0) | 0 and 0 | | | RTL and netlist |
+| core_pwd, core alone on the baseband detector, 4 mismatch samples (150 ns) | 50.9 to 56.0 ns | 44.9 to 51.0 ns | 56.6 to 63.5 ns | extracted core |
+| core with vdd stepping 50 mV during the word, bit errors and pwd (project rows) | | 0, 58.1 ns (up) | 0, 58.5 ns (down) | extracted core |
+| core at the stated hold time, 200 us of CW after `ready`, bit errors and pwd (project rows) | | | 0, 87.5 ns | extracted core |
+| core DRC errors, LVS | | | | 0, match (71 devices, 15 ports) |
+
+The core measures 104.80 x 103.44 um (10,841 um2) and carries 752 fF of extracted wiring capacitance (doc/askrx_core_layout.md). The planted layout fault (a C_k unit wired into C_B, tests/faults/ck_in_cb.patch) is caught by LVS in the same run. The decode, wake, active and power benches still run the core's schematic, because the active run at tt on Magic's extraction of the core took about 25 minutes on a lightly loaded machine, against 14 minutes for the same run on the schematic in this CI run with all 8 cores busy (signoff/pending, `core_layout`). The threshold that the decode bench reads on the carrier (0.31 to 0.44 of the step) lies above the 0.26 to 0.28 of the core bench, most of all at the fast corner, and the cause is not found yet (`threshold_match`). At the slow corner the stability bench reaches its operating point only through ngspice's transient fallback, which signoff notes.
+
+The model rows and the sequencer's flow rows are not built yet, and signoff/pending lists them with everything else that is open.
 
 ## Benches
 
