@@ -45,3 +45,7 @@ The decode runs set the pace. Twenty of them at 14 min need three rounds of 8, w
 - The active bench can take the 150 ps cap after the same kind of check against 100 ps that decode had (doc/failure_step_cap.md). That saves about 6 min of its 20, but it is not on the critical path once decode runs dominate.
 - Every decode-length run must get about 15% cheaper for the three rounds to fit in about 36 min with the rest alongside. A larger step does not give that without losing the PWD accuracy, so it would have to come from fewer devices on the carrier runs or fewer decode-length runs. The 12 mismatch samples of the pwd row are the largest group, and their count is set by the locked limits.
 - signoff should start the longest runs first. The order of the rows alone moves the estimate by 6 min.
+
+## Measured
+
+The clean-clone run of `.ci/run` at commit 46f99b2 took 2396 s (40 min) on 8 cores, with both configurations side by side. It ran 27 carrier runs: the 19 decode runs above, 6 wake runs and the active run at all three corners for the wake-order rows. The decode runs took about 10 minutes each with eight at a time, in three rounds, and the active runs about 13 to 14 minutes. For its first five minutes the machine also ran four wake simulations outside CI.

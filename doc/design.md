@@ -6,7 +6,7 @@ The macro is a chain of four analog blocks and a small sequencer, all in sg13_lv
 
 askrx_bias is a weak-inversion beta multiplier with K = 8 and a 668 kohm rppd resistor, about 118 nA a branch at tt. `pbias` feeds the PMOS mirrors of the detector and askrx_hbias in the core (a single w=1u l=4u gate), and `nbias` the NMOS mirrors of the detector. A slow always-on pull-up of five long PMOS in series holds a start-up node high whenever `nbias` is low, and a 6 fF capacitor from `en` kicks that node at the enable edge, so the reference cannot rest in its zero state. In power-down the core is opened at its foot by a short NMOS and every held node is tied off through a short device. We use minimum-length devices on every power-down path, because a long sg13_lv device has a lower threshold and leaks more at ff and 85 C.
 
-The startup bench enables the bias and the detector from zero current, with the core held in reset as their load, so `env` also charges the whole of C_B. `env` settles to 1% in 1.78 us at tt, 2.20 us at slow and 1.85 us at fast (`signoff sim signoff/askrx.toml startup --corner C`, schematic).
+The startup bench enables the bias and the detector from zero current, with the core held in reset as their load, so `env` also charges the whole of C_B. `env` settles to 1% in 1.87 us at tt, 1.77 us at slow and 1.85 us at fast (the CI run of commit 46f99b2, schematic). The bench puts a 1 Tohm shunt on every node, which it needs at the cold crossing with the high supply (doc/failure_startup_cold_operating_point.md).
 
 ## Envelope detector
 
@@ -21,7 +21,7 @@ The replica branch repeats askrx_peakdet and carries the standing current from a
 | follower loop phase margin (deg) | 74.0 | 72.9 | 74.7 |
 | follower loop crossover (MHz) | 2.47 | 1.88 | 3.17 |
 
-The follower fixture loads the broken loop with askrx_peakdet and the 200 fF input capacitor, with `rf` on vss because the tuned harvester is a short far below the carrier, and holds `settle` high so that the follower's input follows the replica (`signoff sim signoff/askrx.toml stability --corner C` at commit 630397e).
+The follower fixture loads the broken loop with askrx_peakdet and the 200 fF input capacitor, with `rf` on vss because the tuned harvester is a short far below the carrier, and holds `settle` high so that the follower's input follows the replica (`signoff sim signoff/askrx.toml stability --corner C` at commit 630397e, and the same in the CI run of 46f99b2). At the slow corner the bench reaches its operating point only through ngspice's transient fallback after gmin and source stepping fail, which signoff notes. The margins there are close to those of the other corners, but a node of a broken loop may not have settled fully.
 
 Once `ready` is high the held follower input drifts on leakage, and `env` with it. The drift bench (benches/drift.sp: bias and detector without a carrier, the core released as their load) measures `env` against `env_ref` 4 to 9 us and 35 to 40 us after `ready`. At commit 79b4edc it read 21.8 uV/us at fast, -6.4 uV/us at tt and -11.9 uV/us at slow (`signoff sim signoff/askrx.toml drift --corner C`, schematic). The hold time (doc/hold_time.md) adds the fast-corner rate to the core bench.
 
