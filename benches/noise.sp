@@ -1,5 +1,6 @@
 askrx noise: detector output to stage 2 output, bias path and stages in the ready state
 .include $ROOT/spice/askrx_units.spice
+.include $ROOT/benches/core_wires.spice
 .include $ROOT/spice/askrx_envdet.spice
 
 Vsupply vdd 0 {vdd}
@@ -44,29 +45,14 @@ Xcc in2 out1 cap_cmim w={mim_unit} l={mim_unit} m={cc_units}
 Xstage2 in2 out2 rst2 rst2_b en_a pbias_2 vdd 0 askrx_amp
 Lzero2 in2 out2 1meg
 Xsplit out2 hold ready data data_b pbias_2 vdd 0 askrx_splitter
-Xw1 in1 0 cparasitic c=5f
-Xw2 out1 0 cparasitic c=4f
-Xw3 in2 0 cparasitic c=3f
-Xw4 out2 0 cparasitic c=3f
 Xw5 env_core 0 cparasitic c=10f
 
-* Wire loads inside the leaf cells. The drawn core takes these from its extraction, so the
-* cells no longer carry them and the chain built here adds them itself.
-Xw6 xstage1.vp 0 cparasitic c=2f
-Xw7 xstage1.vn 0 cparasitic c=1f
-Xw8 xstage2.vp 0 cparasitic c=2f
-Xw9 xstage2.vn 0 cparasitic c=1f
-Xw10 xhbias.ncopy 0 cparasitic c=2f
-Xw11 xhbias.plocal 0 cparasitic c=2f
-Xw12 pbias_1 0 cparasitic c=2f
-Xw13 pbias_2 0 cparasitic c=2f
-Xw14 xhbias.foot 0 cparasitic c=1f
-Xw15 xsplit.gh 0 cparasitic c=1f
-Xw16 xsplit.x 0 cparasitic c=1f
-Xw17 xsplit.a 0 cparasitic c=1f
-Xw18 xsplit.b 0 cparasitic c=2f
-Xw19 xsplit.t 0 cparasitic c=1f
-Xw20 xsplit.u 0 cparasitic c=1f
+* wire loads, which the leaf cells no longer carry
+Xw_chain in1 out1 in2 out2 0 chain_wires
+Xw_xstage1 xstage1.vp xstage1.vn 0 amp_wires
+Xw_xstage2 xstage2.vp xstage2.vn 0 amp_wires
+Xw_xhbias xhbias.ncopy xhbias.plocal pbias_1 pbias_2 xhbias.foot 0 hbias_wires
+Xw_xsplit xsplit.gh xsplit.x xsplit.a xsplit.b xsplit.t xsplit.u 0 splitter_wires
 
 * The stage inputs hang on pseudo-resistors of teraohms, and the operating point only
 * converges with gmin well below that conductance and, at -25 C, a 10 Tohm shunt on every node.

@@ -1,5 +1,6 @@
 askrx self-bias loop stability
 .include $ROOT/spice/askrx_units.spice
+.include $ROOT/benches/core_wires.spice
 .include $ROOT/spice/askrx_peakdet.spice
 .include $ROOT/spice/askrx_gbias.spice
 * Each loop is broken between the stage output (a) and the feedback element (b) by
@@ -33,28 +34,13 @@ Xdet drive gate env lo askrx_peakdet
 Xcc in2 a cap_cmim w={mim_unit} l={mim_unit} m={cc_units}
 X2 in2 out2 hi lo hi pbias_2 vdd lo askrx_amp
 Xs out2 hi lo d db pbias_2 vdd lo askrx_splitter
-Xw1 in1 lo cparasitic c=5f
-Xw2 a lo cparasitic c=4f
-Xw3 in2 lo cparasitic c=3f
-Xw4 out2 lo cparasitic c=3f
-* wire loads inside the leaf cells, which no longer carry them
-Xw5 xa.vp lo cparasitic c=2f
-Xw6 xa.vn lo cparasitic c=1f
-Xw7 xb.vp lo cparasitic c=2f
-Xw8 xb.vn lo cparasitic c=1f
-Xw9 x2.vp lo cparasitic c=2f
-Xw10 x2.vn lo cparasitic c=1f
-Xw11 xhbias.ncopy lo cparasitic c=2f
-Xw12 xhbias.plocal lo cparasitic c=2f
-Xw13 pbias_1 lo cparasitic c=2f
-Xw14 pbias_2 lo cparasitic c=2f
-Xw15 xhbias.foot lo cparasitic c=1f
-Xw16 xs.gh lo cparasitic c=1f
-Xw17 xs.x lo cparasitic c=1f
-Xw18 xs.a lo cparasitic c=1f
-Xw19 xs.b lo cparasitic c=2f
-Xw20 xs.t lo cparasitic c=1f
-Xw21 xs.u lo cparasitic c=1f
+* wire loads, which the leaf cells no longer carry
+Xw_chain in1 a in2 out2 lo chain_wires
+Xw_xa xa.vp xa.vn lo amp_wires
+Xw_xb xb.vp xb.vn lo amp_wires
+Xw_x2 x2.vp x2.vn lo amp_wires
+Xw_xhbias xhbias.ncopy xhbias.plocal pbias_1 pbias_2 xhbias.foot lo hbias_wires
+Xw_xs xs.gh xs.x xs.a xs.b xs.t xs.u lo splitter_wires
 .ends loop1
 
 * stage 2 fixture: stage 1 in reset drives the coupling capacitor, splitter as load
@@ -72,28 +58,13 @@ Xcc in2 out1 cap_cmim w={mim_unit} l={mim_unit} m={cc_units}
 XA in2 a lo hi hi pbias_2 vdd lo askrx_amp
 XB in2 b brst brst_b lo hi vdd lo askrx_amp
 Xs a hi lo d db pbias_2 vdd lo askrx_splitter
-Xw1 in1 lo cparasitic c=5f
-Xw2 out1 lo cparasitic c=4f
-Xw3 in2 lo cparasitic c=3f
-Xw4 a lo cparasitic c=3f
-* wire loads inside the leaf cells, which no longer carry them
-Xw5 x1.vp lo cparasitic c=2f
-Xw6 x1.vn lo cparasitic c=1f
-Xw7 xa.vp lo cparasitic c=2f
-Xw8 xa.vn lo cparasitic c=1f
-Xw9 xb.vp lo cparasitic c=2f
-Xw10 xb.vn lo cparasitic c=1f
-Xw11 xhbias.ncopy lo cparasitic c=2f
-Xw12 xhbias.plocal lo cparasitic c=2f
-Xw13 pbias_1 lo cparasitic c=2f
-Xw14 pbias_2 lo cparasitic c=2f
-Xw15 xhbias.foot lo cparasitic c=1f
-Xw16 xs.gh lo cparasitic c=1f
-Xw17 xs.x lo cparasitic c=1f
-Xw18 xs.a lo cparasitic c=1f
-Xw19 xs.b lo cparasitic c=2f
-Xw20 xs.t lo cparasitic c=1f
-Xw21 xs.u lo cparasitic c=1f
+* wire loads, which the leaf cells no longer carry
+Xw_chain in1 out1 in2 a lo chain_wires
+Xw_x1 x1.vp x1.vn lo amp_wires
+Xw_xa xa.vp xa.vn lo amp_wires
+Xw_xb xb.vp xb.vn lo amp_wires
+Xw_xhbias xhbias.ncopy xhbias.plocal pbias_1 pbias_2 xhbias.foot lo hbias_wires
+Xw_xs xs.gh xs.x xs.a xs.b xs.t xs.u lo splitter_wires
 .ends loop2
 
 * gate-bias follower fixture: broken at the inverting input (b), its output (a) loaded by the

@@ -1,5 +1,6 @@
 askrx stage: operating point and gain of both stages in the ready state, each into its real load
 .include $ROOT/spice/askrx_units.spice
+.include $ROOT/benches/core_wires.spice
 
 * Each stage has a supply of its own, so its current is read alone.
 Vsupply vdd 0 {vdd}
@@ -34,28 +35,13 @@ Xcc in2 out1 cap_cmim w={mim_unit} l={mim_unit} m={cc_units}
 Xstage2 in2 out2 rst2 rst2_b en_a pbias_2 vdd2 0 askrx_amp
 Lzero2 in2 out2 1meg
 Xsplit out2 hold ready data data_b pbias_2 vdd 0 askrx_splitter
-Xw1 in1 0 cparasitic c=5f
-Xw2 out1 0 cparasitic c=4f
-Xw3 in2 0 cparasitic c=3f
-Xw4 out2 0 cparasitic c=3f
 
-* Wire loads inside the leaf cells. The drawn core takes these from its extraction, so the
-* cells no longer carry them and the chain built here adds them itself.
-Xw5 xstage1.vp 0 cparasitic c=2f
-Xw6 xstage1.vn 0 cparasitic c=1f
-Xw7 xstage2.vp 0 cparasitic c=2f
-Xw8 xstage2.vn 0 cparasitic c=1f
-Xw9 xhbias.ncopy 0 cparasitic c=2f
-Xw10 xhbias.plocal 0 cparasitic c=2f
-Xw11 pbias_1 0 cparasitic c=2f
-Xw12 pbias_2 0 cparasitic c=2f
-Xw13 xhbias.foot 0 cparasitic c=1f
-Xw14 xsplit.gh 0 cparasitic c=1f
-Xw15 xsplit.x 0 cparasitic c=1f
-Xw16 xsplit.a 0 cparasitic c=1f
-Xw17 xsplit.b 0 cparasitic c=2f
-Xw18 xsplit.t 0 cparasitic c=1f
-Xw19 xsplit.u 0 cparasitic c=1f
+* wire loads, which the leaf cells no longer carry
+Xw_chain in1 out1 in2 out2 0 chain_wires
+Xw_xstage1 xstage1.vp xstage1.vn 0 amp_wires
+Xw_xstage2 xstage2.vp xstage2.vn 0 amp_wires
+Xw_xhbias xhbias.ncopy xhbias.plocal pbias_1 pbias_2 xhbias.foot 0 hbias_wires
+Xw_xsplit xsplit.gh xsplit.x xsplit.a xsplit.b xsplit.t xsplit.u 0 splitter_wires
 
 .option gmin=1e-15 rshunt=1e13
 .control

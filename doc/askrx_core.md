@@ -69,7 +69,7 @@ A 100 nA reference into a kit PMOS diode (w=1u l=4u) gives `pbias`. It is switch
 
 ## Results
 
-The stage, stability and noise figures below come from the schematic at commit 630397e, with the estimated wire loads that these benches now add themselves, since the drawn cells no longer carry them. The core bench figures come from the schematic before the core was drawn (commit 46ef5e2), and the extracted core's figures are in the README. The stage bench (benches/stage.sp) builds the chain in the ready state from the leaf cells with the real bias, biases each stage at its trip point through a 1 MH inductor and holds the splitter, and measures each stage into its real load.
+The stage, stability and noise figures below come from the schematic at commit 630397e, with the estimated wire loads that these benches now add themselves from benches/core_wires.spice, since the drawn cells no longer carry them. The core bench figures come from the schematic before the core was drawn (commit 46ef5e2), and the extracted core's figures are in the README. The stage bench (benches/stage.sp) builds the chain in the ready state from the leaf cells with the real bias, biases each stage at its trip point through a 1 MH inductor and holds the splitter, and measures each stage into its real load.
 
 | Figure | Run | tt | slow | fast |
 |---|---|---|---|---|
