@@ -7,7 +7,7 @@ CORNER ?= tt
 
 .PHONY: all seq test pytest signoff decode sim long-run crossings hold-time wake-codes clean
 
-all: seq layout-gds
+all: seq layout-gds reduced-core
 
 seq: seq-cosim seq-spice
 
@@ -113,7 +113,7 @@ LAYOUT_CELLS := askrx_core askrx_mim
 LAYOUT_GDS := $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds)
 PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: layout layout-gds layout-rules coupling
+.PHONY: layout layout-gds layout-rules coupling reduced-core reduced-check
 
 layout: $(LAYOUT_GDS) doc/askrx_core_layout.png
 
@@ -126,6 +126,18 @@ $(LAYOUT_GDS) &: layout/core.py $(LAYOUT_NETLISTS)
 
 doc/askrx_core_layout.png: $(LAYOUT_BUILD)/askrx_core.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
+
+# The macro's benches simulate the drawn core from its extraction, reduced as LVS reduces it
+reduced-core: build/reduced/askrx_core.spice
+
+build/reduced/askrx_core.spice: $(LAYOUT_BUILD)/askrx_core.gds scripts/reduce_extraction.py
+	@mkdir -p $(@D)
+	signoff extract signoff/askrx_core.toml askrx_core
+	$(PYTHON) scripts/reduce_extraction.py build/extracted/askrx_core.spice $@
+
+# the core bench on Magic's netlist and on the reduction, outside CI: writes doc/reduced_core.md
+reduced-check: reduced-core
+	$(PYTHON) scripts/reduced_check.py
 
 layout-rules: $(LAYOUT_GDS)
 	@status=0; for gds in $(LAYOUT_GDS); do \
