@@ -128,3 +128,7 @@ signoff/askrx.toml lists askrx_core with its layout, so every bench that holds t
 | the same | window_cycles, order_ok | 8, 1 | 8, 1 |
 
 Decode, wake, the other corners of power and active, and the whole of signoff/askrx.toml were not run on the extracted core.
+
+## Netlist for the carrier benches
+
+The macro's benches (decode, wake, active, power, startup and drift) simulate the core from this extraction, reduced as LVS reduces it before comparing: shorted dummies dropped, parallel fingers joined into one device, and each filter resistor string joined into one rppd. `make reduced-core` builds it under build/reduced, and signoff checks that it matches the schematic. On the core bench at tt it gives the same bit errors as Magic's full netlist, PWD within 1.0 ns and the threshold fraction within 0.0012 (doc/reduced_core.md, `make reduced-check`). The full netlist's 94 MOS, 60 resistor segments and 63 MIM units made a carrier run about twice as long. The reduced one has 60 MOS, 2 resistors and 33 MIM units, and one decode run at tt on it took 540 s of CPU time in `signoff sim` beside four other simulations.
