@@ -5,6 +5,13 @@ askrx active current, the whole macro in transistors through wake and data
 .include $ROOT/benches/stimulus.spice
 
 .param mod_index=0.05
+.param step_cap=150p
+
+* numerics
+* With the sequencer in transistors there is no XSPICE bridge, so trtol applies as set, and
+* at 15 or more the step collapses at a falling clock edge (1.75 us at tt). The deck measures
+* supply averages and clock counts, not held levels, so it keeps reltol 1e-3 and trtol 7.
+.option reltol=1e-3 trtol=7
 .param t_en=0.26u t_frame=6.0u t_data=3u
 
 * data 010 after the settle window
@@ -22,7 +29,7 @@ X1 rf en clk sc0 sc1 sc2 sc3 data data_b ready vdd 0 askrx_top
 .csparam settle_from={t_en+0.5u} data_from={t_frame} data_to={t_frame+t_data} half_vdd={vdd/2}
 .csparam clock_period={t_clock} enable_at={t_en}
 
-.tran 5n {t_frame+t_data} 0 100p
+.tran 5n {t_frame+t_data} 0 {step_cap}
 .control
 save i(Vsupply) v(ready) v(x1.rst2) v(x1.rst1)
 run

@@ -23,15 +23,17 @@ These are user CPU times of one run of each bench, on the schematic, with two to
 
 | Run | Step cap | CPU time | Command |
 |---|---|---|---|
-| decode, tt | 150 ps | 565 s | `make decode` |
+| decode, tt, reltol 1e-4 | 150 ps | 669 s | `make decode` |
 | decode, slow, scaled from the 148.7 us long run | 150 ps | 592 s | `make long-run CORNER=slow` |
 | wake, tt, each of the two runs | 150 ps | 223 s | `signoff sim signoff/askrx.toml wake --corner tt -j 1` |
-| active, tt, sequencer in transistors | 100 ps | 838 s | `signoff sim signoff/askrx.toml active --corner tt` |
+| active, tt, sequencer in transistors | 150 ps | 693 to 862 s | `signoff sim signoff/askrx.toml active --corner tt` |
 | decode, tt, first landing's deck | 100 ps | 749 s wall | `signoff sim` at commit e380c32 |
 
 A run takes longer with eight at a time. The first landing's decode run took 12.5 min here beside two others, and 18 to 25 min in CI. Counting the first landing's runs with the times measured here (844 s for a decode run at 100 ps, and about 330 s for a wake run, scaled from 150 ps) gives 300 CPU minutes, against the 437 that its CI run used. We therefore take a factor of 1.46 for a full machine.
 
 ## Estimate
+
+The estimate below still counts 565 s for a decode run at tt, measured at reltol 1e-3. At reltol 1e-4 the run takes about 18% longer (doc/failure_step_cap.md), and the decode runs grow by that share.
 
 With that factor a decode run takes about 14 min, a wake run 5.4 min and the active run 20 min. The runs add up to about 320 CPU minutes. Packed longest first onto 8 cores they take 43 min, and in the order the rows are written (decode first) 49 min. The build, the install and the short benches come on top. The same model gives 62 min for the first landing, which measured 46 to 70 min.
 

@@ -6,4 +6,4 @@ The carrier benches now integrate with trap, reltol 1e-3 and KLU, with a 100 ps 
 
 The first full CI attempt showed a second cause. ngspice lowers trtol to 1 as soon as an XSPICE bridge is in the deck, and the cosimulated sequencer brings several, so about a third of the carrier steps were rejected and a longer maximum step only made it worse. With `xtrtol=7` a 2 us slice of the decode deck (ngspice on the schematic deck at tt, outside signoff) needs 20,000 time points at a 100 ps step instead of 50,000, and runs 2.2 times faster. The same attempt failed the operating point of the decode deck at the slow corner, where powered-down nodes float on leakage at -25 C, so the carrier benches carry a 1 Tohm shunt on every node, as the power bench does.
 
-The decode and wake benches have since moved to a 150 ps cap with a pre-warped tank (failure_step_cap.md).
+The carrier benches have since moved to a 150 ps cap with a pre-warped tank, and decode and wake back to reltol 1e-4, because reltol 1e-3 let the held stage 1 input drift (failure_step_cap.md).

@@ -1,33 +1,47 @@
-# Step cap of the carrier benches
+# Step cap and tolerances of the carrier benches
 
-The decode and wake benches now integrate the carrier with a 150 ps step cap instead of 100 ps. One decode run at tt then takes about 32% less time. We aimed at a third and stopped short of it after three step caps, because 175 and 200 ps moved the pulse-width distortion by more than the 5 ns we allow for numerical error.
+The decode and wake benches integrate the carrier with a 150 ps step cap at reltol 1e-4, and every step sits at the cap. A decode run at tt then takes 66% to 71% of the CPU time of the same deck at 100 ps, and 68.6% of its Newton iterations. That meets our accuracy rule but not reliably the two thirds we aimed at, so the run time stays on the pending list (`carrier_runtime`).
 
-## What changed with the step
+## What the step does to the tank
 
-Trap integration at a fixed step h tunes the ideal harvester tank to (2/h) atan(w h/2) instead of its analog resonance. That is 2.6% low at 100 ps, and the first landing made up for it with a source 14% above 0.5 V. At 200 ps the resonance is 9% low, and no source gain gives a well-behaved tank there. stimulus.spice now pre-warps the inductor for the deck's `step_cap`, so the tank resonates at 900 MHz at whatever cap the deck sets. The source is then only 2.7% above 0.5 V, which is the drop of the rectified current in the antenna resistance. That gain gives 0.5 V at the pin within 0.2% at 100, 150 and 175 ps. At 200 ps the detector draws more and the source would need 6% more.
+Trap integration at a fixed step h tunes the ideal harvester tank to (2/h) atan(w h/2) instead of its analog resonance, which is 2.6% low at 100 ps and 9% low at 200 ps. stimulus.spice pre-warps the inductor for the deck's `step_cap`, so the tank resonates at 900 MHz as long as every step equals the cap. The source sits 2.7% above 0.5 V for the drop of the rectified current in the antenna resistance, and the pin then reads 0.5 V within 0.1% at 100 and 150 ps.
 
-With trtol at 7, a 150 ps cap still rejects a fifth of the steps and a 200 ps cap a quarter, and the mean step stays near 140 ps. `xtrtol=15` keeps the step at the cap. Newton iterations stay at about 3.2 a point, so the run time follows the number of points.
+The pre-warp is only right at the cap. ngspice's truncation tolerance scales with reltol times trtol, and once an XSPICE bridge is in the deck it replaces trtol by xtrtol. At reltol 1e-4 with xtrtol 15 the truncation check cut the mean step to about 70 ps, the tank went off tune and the pin read 0.46 V at a 100 ps cap and 0.31 V at 150 ps. The carrier decks therefore set trtol and xtrtol to 150, which keeps every step at the cap with no rejected step. Note that ngspice takes xtrtol from the first place in the deck that sets it, even inside an `.if` branch that is not taken, and ignores any later value.
 
-Two measurement changes were needed before the runs could be compared at all. The stage 1 input carries about 8 mV peak to peak of carrier ripple on a 25 mV step, and measure.py took the threshold from single samples of it. The reading then depended on where the samples fell in the carrier cycle. The first landing's 0.29 at tt reads 0.257 once each level is averaged over 20 ns, and that average is what measure.py now takes. decode also writes its waveform at 1 ns instead of 5 ns, because the output edges are much faster than 5 ns and an edge could only be placed to within a sample.
+## Why reltol is 1e-4
+
+signoff's header sets `reltol=1e-4 method=gear`, but stimulus.spice's own `.option` line comes later and wins (ngspice's `option` command prints the values in force). The carrier benches had therefore run at trap and reltol 1e-3, the ngspice default, since the first landing.
+
+At reltol 1e-3 the stage 1 input, which floats on its coupling capacitors once stage 1 is released, creeps up by 1 to 3 mV over the 36 us word. The creep is numerical. It is twice as fast at 150 ps as at 100 ps, and it almost vanishes at 1e-4. Because the threshold fraction compares the one and zero levels in the word with the level stored at release, the creep lifts it by 0.06 to 0.08 of the 25 mV step. The tt reading of the CI run (0.33) was mostly this error, and at 1e-4 the decode bench reads 0.26 at tt.
 
 ## Check against the 100 ps run
 
-Every run below is `signoff sim signoff/askrx.toml decode --corner tt --samples 0 --at mod_index=0.05 --at vdd_step=0` on the schematic, with the step cap set by `--at step_cap=...`. We allowed the same bit errors, the pulse-width distortion within 5 ns and the threshold fraction within 0.01 of the 100 ps run, and 0.5 V at the pin within 1%. Run times are the user CPU time of the whole `signoff sim`, with two or three simulations running side by side on the shared machine. They are a record and vary by a few percent from run to run.
+The accuracy rule is the same bit errors as the 100 ps run, pulse-width distortion within 5 ns, threshold fraction within 0.01 and 0.5 V at the pin within 1%. The reference and the committed run are `signoff sim signoff/askrx.toml decode --corner tt --samples 0 --at mod_index=0.05 --at vdd_step=0`, on the schematic, with `--at step_cap=100p` for the reference. The other rows ran ngspice on copies of signoff's deck of that command, with only the carrier `.option` line changed as shown. CPU times are the user time of the whole `signoff sim` or ngspice process, with two to eight simulations on the machine. Two runs of the same deck differed by 8%, so the Newton iterations are the steadier measure.
 
-| Run | Step cap | Source gain | Bit errors | PWD (ns) | Threshold fraction | Pin (V) | CPU (s) | Wall (min) |
-|---|---|---|---|---|---|---|---|---|
-| reference | 100 ps | 1.027 | 0 | 57.3 | 0.259 | 0.500 | 844 | 14.3 |
-| attempt 1 | 200 ps | 1.06 | 0 | 78.3 | 0.272 | 0.500 | 470 | 8.0 |
-| attempt 2 | 150 ps | 1.0435 | 0 | 59.5 | 0.264 | 0.508 | 598 | 10.2 |
-| attempt 3 | 175 ps | 1.027 | 0 | 65.3 | 0.260 | 0.499 | 542 | 9.2 |
-| committed | 150 ps | 1.027 | 0 | 60.4 | 0.262 | 0.500 | 576 | 9.8 |
+| Run | Cap | reltol | trtol | Bit errors | PWD (ns) | Threshold fraction | Pin (V) | Newton iterations | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| reference | 100 ps | 1e-4 | 150 | 0 | 60.3 | 0.255 | 0.500 | 1,380,512 | 945, 1025 |
+| committed | 150 ps | 1e-4 | 150 | 0 | 64.7 | 0.259 | 0.500 | 947,235 | 669, 676 |
+| attempt 1 | 150 ps | 2e-4 | 75 | 0 | 63.5 | 0.268 | 0.500 | 939,543 | 663 |
+| attempt 2 | 150 ps | 5e-4 | 30 | 0 | 61.5 | 0.289 | 0.500 | 931,966 | 729 |
+| previous deck | 100 ps | 1e-3 | 15 | 0 | 56.4 | 0.312 | 0.500 | | 788 |
+| previous deck | 150 ps | 1e-3 | 15 | 0 | 58.3 | 0.334 | 0.500 | | 523 |
 
-Attempts 1 and 2 ran on working copies of this deck that differed in the source gain shown, and attempt 1 also wrote its waveform at 5 ns. Their PWD and threshold figures were taken again from their own waveforms with the current measure.py. The reference, attempt 3 and the committed run used the committed deck.
+Every step sat at the cap in the rows at reltol 1e-4 to 5e-4 (421,630 points at 100 ps, 281,336 at 150 ps, none rejected). Looser tolerances barely cut the work, because the run takes about 3.3 Newton iterations a point at any reltol, and even reltol 1e-2 saves only 9% of them on a 3 us slice. They do move the threshold, by 0.013 at 2e-4 and 0.034 at 5e-4, so both attempts miss the rule. At 1e-4 the 150 ps run is within 4.4 ns and 0.004 of the reference. Its CPU time came out at 66% and 71% of the reference in two pairs of runs, and its Newton iterations are 68.6%, so by the steadier measure it misses the two thirds.
 
-At 200 ps some rising data edges came up to 20 ns later than at 100 ps. A rising envelope must climb through most of the step before the stage trips, and the detector diode conducts over only one or two points of each carrier cycle at 5.6 points a cycle, so the charge per cycle is badly resolved. At 175 ps the PWD was still 8 ns off. At 150 ps it is 3 ns off and the threshold 0.003, so 150 ps is the cap we keep. Its run takes 68% of the reference's CPU time.
+The wake bench at the committed settings (`signoff sim signoff/askrx.toml wake --corner tt -j 1`) still reads 6.887 us for both starting rails, as before, and takes 448 s for its two runs.
+
+## The active bench
+
+The active bench runs the sequencer in transistors, so it has no XSPICE bridge and trtol applies as set. At trtol 15 or 150 its step collapsed at a falling clock edge at 1.75 us (timestep too small at node sc0), at a 150 ps cap. It measures supply averages and clock counts, not held levels, so it keeps reltol 1e-3 and trtol 7 in its own `.option` line and takes the 150 ps cap. Its steps then do not all sit at the cap, so the tank runs slightly off tune, which the current averages do not notice.
+
+| Run (`signoff sim signoff/askrx.toml active --corner tt`) | i_active_ua | window_cycles | order_ok | CPU (s) |
+|---|---|---|---|---|
+| 100 ps (`--at step_cap=100p`) | 4.715 | 8 | 1 | 718, 908 |
+| 150 ps | 4.707 | 8 | 1 | 693, 862 |
+
+The current moves by 0.16%. With trtol 7 about a fifth of the steps are rejected at 150 ps, so the larger cap saves only 4% to 5% on this bench. At a 100 ps cap the carrier settings (reltol 1e-4, trtol 150) did finish, with 4.714 uA, 8 cycles and the right order in 901 s.
 
 ## What would go further
 
-A larger cap alone is not safe for PWD. The remaining cost is device evaluation, about 83% of the time, on 120 OSDI devices that are all either analog or drivers of analog switch gates. The only devices that do no work on the carrier runs are the sequencer header and its reset RC in the top, which feed the cosimulated sequencer. They would save under 2%.
-
-The active bench still uses the 100 ps default of stimulus.spice. It can take the same cap by setting `.param step_cap=150p` and using `{step_cap}` in its `.tran` line.
+A larger cap alone is not safe for PWD, and looser tolerances move the threshold. About 80% of the time is spent in the PSP evaluations of 132 transistors. The only ones that do no work on a cosimulated run are the sequencer header and the isolation inverter, three devices or about 2% of the evaluations, which would leave the decode run at about 67% of the reference's iterations.
