@@ -49,10 +49,13 @@ Venable enable_source 0 pwl(0 0 {t_en} 0 {t_en+0.5n} {vdd})
 Renable enable_source en 1k
 
 * carrier
-* Trap, not gear, because gear damps the ideal tank by about 7% at a 50 ps step. KLU and
-* reltol 1e-3 cut the run time by four. ngspice drops trtol to 1 once an XSPICE bridge is in
-* the deck, which rejects about a third of the steps on the carrier. xtrtol=15 keeps the
-* step at a 150 ps cap, where 7 still rejects a fifth of the steps.
+* Trap, not gear, because gear damps the ideal tank by about 7% at a 50 ps step. KLU cuts
+* the run time. reltol stays at 1e-4 because at 1e-3 the Newton tolerance on the carrier
+* currents let charge creep onto the floating stage 1 input (about 90 uV/us at tt) and the
+* held follower input, which moved the stored threshold (doc/failure_threshold_match.md).
+* ngspice drops trtol to 1 once an XSPICE bridge is in the deck, and the truncation test
+* scales with reltol. xtrtol=150 keeps the step at the 150 ps cap that the tank is
+* pre-warped for.
 * At -25 C some powered-down nodes float on leakage alone and the operating point fails
 * without a 1 Tohm shunt on every node.
 * ngspice with XSPICE merges breakpoints only within 1e-10 times the step cap, a few units
@@ -60,7 +63,7 @@ Renable enable_source en 1k
 * the same nominal time (a clock edge and a data edge) then leave the solver stepping by
 * less than the time resolution, and the run can stop. minbreak=1e-14 merges them
 * (doc/failure_long_run.md).
-.option method=trap reltol=1e-3 klu xtrtol=15 rshunt=1e12 minbreak=1e-14
+.option method=trap reltol=1e-4 klu xtrtol=150 rshunt=1e12 minbreak=1e-14
 Bcarrier antenna 0 V = source_gain*v(amplitude)*sin(2*pi*f_carrier*time)
 Rantenna antenna rf 2k
 Charvester rf 0 {c_harvester}

@@ -103,12 +103,12 @@ The slow and fast cases are the project rows of signoff/askrx_core.toml, and the
 
 ## Core bench against the decode bench
 
-One decode run of the whole macro at tt on the carrier (`signoff sim signoff/askrx.toml decode --corner tt --samples 0 --at mod_index=0.05`, schematic, no mismatch) is the reference for the core bench.
+A decode run of the whole macro at tt on the carrier (`signoff sim signoff/askrx.toml decode --corner tt --samples 0 --at mod_index=0.05 --at vdd_step=0`, schematic, no mismatch) is the reference for the core bench, which is run on the core's schematic for it (`signoff sim signoff/askrx_core.toml core --schematic --corner tt --samples 0 --at supply_step=0`).
 
 | Figure at tt, nominal | core bench | decode bench |
 |---|---|---|
 | bit_errors | 0 | 0 |
-| pwd_ns | 44.4 | 48.4 |
-| threshold_frac | 0.26 | 0.35 |
+| pwd_ns | 40.4 | 64.7 |
+| threshold_frac | 0.261 | 0.259 |
 
-The pulse-width distortion agrees within 4 ns. The stored threshold does not: on the carrier it lies 0.35 of the step below the one level, against 0.26 on the core bench, so C_B was set on a bench that reads the threshold about 0.09 low. We have not yet found which difference causes it. The candidates are the stage current (1.14 uA in the macro against about 1 uA in the core bench) and the way the real follower and bias settle around the release of stage 1. Until that is settled, the core bench is not used to set `cb_units` alone. The decode was run once, at tt only.
+The stored threshold agrees within 0.002. The decode bench used to read it 0.07 to 0.09 higher, because at reltol 1e-3 charge crept onto the floating stage 1 input on the carrier (doc/failure_threshold_match.md). The decode bench's pulse-width distortion is 24 ns larger, since the real detector's edges on the carrier are not those of the baseband copy. This comparison was run at tt only.

@@ -31,3 +31,5 @@ At 200 ps some rising data edges came up to 20 ns later than at 100 ps. A rising
 A larger cap alone is not safe for PWD. The remaining cost is device evaluation, about 83% of the time, on 120 OSDI devices that are all either analog or drivers of analog switch gates. The only devices that do no work on the carrier runs are the sequencer header and its reset RC in the top, which feed the cosimulated sequencer. They would save under 2%.
 
 The active bench still uses the 100 ps default of stimulus.spice. It can take the same cap by setting `.param step_cap=150p` and using `{step_cap}` in its `.tran` line.
+
+The carrier benches later moved from reltol 1e-3 to 1e-4, with xtrtol raised from 15 to 150 so that the step stays at the cap (doc/failure_threshold_match.md). The figures above were taken at reltol 1e-3.
