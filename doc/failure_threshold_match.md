@@ -25,16 +25,14 @@ At reltol 1e-3 ngspice accepts a Newton solution once each device current agrees
 
 benches/stimulus.spice now sets reltol 1e-4 for every carrier bench. The truncation test scales with reltol, so at xtrtol 15 the steps fell below the cap and the tank, which is pre-warped for steps at the cap, lost its tune. In one scratch run the CW rise fell from 220 to 119 mV. xtrtol 150 keeps the truncation test where it was, so the step stays at the 150 ps cap. The run has the same 281,336 points, the pin still sees 0.500 V at tt, and the Newton iterations cost about 12% more time (13 us scratch slices of the deck at tt, 183 s against 205 s).
 
-| Run (decode, schematic, `--samples 0 --at mod_index=0.05 --at vdd_step=0`) | tt | fast |
-|---|---|---|
-| threshold_frac, reltol 1e-3 (CI run of 46f99b2) | 0.334 | 0.435 |
-| threshold_frac, reltol 1e-4 | 0.259 | 0.306 |
-| bit_errors, reltol 1e-4 | 0 | 0 |
-| pwd_ns, reltol 1e-4 | 64.7 | 59.5 |
-| pin amplitude (V), reltol 1e-4 | 0.500 | 0.499 |
-| user CPU time of the run (s), reltol 1e-4, two runs side by side | 734 | 736 |
-
-The slow corner was not run with the new tolerance before this note was written. The CI run read 0.307 there.
+| Run (decode, schematic, `--samples 0 --at mod_index=0.05 --at vdd_step=0`) | tt | slow | fast |
+|---|---|---|---|
+| threshold_frac, reltol 1e-3 (CI run of 46f99b2) | 0.334 | 0.307 | 0.435 |
+| threshold_frac, reltol 1e-4 | 0.259 | 0.275 | 0.306 |
+| bit_errors, reltol 1e-4 | 0 | 0 | 0 |
+| pwd_ns, reltol 1e-4 | 64.7 | 59.5 | 59.5 |
+| pin amplitude (V), reltol 1e-4 | 0.500 | 0.501 | 0.499 |
+| user CPU time of the run (s), reltol 1e-4, two runs side by side | 734 | 686 | 736 |
 
 The core bench on the core's schematic (`signoff sim signoff/askrx_core.toml core --schematic --corner C --samples 0 --at supply_step=0`) reads 0.261 at tt and 0.276 at fast, so the two benches now agree within 0.002 at tt. On the extracted core the core bench reads 0.283 at tt. At the fast corner the decode bench still reads 0.03 higher. With the detector's drift of 21.84 uV/us added (`--at drift=21.84`) the core bench reads 0.291, which leaves 0.015 that we have not traced. A scratch probe at the fast corner showed `in1` creeping about 30 uV/us faster than `env` after the fix, which may be leakage at 85 C or what is left of the numerical creep.
 
