@@ -23,7 +23,7 @@ At reltol 1e-3 ngspice accepts a Newton solution once each device current agrees
 
 ## Fix
 
-benches/stimulus.spice now sets reltol 1e-4 for every carrier bench. The truncation test scales with reltol, so at xtrtol 15 the steps fell below the cap and the tank, which is pre-warped for steps at the cap, lost its tune. In one scratch run the CW rise fell from 220 to 119 mV. xtrtol 150 keeps the truncation test where it was, so the step stays at the 150 ps cap. The run has the same 281,336 points, the pin still sees 0.500 V at tt, and the Newton iterations cost about 12% more time (13 us scratch slices of the deck at tt, 183 s against 205 s).
+benches/stimulus.spice now sets reltol 1e-4 for every carrier bench. The truncation test scales with reltol, so at xtrtol 15 the steps fell below the cap and the tank, which is pre-warped for steps at the cap, lost its tune. In one scratch run the CW rise fell from 220 to 119 mV. xtrtol 150 keeps the truncation test where it was, so the step stays at the 150 ps cap. The run has the same 281,336 points, the pin still sees 0.500 V at tt, and the Newton iterations cost about 7% more time. The same decode at tt with the old tolerance, rerun from commit 5494ee2 beside the new slow run, read 0.334 again and took 685 s of user CPU time against 734 s.
 
 | Run (decode, schematic, `--samples 0 --at mod_index=0.05 --at vdd_step=0`) | tt | slow | fast |
 |---|---|---|---|
