@@ -50,10 +50,11 @@ Renable enable_source en 1k
 
 * carrier
 * Trap, not gear, because gear damps the ideal tank by about 7% at a 50 ps step. KLU cuts
-* the matrix time. reltol is 1e-4 because at 1e-3 the held stage 1 input drifts by 1 to 3 mV
-* over the word for numerical reasons alone, which lifts the threshold reading by up to 0.08
-* of the step (doc/failure_step_cap.md). The truncation tolerance scales with reltol times
-* trtol, and the pre-warped tank needs every step at the cap, so trtol is 150. ngspice
+* the matrix time. reltol is 1e-4 because at 1e-3 charge crept onto the floating stage 1
+* input, 1 to 3 mV over the word for numerical reasons alone, which lifted the threshold
+* reading by up to 0.08 of the step (doc/failure_threshold_match.md). The truncation
+* tolerance scales with reltol times trtol, and the pre-warped tank needs every step at the
+* cap, so trtol is 150. ngspice
 * replaces trtol by xtrtol once an XSPICE bridge is in the deck, and it takes xtrtol from
 * the first place the deck sets it, so both stay on this line and no deck sets them again.
 * At -25 C some powered-down nodes float on leakage alone and the operating point fails
