@@ -43,7 +43,7 @@ The figures below come from one clean-clone run of `.ci/run` at commit 46f99b2 o
 | core at the stated hold time, 200 us of CW after `ready`, bit errors and pwd (project rows) | | | 0, 87.5 ns | extracted core |
 | core DRC errors, LVS | | | | 0, match (71 devices, 15 ports) |
 
-The core measures 104.80 x 103.44 um (10,841 um2) and carries 752 fF of extracted wiring capacitance (doc/askrx_core_layout.md). The planted layout fault (a C_k unit wired into C_B, tests/faults/ck_in_cb.patch) is caught by LVS in the same run. Since that run the macro's benches (decode, wake, active, power, startup and drift) simulate the drawn core from its reduced extraction (doc/reduced_core.md, doc/askrx_core_layout.md), so their wiring capacitance is the layout's. One decode run at tt on it gave 0 bit errors, 69.7 ns PWD and a threshold of 0.359 at the old reltol of 1e-3 (`make decode`, commit 9cd4de6). The threshold that this run read on the carrier (0.31 to 0.44 of the step) lay above the 0.26 to 0.28 of the core bench because charge crept onto the floating stage 1 input at the carrier benches' reltol of 1e-3. The carrier benches now run at reltol 1e-4, and decode reads 0.259, 0.275 and 0.306 at tt, slow and fast (doc/failure_threshold_match.md). The figures of the carrier benches in the table come from the old tolerance, and `threshold_match` lists what has not been rerun. At the slow corner the stability bench reaches its operating point only through ngspice's transient fallback, which signoff notes.
+The core measures 104.80 x 103.44 um (10,841 um2) and carries 752 fF of extracted wiring capacitance (doc/askrx_core_layout.md). The planted layout fault (a C_k unit wired into C_B, tests/faults/ck_in_cb.patch) is caught by LVS in the same run. Since that run the macro's benches (decode, wake, active, power, startup and drift) simulate the drawn core from its reduced extraction (doc/reduced_core.md, doc/askrx_core_layout.md), so their wiring capacitance is the layout's. One decode run at tt on it gave 0 bit errors, 69.7 ns PWD and a threshold of 0.359 at the old reltol of 1e-3 (`make decode`, commit 9cd4de6). The threshold that the CI run of 46f99b2 read on the carrier (0.31 to 0.44 of the step) lay above the 0.26 to 0.28 of the core bench because charge crept onto the floating stage 1 input at the carrier benches' reltol of 1e-3. The carrier benches now run at reltol 1e-4, and decode reads 0.259, 0.275 and 0.306 at tt, slow and fast (doc/failure_threshold_match.md). The figures of the carrier benches in the table come from the old tolerance, and `threshold_match` lists what has not been rerun. At the slow corner the stability bench reaches its operating point only through ngspice's transient fallback, which signoff notes.
 
 The model rows and the sequencer's flow rows are not built yet, and signoff/pending lists them with everything else that is open.
 
