@@ -20,6 +20,8 @@ An NMOS diode near threshold, AC-coupled from `rf`, detects the envelope onto a 
 
 ## Results
 
+A clean-clone run of `.ci/run` at commit 10cdeb8 (the reduced extracted core in every macro bench, carrier benches at reltol 1e-4) ended SIGNOFF OPEN for askrx, with only pending rows failing, and SIGNOFF PASS for askrx_core, in 2106 s on 8 cores. On the extracted core decode gave 0 bit errors at every corner, nominal PWD 77.6, 60.4 and 78.6 ns and threshold 0.30, 0.30 and 0.35 of the step at tt, slow and fast, and PWD over the mismatch samples 74.3 to 85.4 ns (tt), 59.6 to 76.6 ns (slow) and 71.2 to 84.6 ns (fast). The table below is from the earlier run and has not been redrawn from this one.
+
 The figures below come from one clean-clone run of `.ci/run` at commit 46f99b2 on 2026-12-24 (an empty HOME, beside a copy of ../shared), which ended SIGNOFF OPEN for askrx and SIGNOFF PASS for askrx_core and took 2396 s on 8 cores (printed by .ci/run). For its first five minutes the machine also ran four wake simulations of `make wake-codes`. The macro's rows come from `signoff run signoff/askrx.toml`, which simulates every block as transistors on the schematic. The bias, the detector and the top carry estimated wire loads. The core's schematic no longer carries its own, because its drawn layout and extraction now give them, so the macro's benches run the core without wiring capacitance until they move to the extraction. The drawn core's rows come from `signoff run signoff/askrx_core.toml`, which checks DRC and LVS and simulates the core's extraction. Later commits changed documents, the pending list and the scripts of the recorded make targets, and moved the wire-load estimates of the noise, stage and stability benches into one file (benches/core_wires.spice). Those three benches gave identical figures at tt, slow and fast before and after that move, in `signoff sim`, not in a whole CI run.
 
 | Row (limit) | tt | slow | fast | Source |
