@@ -54,9 +54,9 @@ Renable enable_source en 1k
 * input, 1 to 3 mV over the word for numerical reasons alone, which lifted the threshold
 * reading by up to 0.08 of the step (doc/failure_threshold_match.md). The truncation
 * tolerance scales with reltol times trtol, and the pre-warped tank needs every step at the
-* cap, so trtol is 150. ngspice
-* replaces trtol by xtrtol once an XSPICE bridge is in the deck, and it takes xtrtol from
-* the first place the deck sets it, so both stay on this line and no deck sets them again.
+* cap, so trtol is 150. ngspice replaces trtol by xtrtol once an XSPICE bridge is in the deck,
+* and it takes xtrtol from the first place the deck sets it, so xtrtol stays on this line and
+* no deck sets it again. The active bench has no bridge and sets its own reltol and trtol.
 * At -25 C some powered-down nodes float on leakage alone and the operating point fails
 * without a 1 Tohm shunt on every node.
 * ngspice with XSPICE merges breakpoints only within 1e-10 times the step cap, a few units

@@ -51,3 +51,5 @@ The decode runs set the pace. Twenty of them at 14 min need three rounds of 8, w
 ## Measured
 
 The clean-clone run of `.ci/run` at commit 46f99b2 took 2396 s (40 min) on 8 cores, with both configurations side by side. It ran 28 carrier runs: the 19 decode runs above, 6 wake runs and the active run at all three corners for the wake-order rows. The decode runs took about 10 minutes each with eight at a time, in three rounds, and the active runs about 13 to 14 minutes. For its first five minutes the machine also ran four wake simulations outside CI.
+
+The clean-clone run of `.ci/run` at commit 10cdeb8 took 2106 s (35 min) on 8 cores. It ran the same carrier runs on the reduced extraction of the core, with decode and wake at reltol 1e-4 and the active bench at the 150 ps cap, and the machine ran nothing else.
