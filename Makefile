@@ -113,7 +113,7 @@ LAYOUT_CELLS := askrx_core askrx_mim
 LAYOUT_GDS := $(LAYOUT_CELLS:%=$(LAYOUT_BUILD)/%.gds)
 PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: layout layout-gds layout-rules coupling reduced-core reduced-check
+.PHONY: layout layout-gds layout-rules coupling reduced-core reduced-check threshold-coupling
 
 layout: $(LAYOUT_GDS) doc/askrx_core_layout.png
 
@@ -138,6 +138,10 @@ build/reduced/askrx_core.spice: $(LAYOUT_BUILD)/askrx_core.gds scripts/reduce_ex
 # the core bench on Magic's netlist and on the reduction, outside CI: writes doc/reduced_core.md
 reduced-check: reduced-core
 	$(PYTHON) scripts/reduced_check.py
+
+# the core bench with groups of wiring capacitance left out, outside CI: writes doc/threshold_coupling.md
+threshold-coupling: reduced-core
+	$(PYTHON) scripts/threshold_coupling.py
 
 layout-rules: $(LAYOUT_GDS)
 	@status=0; for gds in $(LAYOUT_GDS); do \

@@ -24,12 +24,16 @@ The accuracy rule is the same bit errors as the 100 ps run, pulse-width distorti
 | committed | 150 ps | 1e-4 | 150 | 0 | 64.7 | 0.259 | 0.500 | 947,235 | 669, 676 |
 | attempt 1 | 150 ps | 2e-4 | 75 | 0 | 63.5 | 0.268 | 0.500 | 939,543 | 663 |
 | attempt 2 | 150 ps | 5e-4 | 30 | 0 | 61.5 | 0.289 | 0.500 | 931,966 | 729 |
+| attempt 3 | 155 ps | 1e-4 | 150 | 0 | 64.4 | 0.267 | 0.500 | | |
+| attempt 3 | 160 ps | 1e-4 | 150 | 0 | 66.3 | 0.262 | 0.500 | | |
 | previous deck | 100 ps | 1e-3 | 15 | 0 | 56.4 | 0.312 | 0.500 | | 788 |
 | previous deck | 150 ps | 1e-3 | 15 | 0 | 58.3 | 0.334 | 0.500 | | 523 |
 
 Every step sat at the cap in the rows at reltol 1e-4 to 5e-4 (421,630 points at 100 ps, 281,336 at 150 ps, none rejected). Looser tolerances barely cut the work, because the run takes about 3.3 Newton iterations a point at any reltol, and even reltol 1e-2 saves only 9% of them on a 3 us slice. They do move the threshold, by 0.013 at 2e-4 and 0.034 at 5e-4, so both attempts miss the rule. At 1e-4 the 150 ps run is within 4.4 ns and 0.004 of the reference. Its CPU time came out at 66% and 71% of the reference in two pairs of runs, and its Newton iterations are 68.6%, so by the steadier measure it misses the two thirds.
 
 The wake bench at the committed settings (`signoff sim signoff/askrx.toml wake --corner tt -j 1`) still reads 6.887 us for both starting rails, as before, and takes 448 s for its two runs.
+
+The third attempt kept the committed tolerances and stretched the cap a little, with `--at step_cap=155p` and `--at step_cap=160p` on the same command (commit f6a88c3, two runs side by side). Every step sits at the cap, so the points and the Newton iterations fall with it, to about 66.4% and 64.3% of the reference by the ratio of the caps (the iterations of these runs were not counted). At 155 ps the threshold is 0.012 above the reference, and at 160 ps the pulse-width distortion is 6.0 ns above it, so both miss the accuracy rule. The threshold does not move smoothly with the cap (0.259, 0.267 and 0.262 at 150, 155 and 160 ps), which puts about 0.01 of numerical scatter on any single run. With three attempts recorded, the two thirds stays out of reach at this accuracy, and the run time stays listed with its best figure, 68.6% of the reference's Newton iterations at 150 ps.
 
 ## The active bench
 
