@@ -40,7 +40,7 @@ X1 rf en clk sc0 sc1 sc2 sc3 data data_b ready vdd 0 askrx_top
 
 .tran 1n {t_stop} 0 {step_cap}
 .control
-save v(vdd) v(en) v(frame) v(tx) v(data) v(data_b) v(rf) v(x1.rst1) v(x1.xcore.in1)
+save v(vdd) v(en) v(frame) v(tx) v(data) v(data_b) v(rf) v(x1.rst1) v(x1.xcore.in1) v(x1.env)
 run
 
 * carrier at the pin on CW, with the macro connected
@@ -50,11 +50,11 @@ let rf_amp_v = rf_rms*sqrt(2)
 print rf_amp_v
 
 * uniform samples for measure.py, 1 ns apart so that an edge is placed to 1 ns
-linearize v(vdd) v(en) v(frame) v(tx) v(data) v(data_b) v(x1.rst1) v(x1.xcore.in1)
+linearize v(vdd) v(en) v(frame) v(tx) v(data) v(data_b) v(x1.rst1) v(x1.xcore.in1) v(x1.env)
 let rst1 = v(x1.rst1)
 let stage1_in = v(x1.xcore.in1)
 set wr_singlescale
 set wr_vecnames
-wrdata decode.txt v(vdd) v(en) v(frame) v(tx) v(data) v(data_b) rst1 stage1_in
+wrdata decode.txt v(vdd) v(en) v(frame) v(tx) v(data) v(data_b) rst1 stage1_in v(x1.env)
 .endc
 .end
