@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/askrx.toml
 CORNER ?= tt
 
-.PHONY: all seq test pytest signoff decode sim long-run crossings hold-time wake-codes clean
+.PHONY: all seq test pytest signoff decode sim long-run crossings hold-time wake-codes datasheet clean
 
 all: seq layout-gds reduced-core
 
@@ -56,6 +56,17 @@ wake-codes: all
 # CW wait after ready stepped on the core bench at the fast corner, outside CI: writes doc/hold_time.md
 hold-time: all
 	$(PYTHON) scripts/hold_time.py
+
+# datasheet figures and tables from a signoff build folder: writes doc/datasheet.md and doc/datasheet_*.png
+# make datasheet SIGNOFF_RUN=path RUN_NAME="the CI run of commit 1234567"
+SIGNOFF_RUN ?= build/signoff
+RUN_NAME ?= the signoff run in $(SIGNOFF_RUN)
+DECODE_WAVE ?=
+DECODE_WAVE_NAME ?=
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py $(SIGNOFF_RUN) --run-name "$(RUN_NAME)" \
+		$(if $(DECODE_WAVE),--decode-wave $(DECODE_WAVE) --decode-wave-name "$(DECODE_WAVE_NAME)")
 
 clean:
 	rm -rf build

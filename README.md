@@ -20,6 +20,8 @@ An NMOS diode near threshold, AC-coupled from `rf`, detects the envelope onto a 
 
 ## Results
 
+The datasheet (doc/datasheet.md) gives the electrical characteristics as min, typical and max over corners and mismatch samples, generated from a whole signoff run by `make datasheet`.
+
 A clean-clone run of `.ci/run` at commit 10cdeb8 (the reduced extracted core in every macro bench, carrier benches at reltol 1e-4) ended SIGNOFF OPEN for askrx, with only pending rows failing, and SIGNOFF PASS for askrx_core, in 2106 s on 8 cores. On the extracted core decode gave 0 bit errors at every corner, nominal PWD 77.6, 60.4 and 78.6 ns and threshold 0.30, 0.30 and 0.35 of the step at tt, slow and fast, and PWD over the mismatch samples 74.3 to 85.4 ns (tt), 59.6 to 76.6 ns (slow) and 71.2 to 84.6 ns (fast). The table below is from the earlier run and has not been redrawn from this one.
 
 The figures below come from one clean-clone run of `.ci/run` at commit 46f99b2 on 2026-12-24 (an empty HOME, beside a copy of ../shared), which ended SIGNOFF OPEN for askrx and SIGNOFF PASS for askrx_core and took 2396 s on 8 cores (printed by .ci/run). For its first five minutes the machine also ran four wake simulations of `make wake-codes`. The macro's rows come from `signoff run signoff/askrx.toml`, which simulates every block as transistors on the schematic. The bias, the detector and the top carry estimated wire loads. The core's schematic no longer carries its own, because its drawn layout and extraction now give them, so the macro's benches run the core without wiring capacitance until they move to the extraction. The drawn core's rows come from `signoff run signoff/askrx_core.toml`, which checks DRC and LVS and simulates the core's extraction. Later commits changed documents, the pending list and the scripts of the recorded make targets, and moved the wire-load estimates of the noise, stage and stability benches into one file (benches/core_wires.spice). Those three benches gave identical figures at tt, slow and fast before and after that move, in `signoff sim`, not in a whole CI run.
@@ -45,7 +47,7 @@ The figures below come from one clean-clone run of `.ci/run` at commit 46f99b2 o
 | core at the stated hold time, 200 us of CW after `ready`, bit errors and pwd (project rows) | | | 0, 87.5 ns | extracted core |
 | core DRC errors, LVS | | | | 0, match (71 devices, 15 ports) |
 
-The core measures 104.80 x 103.44 um (10,841 um2) and carries 752 fF of extracted wiring capacitance (doc/askrx_core_layout.md). The planted layout fault (a C_k unit wired into C_B, tests/faults/ck_in_cb.patch) is caught by LVS in the same run. Since that run the macro's benches (decode, wake, active, power, startup and drift) simulate the drawn core from its reduced extraction (doc/reduced_core.md, doc/askrx_core_layout.md), so their wiring capacitance is the layout's. One decode run at tt on it gave 0 bit errors, 69.7 ns PWD and a threshold of 0.359 at the old reltol of 1e-3 (`make decode`, commit 9cd4de6). The threshold that the CI run of 46f99b2 read on the carrier (0.31 to 0.44 of the step) lay above the 0.26 to 0.28 of the core bench because charge crept onto the floating stage 1 input at the carrier benches' reltol of 1e-3. The carrier benches now run at reltol 1e-4, and decode reads 0.259, 0.275 and 0.306 at tt, slow and fast (doc/failure_threshold_match.md). The figures of the carrier benches in the table come from the old tolerance, and `threshold_match` lists what has not been rerun. At the slow corner the stability bench reaches its operating point only through ngspice's transient fallback, which signoff notes.
+The core measures 104.80 x 103.44 um (10,841 um2) and carries 752 fF of extracted wiring capacitance (doc/askrx_core_layout.md). The planted layout fault (a C_k unit wired into C_B, tests/faults/ck_in_cb.patch) is caught by LVS in the same run. The planted circuit fault (tests/faults/follower_cc_density.patch) sizes the follower's Miller capacitor for ten times the MIM density, so it is 20 fF. It drops the stability row to 47.5, 48.7 and 46.6 deg at tt, slow and fast against 74.0, 72.9 and 74.7 deg clean (`signoff sim signoff/askrx.toml stability --corner C` on a patched copy and on the clean tree at commit 5d9835d), and it has not been through a whole CI run yet. Since that run the macro's benches (decode, wake, active, power, startup and drift) simulate the drawn core from its reduced extraction (doc/reduced_core.md, doc/askrx_core_layout.md), so their wiring capacitance is the layout's. One decode run at tt on it gave 0 bit errors, 69.7 ns PWD and a threshold of 0.359 at the old reltol of 1e-3 (`make decode`, commit 9cd4de6). The threshold that the CI run of 46f99b2 read on the carrier (0.31 to 0.44 of the step) lay above the 0.26 to 0.28 of the core bench because charge crept onto the floating stage 1 input at the carrier benches' reltol of 1e-3. The carrier benches now run at reltol 1e-4, and decode reads 0.259, 0.275 and 0.306 at tt, slow and fast (doc/failure_threshold_match.md). The figures of the carrier benches in the table come from the old tolerance, and `threshold_match` lists what has not been rerun. At the slow corner the stability bench reaches its operating point only through ngspice's transient fallback, which signoff notes.
 
 The model rows and the sequencer's flow rows are not built yet, and signoff/pending lists them with everything else that is open.
 
@@ -81,6 +83,7 @@ Every carrier bench drives `rf` from a 900 MHz sine through 2 kohm into 1 pF tun
 | the blocks' shortest benches at the crossings of the ranges, outside CI (doc/crossings.md) | `make crossings` |
 | the hold time at the fast corner, outside CI (doc/hold_time.md) | `make hold-time` |
 | the wake at both ends of the settle_cycles range, outside CI (doc/wake_codes.md) | `make wake-codes` |
+| the datasheet's tables and figures from a signoff build folder (doc/datasheet.md) | `make datasheet SIGNOFF_RUN=build/signoff RUN_NAME="the CI run of commit ..."` |
 
 Both build everything they need from source. `make sim BENCH=noise CORNER=slow` runs one bench at one corner. CI runs `.ci/run`, which installs what it uses and then calls `make test`.
 
@@ -111,5 +114,5 @@ The project needs `signoff`, the sign-off tool installed on this machine, with n
 | benches/ | ngspice decks, the cosimulation wrapper, the Icarus testbench and measure.py |
 | scripts/ | sequencer synthesis and SPICE writer, our layout rule and coupling checks, and the scripts behind the recorded make targets |
 | signoff/ | the two configurations (askrx.toml, askrx_core.toml), the locked limits (a copy of the lock) and the pending list |
-| tests/ | pytest tests of measure.py, the layout scripts and the ngspice breakpoint check, with our own test inputs in tests/cases/ and the planted fault in tests/faults/ |
+| tests/ | pytest tests of measure.py, the datasheet script, the layout scripts and the ngspice breakpoint check, with our own test inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | design notes, the design review table, the recorded runs and one note for each design failure met |
