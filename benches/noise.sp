@@ -65,5 +65,11 @@ setplot noise2
 let vn_in_uv = inoise_total*1e6
 let vn_out_mv = onoise_total*1e3
 print vn_in_uv vn_out_mv
+
+* input-referred density for the datasheet
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt inoise_spectrum
 .endc
 .end
