@@ -107,6 +107,12 @@ seq-bench: $(SEQ_BUILD)/seq_tb_rtl.vvp $(SEQ_BUILD)/seq_tb_netlist.vvp
 seq-clean:
 	rm -rf $(SEQ_BUILD)
 
+# Sequencer through the stock ORFS flow into build/seq_flow, with its routed violations and slacks
+.PHONY: seq-flow
+
+seq-flow:
+	$(PYTHON) scripts/seq_flow.py
+
 # Drawn core cells: GDS under build/layout, a picture for the docs, and our own rule check
 LAYOUT_BUILD := build/layout
 LAYOUT_CELLS := askrx_core askrx_mim
