@@ -47,7 +47,7 @@ The figures below come from one clean-clone run of `.ci/run` at commit 46f99b2 o
 
 The core measures 104.80 x 103.44 um (10,841 um2) and carries 752 fF of extracted wiring capacitance (doc/askrx_core_layout.md). The planted layout fault (a C_k unit wired into C_B, tests/faults/ck_in_cb.patch) is caught by LVS in the same run. Since that run the macro's benches (decode, wake, active, power, startup and drift) simulate the drawn core from its reduced extraction (doc/reduced_core.md, doc/askrx_core_layout.md), so their wiring capacitance is the layout's. One decode run at tt on it gave 0 bit errors, 69.7 ns PWD and a threshold of 0.359 at the old reltol of 1e-3 (`make decode`, commit 9cd4de6). The threshold that the CI run of 46f99b2 read on the carrier (0.31 to 0.44 of the step) lay above the 0.26 to 0.28 of the core bench because charge crept onto the floating stage 1 input at the carrier benches' reltol of 1e-3. The carrier benches now run at reltol 1e-4, and decode reads 0.259, 0.275 and 0.306 at tt, slow and fast (doc/failure_threshold_match.md). The figures of the carrier benches in the table come from the old tolerance, and `threshold_match` lists what has not been rerun. At the slow corner the stability bench reaches its operating point only through ngspice's transient fallback, which signoff notes.
 
-The model rows and the sequencer's flow rows are not built yet, and signoff/pending lists them with everything else that is open.
+The sequencer's layout through the stock OpenROAD flow (bench seq_flow, commit 1d5a15d) has no violation after routing, 9.231 ns of setup slack and 0.134 ns of hold slack, the worst of the slow and fast corners with a 5% derate, on a 50.27 x 50.27 um die with 45 cells (doc/sequencer.md). The model rows are not built yet, and signoff/pending lists them with everything else that is open.
 
 ## Benches
 
@@ -61,6 +61,7 @@ The model rows and the sequencer's flow rows are not built yet, and signoff/pend
 | stability | benches/stability.sp | each stage loop broken at the reset switch in reset and at the pseudo-resistor in operation, and the detector's gate-bias follower | pm_deg |
 | startup | benches/startup.sp | bias and detector enabled from zero current, no carrier, the core in reset as load | t_bias_us |
 | seq_bench | benches/seq_tb.sv | Icarus testbench of the sequencer, RTL and synthesised netlist | failures, unknown_outputs |
+| seq_flow | flow/config.mk, flow/constraint.sdc | the sequencer through the stock ORFS flow to a routed layout, then OpenSTA at slow and fast with a 5% derate (about 70 s) | violations, setup_slack_ns, hold_slack_ns |
 | envdet | benches/envdet.sp | bias and detector on the carrier, stage 1 as load, not in CI | env_ref_v, cw_rise_mv, step_mv, rise_ns, fall_ns |
 | stage | benches/stage.sp | each stage at its trip point into its real load, AC, not in CI | gain, bandwidth, stage current, header V_SD |
 | drift | benches/drift.sp | bias and detector without a carrier after `ready`, the core released as load, not in CI | drift_uv_per_us |
@@ -81,10 +82,11 @@ Every carrier bench drives `rf` from a 900 MHz sine through 2 kohm into 1 pF tun
 | the blocks' shortest benches at the crossings of the ranges, outside CI (doc/crossings.md) | `make crossings` |
 | the hold time at the fast corner, outside CI (doc/hold_time.md) | `make hold-time` |
 | the wake at both ends of the settle_cycles range, outside CI (doc/wake_codes.md) | `make wake-codes` |
+| the sequencer's layout and its violations and slacks, under build/seq_flow | `make seq-flow` |
 
 Both build everything they need from source. `make sim BENCH=noise CORNER=slow` runs one bench at one corner. CI runs `.ci/run`, which installs what it uses and then calls `make test`.
 
-The project needs `signoff`, the sign-off tool installed on this machine, with ngspice, Yosys, Icarus Verilog, KLayout (its Python module in `$PYTHON_EXE`, default /opt/eda/bin/python) and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which .ci/run prints. No release is cut while a row stands there.
+The project needs `signoff`, the sign-off tool installed on this machine, with ngspice, Yosys, Icarus Verilog, KLayout (its Python module in `$PYTHON_EXE`, default /opt/eda/bin/python), OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` (the folder that holds its Makefile) and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which .ci/run prints. No release is cut while a row stands there.
 
 ## Ports
 
@@ -107,9 +109,10 @@ The project needs `signoff`, the sign-off tool installed on this machine, with n
 |---|---|
 | spice/ | hand-written subcircuits, one block a file, and askrx_units.spice with the capacitor sizes that the blocks and benches share |
 | logic/ | the sequencer in SystemVerilog |
+| flow/ | the sequencer's ORFS configuration, constraints, power grid and routing tracks |
 | layout/ | core.py, which draws the core with klayout.db and the kit's PCells, and the picture script |
 | benches/ | ngspice decks, the cosimulation wrapper, the Icarus testbench and measure.py |
 | scripts/ | sequencer synthesis and SPICE writer, our layout rule and coupling checks, and the scripts behind the recorded make targets |
 | signoff/ | the two configurations (askrx.toml, askrx_core.toml), the locked limits (a copy of the lock) and the pending list |
-| tests/ | pytest tests of measure.py, the layout scripts and the ngspice breakpoint check, with our own test inputs in tests/cases/ and the planted fault in tests/faults/ |
+| tests/ | pytest tests of measure.py, the layout scripts and the ngspice breakpoint check, with our own test inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | design notes, the design review table, the recorded runs and one note for each design failure met |
