@@ -1,5 +1,4 @@
-# Sequencer timing on the routed layout at one corner (scripts/seq_flow.sh)
-# Environment: SEQ_LIB, SEQ_ODB, SEQ_SPEF, SEQ_SDC, SEQ_CORNER
+# Sequencer timing on the routed layout at one corner (scripts/seq_flow.py)
 
 foreach name {SEQ_LIB SEQ_ODB SEQ_SPEF SEQ_SDC SEQ_CORNER} {
   if { ![info exists ::env($name)] || ($name ne "SEQ_CORNER" && ![file readable $::env($name)]) } {
