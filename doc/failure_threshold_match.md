@@ -37,3 +37,13 @@ benches/stimulus.spice now sets reltol 1e-4 for every carrier bench. The truncat
 The core bench on the core's schematic (`signoff sim signoff/askrx_core.toml core --schematic --corner C --samples 0 --at supply_step=0`) reads 0.261 at tt and 0.276 at fast, so the two benches now agree within 0.002 at tt. On the extracted core the core bench reads 0.283 at tt. At the fast corner the decode bench still reads 0.03 higher. With the detector's drift of 21.84 uV/us added (`--at drift=21.84`) the core bench reads 0.291, which leaves 0.015 that we have not traced. A scratch probe at the fast corner showed `in1` creeping about 30 uV/us faster than `env` after the fix, which may be leakage at 85 C or what is left of the numerical creep.
 
 The threshold now lies nearer the one level, so the pulse-width distortion of the nominal decode rose from 58.3 to 64.7 ns at tt and from 50.4 to 59.5 ns at fast, well inside the specification's 150 ns.
+
+## On the extracted core
+
+The CI run of commit 10cdeb8 put the reduced extraction of the core into every carrier bench, and decode then read 0.30, 0.30 and 0.35 of the step at tt, slow and fast. The core bench on the extraction reads 0.283 at tt, against 0.261 on the core's schematic.
+
+The core bench's move with the extraction is charge injection through wiring. `make threshold-coupling` (doc/threshold_coupling.md) runs the core bench on the reduction with groups of wiring capacitors left out. Leaving out only the 1.2 fF from each of `rst1` and `rst1_b` to the middle node of stage 1's NMOS reset switch takes the threshold back to 0.256. `rst1_b` rises one inverter delay before `rst1` falls, so its kick reaches `in1` while the NMOS side still conducts.
+
+The 0.02 left between decode and the core bench at tt lies in the two detectors, not in the core. We read the stage 1 input of the decode run at tt behind the datasheet's figure (commit 5d9835d) and of the `all` case of that study with measure.py's 20 ns averaging. Both store nearly the same step on CW (7.32 and 7.59 mV above the trip point). On the core bench the one level after the word's zeros then sags 0.5 mV below the CW level, and on decode it sits 0.1 mV above it, with a step at `in1` of 24.4 mV on decode against 24.75 mV. The baseband copy of the detector in the core bench has its own fall and recovery, so its steady ones differ slightly from the carrier detector's.
+
+At the fast corner decode reads 0.06 above the core bench. The decode waveform of the CI run shows the stage 1 input creeping up by about 1.4 mV over the word, about 47 uV/us, against the detector drift of 21.84 uV/us that the core bench adds from the drift bench, which has no carrier. Whether the carrier raises the detector's drift at 85 C or `in1` leaks faster has not been separated by a run, so the row stays listed.
