@@ -50,11 +50,12 @@ Renable enable_source en 1k
 
 * carrier
 * Trap, not gear, because gear damps the ideal tank by about 7% at a 50 ps step. KLU cuts
-* the matrix time. reltol is 1e-4 because at 1e-3 charge crept onto the floating stage 1
-* input, 1 to 3 mV over the word for numerical reasons alone, which lifted the threshold
-* reading by up to 0.08 of the step (doc/failure_threshold_match.md). The truncation
-* tolerance scales with reltol times trtol, and the pre-warped tank needs every step at the
-* cap, so trtol is 150. ngspice replaces trtol by xtrtol once an XSPICE bridge is in the deck,
+* the matrix time. reltol is 1e-5 because looser values let charge creep onto the floating
+* stage 1 input for numerical reasons alone, which lifted the threshold reading by 0.03 of
+* the step at 1e-4 and up to 0.08 at 1e-3 (doc/failure_threshold_match.md). Each time point
+* takes about three Newton iterations at any reltol, so the tighter value costs no time. The
+* truncation tolerance scales with reltol times trtol, and the pre-warped tank needs every
+* step at the cap, so trtol is 1500. ngspice replaces trtol by xtrtol once an XSPICE bridge is in the deck,
 * and it takes xtrtol from the first place the deck sets it, so xtrtol stays on this line and
 * no deck sets it again. The active bench has no bridge and sets its own reltol and trtol.
 * At -25 C some powered-down nodes float on leakage alone and the operating point fails
@@ -64,7 +65,7 @@ Renable enable_source en 1k
 * the same nominal time (a clock edge and a data edge) then leave the solver stepping by
 * less than the time resolution, and the run can stop. minbreak=1e-14 merges them
 * (doc/failure_long_run.md).
-.option method=trap reltol=1e-4 klu trtol=150 xtrtol=150 rshunt=1e12 minbreak=1e-14
+.option method=trap reltol=1e-5 klu trtol=1500 xtrtol=1500 rshunt=1e12 minbreak=1e-14
 Bcarrier antenna 0 V = source_gain*v(amplitude)*sin(2*pi*f_carrier*time)
 Rantenna antenna rf 2k
 Charvester rf 0 {c_harvester}
