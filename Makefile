@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/askrx.toml
 CORNER ?= tt
 
-.PHONY: all seq test pytest signoff decode sim long-run crossings hold-time wake-codes clean
+.PHONY: all seq test pytest signoff decode sim long-run crossings hold-time wake-codes model-long clean
 
 all: seq layout-gds reduced-core
 
@@ -56,6 +56,10 @@ wake-codes: all
 # CW wait after ready stepped on the core bench at the fast corner, outside CI: writes doc/hold_time.md
 hold-time: all
 	$(PYTHON) scripts/hold_time.py
+
+# the model against a transistor run of a whole PRBS5 word at tt, outside CI: writes doc/model_long.md
+model-long: all
+	$(PYTHON) scripts/model_long.py
 
 clean:
 	rm -rf build
