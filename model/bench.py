@@ -26,7 +26,7 @@ T_FRAME_S = 6.0e-6
 PATTERN = (0, 0, 1, 0, 1, 1)
 CARRIER_HZ = 900e6
 
-# Levels are means over this window before the frame and before the end of the two-bit zero.
+# Levels are means over this window before the frame and before the end of the first zero.
 LEVEL_WINDOW_S = 0.3e-6
 
 # Ten carrier periods, so the mean over it carries no 900 MHz ripple.

@@ -160,3 +160,12 @@ def test_failed_simulation_fails(tmp_path):
     deck.write_text("broken deck\nR1 a 0 1k\nX1 a b no_such_cell\n.op\n.end\n")
     with pytest.raises(bench.BenchError):
         bench.run_ngspice(str(deck), str(tmp_path))
+
+
+@pytest.mark.parametrize("lags", [(2e-9, 5e-9), (5e-9, 2e-9)])
+def test_skew_is_the_worst_edge_pair(lags):
+    time = np.arange(0, 2e-6, 0.1e-9)
+    data = np.where((time > 0.5e-6) & (time < 1.5e-6), 1.2, 0.0)
+    late = np.where((time > 0.5e-6 + lags[0]) & (time < 1.5e-6 + lags[1]), 1.2, 0.0)
+    outputs = {"time": time, "data": data, "data_b": 1.2 - late}
+    assert bench.output_skew(outputs, 0.0, 2e-6, 0.6) == pytest.approx(5e-9, abs=0.2e-9)

@@ -47,7 +47,7 @@ The figures below come from one clean-clone run of `.ci/run` at commit 46f99b2 o
 
 The core measures 104.80 x 103.44 um (10,841 um2) and carries 752 fF of extracted wiring capacitance (doc/askrx_core_layout.md). The planted layout fault (a C_k unit wired into C_B, tests/faults/ck_in_cb.patch) is caught by LVS in the same run. Since that run the macro's benches (decode, wake, active, power, startup and drift) simulate the drawn core from its reduced extraction (doc/reduced_core.md, doc/askrx_core_layout.md), so their wiring capacitance is the layout's. One decode run at tt on it gave 0 bit errors, 69.7 ns PWD and a threshold of 0.359 at the old reltol of 1e-3 (`make decode`, commit 9cd4de6). The threshold that the CI run of 46f99b2 read on the carrier (0.31 to 0.44 of the step) lay above the 0.26 to 0.28 of the core bench because charge crept onto the floating stage 1 input at the carrier benches' reltol of 1e-3. The carrier benches now run at reltol 1e-4, and decode reads 0.259, 0.275 and 0.306 at tt, slow and fast (doc/failure_threshold_match.md). The figures of the carrier benches in the table come from the old tolerance, and `threshold_match` lists what has not been rerun. At the slow corner the stability bench reaches its operating point only through ngspice's transient fallback, which signoff notes.
 
-The model rows and the sequencer's flow rows are not built yet, and signoff/pending lists them with everything else that is open.
+The model bench met its rows at tt, slow and fast in `signoff sim` runs, not yet in a whole CI run, with the model's PWD within 12 to 17 ns of the transistors' (doc/model.md). The sequencer's flow rows are not built yet, and signoff/pending lists them with everything else that is open.
 
 ## Benches
 
@@ -64,6 +64,7 @@ The model rows and the sequencer's flow rows are not built yet, and signoff/pend
 | envdet | benches/envdet.sp | bias and detector on the carrier, stage 1 as load, not in CI | env_ref_v, cw_rise_mv, step_mv, rise_ns, fall_ns |
 | stage | benches/stage.sp | each stage at its trip point into its real load, AC, not in CI | gain, bandwidth, stage current, header V_SD |
 | drift | benches/drift.sp | bias and detector without a carrier after `ready`, the core released as load, not in CI | drift_uv_per_us |
+| model | model/bench.py, which writes benches/model_carrier.sp and benches/model_chain.sp | bias, detector and the extracted core on the carrier, CW then 001011 (19.8 us), the detector bias and stage chain in the ready state (op, ac and .noise), then the Python model | pwd_error_ns, ber_2pct (an estimate from .noise), tau_fall_ns and the model's parameters |
 | core | benches/core.sp (signoff/askrx_core.toml) | the core from a baseband copy of the detector, the word; `supply_step` moves vdd | bit_errors, pwd_ns, threshold_frac |
 | hold | benches/core.sp (signoff/askrx_core.toml) | the same after a CW wait (`t_hold`), with the detector's drift added | bit_errors, pwd_ns |
 
@@ -81,6 +82,7 @@ Every carrier bench drives `rf` from a 900 MHz sine through 2 kohm into 1 pF tun
 | the blocks' shortest benches at the crossings of the ranges, outside CI (doc/crossings.md) | `make crossings` |
 | the hold time at the fast corner, outside CI (doc/hold_time.md) | `make hold-time` |
 | the wake at both ends of the settle_cycles range, outside CI (doc/wake_codes.md) | `make wake-codes` |
+| the model against a transistor run of a whole PRBS5 word at tt, outside CI (doc/model_long.md) | `make model-long` |
 
 Both build everything they need from source. `make sim BENCH=noise CORNER=slow` runs one bench at one corner. CI runs `.ci/run`, which installs what it uses and then calls `make test`.
 
@@ -109,7 +111,8 @@ The project needs `signoff`, the sign-off tool installed on this machine, with n
 | logic/ | the sequencer in SystemVerilog |
 | layout/ | core.py, which draws the core with klayout.db and the kit's PCells, and the picture script |
 | benches/ | ngspice decks, the cosimulation wrapper, the Icarus testbench and measure.py |
+| model/ | the Python model of the receive path (askrx_model.py) and the model bench that feeds it (bench.py) |
 | scripts/ | sequencer synthesis and SPICE writer, our layout rule and coupling checks, and the scripts behind the recorded make targets |
 | signoff/ | the two configurations (askrx.toml, askrx_core.toml), the locked limits (a copy of the lock) and the pending list |
-| tests/ | pytest tests of measure.py, the layout scripts and the ngspice breakpoint check, with our own test inputs in tests/cases/ and the planted fault in tests/faults/ |
+| tests/ | pytest tests of measure.py, the model, the layout scripts and the ngspice breakpoint check, with our own test inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | design notes, the design review table, the recorded runs and one note for each design failure met |

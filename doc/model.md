@@ -1,0 +1,63 @@
+# Model
+
+model/askrx_model.py is a behavioural model of the receive path, from the carrier amplitude at `rf` to the edges of `data` and `data_b`. It predicts the pulse-width distortion (PWD) of any bit pattern and a bit-error estimate at a lower modulation index. Its parameters come from short block runs at the corner being judged, which model/bench.py makes as the command bench `model` of signoff/askrx.toml. The same bench makes one short carrier run of the bias, the detector and the extracted core, and compares the model's PWD with it.
+
+## Equations
+
+**Detector.** The carrier amplitude at the pin is 1 on CW and in a one, 0 in a zero, with the benches' 50 ns ramps between. `env` follows it as a first-order system whose time constant depends on the direction. While the envelope rises the diode charges the hold capacitor (tau_rise), and while it falls R_d discharges it (tau_fall):
+
+    d env/dt = (env_zero + step * shape(t) - env) / tau,   tau = tau_rise if the target is above env, else tau_fall
+
+The step is `env` between the one and zero levels at the 5% index. For another index m we scale it by the amplitude difference, step(m) = step * (m/(1 + m)) / (0.05/1.05), as a linear detector would.
+
+**Threshold.** While stage 1 is in reset C_k sits on `env_ref`. When reset ends C_k moves to `env`, and the stage 1 input steps up by k times the CW rise (`env` minus `env_ref`), with
+
+    k = C_k / (C_B + C_k + C_in)
+
+After that the stage 1 input follows `env` through the share a = (C_B + C_k)/(C_B + C_k + C_in). Stage 1 trips when `env` has fallen k/a times the CW rise below the one level. C_in cancels here, so the threshold below the one level is C_k/(C_B + C_k) of the CW rise, 220 mV/31 = 7.1 mV at tt, or 0.27 of a 25.9 mV step. The charge that the reset switch and the C_k switch inject at release adds a small offset (`injection`) at the stage 1 input, which the model adds as injection/a.
+
+**Stages and splitter.** Each stage is a single pole with its small-signal gain and -3 dB bandwidth, driven by a times the distance of `env` from the threshold. The output edges are the zero crossings of the stage 2 output. The splitter adds its skew between `data` and `data_b`.
+
+**PWD.** As in benches/measure.py, the PWD is the largest error of any pulse width against its whole number of bit times, plus the skew. With equal time constants tau on both edges and the threshold a share f of the step below the one level, every one loses tau ln((1 - f)/f) and every zero gains as much. That is 1.05 tau at f = 0.26, and the model's PWD at tt (about 64 ns) is mostly this term with tau = 60 ns.
+
+**Trip spread.** Auto-zero leaves the stage 1 input with the kT/C of the reset on C_B + C_k + C_in, and with the stage's own offset divided by 1 + A1. The offset is the kit's NMOS mismatch for the input pair (3.9 mV um over the square root of its 2 um2). The spread is about 0.18 mV at the stage 1 input.
+
+**Bit errors.** The margin on the one side is the threshold below the one level, and on the zero side the rest of the step. Each is reduced by three sigma of the trip spread (referred to `env`), and the estimate is the mean of the two Gaussian tails over the input-referred noise at `env`:
+
+    BER = (Q((threshold - 3 spread/a) / noise) + Q((step(m) - threshold - 3 spread/a) / noise)) / 2
+
+The noise is the integrated .noise figure from 1 kHz to 2 MHz, referred to `env`. ngspice has no periodic noise analysis, so the noise of the reset and the sampled threshold is not in it, and `ber_2pct` is an estimate from .noise. At 2% and tt the step is about 10.7 mV against a threshold 7.5 mV below the one level, so the zero side sets the estimate, with 2.6 mV or about 12 sigma left after the spread.
+
+## Parameters
+
+| Parameter | Printed as | Where it comes from |
+|---|---|---|
+| one and zero levels, CW rise and step of `env` | step_mv, cw_rise_mv | carrier run: means over 0.3 us at the end of CW and of the two-bit zero, ten carrier periods at a time |
+| tau_rise, tau_fall | tau_rise_ns, tau_fall_ns | carrier run: least-squares fit of the detector equation to the first falling and rising edge of `env`, over one bit less 100 ns |
+| C_B and C_k unit counts | | the MIM units between `in1` and `env` or `ck_bot` in the extracted core ($SIGNOFF_NETLIST) |
+| a, stage gains and bandwidths | in1_share, stage1_gain, stage2_gain, stage1_bw_mhz, stage2_bw_mhz | chain run: AC at 20 kHz and the -3 dB points, each stage at its trip point into its real load |
+| k | k | a times C_k/(C_B + C_k) |
+| injection | injection_mv | carrier run: the stage 1 input's step at release, less k times the CW rise at release |
+| splitter skew | skew_ns | carrier run: largest time from a `data` edge to the opposite `data_b` edge |
+| trip spread | spread_uv | kT/C and the mismatch left after auto-zero, from a and the stage 1 gain |
+| input-referred noise | noise_uv | chain run: .noise from `env` to the stage 2 output, default solver |
+
+The carrier run (benches/model_carrier.sp) drives the bias, the detector (schematic) and the core (its reduced extraction) from the benches' 900 MHz source. The controls come from kit inverters at the sequencer's timing for the default code, stage 2 released at 5.0 us and stage 1 with `ready` at 5.5 us. The word 001011 follows at 6.0 us, which holds a two-bit zero, an isolated one and an isolated zero. The run is 19.8 us long and takes about 290 s of CPU time at tt. The chain run (benches/model_chain.sp) builds the bias, the detector and the stage chain from the leaf schematics in the ready state with the core's estimated wire loads, as the noise bench does, and runs op, ac and noise in one deck. The transistor PWD and bit errors of the carrier run come from the functions of benches/measure.py.
+
+Note that the skew and the injection come from the same carrier run that the model is compared with. The skew is about 0.1 ns, so the comparison rests on the detector fit, the threshold and the stage poles. The injection moves the model's threshold by 0.003 (slow) to 0.027 (fast) of the step.
+
+## Results
+
+`signoff sim signoff/askrx.toml model --corner C`, bias and detector on the schematic and the core from its reduced extraction.
+
+RESULTS_TABLE
+
+The model agrees with the transistors within 12 to 17 ns, against the specification's 50 ns. It reads low at tt and fast and high at slow. The model's PWD falls from slow to fast as the stage bandwidths grow, while the transistors' PWD is lowest at slow, so the stages' large-signal behaviour, which single poles leave out, is the likely cause of the gap. No run has shown that yet.
+
+A PRBS7 word (127 bits, printed as pwd_prbs7_ns) gives the same model PWD as the short pattern within 0.1 ns. The detector's time constants are about 60 ns against a 2.2 us bit, so `env` settles fully inside every bit. The model has no droop term for the AC coupling, because the stage inputs hang on pseudo-resistors of gigaohms or more, a time constant of about a millisecond with C_B, far longer than any word. A run of equal bits therefore adds nothing in the model. doc/model_long.md (`make model-long`) records the check of that against a transistor run of a whole PRBS5 word.
+
+## Planted fault
+
+tests/faults/rd_length.patch draws R_d three times too long (l=4380u at w=0.5u). The project row `model_detector_fall` holds the model's fitted fall time constant to the 150 ns that the PWD budget assumes for the detector. The fault is listed in signoff/askrx.toml with fails = "spec:model_detector_fall".
+
+FAULT_TABLE
