@@ -54,10 +54,10 @@ Xw_xhbias xhbias.ncopy xhbias.plocal pbias_1 pbias_2 xhbias.foot 0 hbias_wires
 Xw_xsplit xsplit.gh xsplit.x xsplit.a xsplit.b xsplit.t xsplit.u 0 splitter_wires
 
 * The stage inputs hang on teraohm pseudo-resistors, so the operating point needs gmin
-* below that and, at -25 C, a shunt on every node. The shunt is 1 Tohm, not the noise bench's
-* 10 Tohm, because with R_d three times too long (tests/faults/rd_length.patch) the operating
-* point fails at the slow corner at 10 Tohm. It moves vn_in_uv by under 1 uV there.
-.option gmin=1e-15 rshunt=1e12
+* below that and, at -25 C, a 10 Tohm shunt on every node, as in the noise bench. With R_d
+* three times too long (tests/faults/rd_length.patch) it also needs more iterations than the
+* default at the slow corner (doc/failure_model_fault_operating_point.md).
+.option gmin=1e-15 rshunt=1e13 itl1=1000 itl6=1000
 .control
 op
 let trip1_mv = v(in1)*1e3

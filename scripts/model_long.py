@@ -42,7 +42,7 @@ def main(argv=None):
     BUILD.mkdir(parents=True, exist_ok=True)
     simulated = revision()
     command = ["signoff", "sim", "signoff/askrx.toml", "model", "--corner", CORNER,
-               "--at", f"prbs_order={ORDER}", "--out", str(BUILD / "signoff")]
+               "--at", f"prbs_order={ORDER}", "--out", str((BUILD / "signoff").relative_to(ROOT))]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     log = BUILD / "signoff.log"
     log.write_text(result.stdout + result.stderr)
