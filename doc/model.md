@@ -42,7 +42,7 @@ The noise is the integrated .noise figure from 1 kHz to 2 MHz, referred to `env`
 | trip spread | spread_uv | kT/C and the mismatch left after auto-zero, from a and the stage 1 gain |
 | input-referred noise | noise_uv | chain run: .noise from `env` to the stage 2 output, default solver |
 
-The carrier run (benches/model_carrier.sp) drives the bias, the detector (schematic) and the core (its reduced extraction) from the benches' 900 MHz source. The controls come from kit inverters at the sequencer's timing for the default code, stage 2 released at 5.0 us and stage 1 with `ready` at 5.5 us. The word 001011 follows at 6.0 us, which holds a two-bit zero, an isolated one and an isolated zero. The run is 19.8 us long and takes about 290 s of CPU time at tt. The chain run (benches/model_chain.sp) builds the bias, the detector and the stage chain from the leaf schematics in the ready state with the core's estimated wire loads, as the noise bench does, and runs op, ac and noise in one deck. The transistor PWD and bit errors of the carrier run come from the functions of benches/measure.py.
+The carrier run (benches/model_carrier.sp) drives the bias, the detector (schematic) and the core (its reduced extraction) from the benches' 900 MHz source. The controls come from kit inverters at the sequencer's timing for the default code, stage 2 released at 5.0 us and stage 1 with `ready` at 5.5 us. The word 001011 follows at 6.0 us, which holds a two-bit zero, an isolated one and an isolated zero. The run is 19.8 us long and takes about 290 s of CPU time at tt, so the bench and the fault's reruns add six such runs, about 30 CPU minutes, to a CI run. The chain run (benches/model_chain.sp) builds the bias, the detector and the stage chain from the leaf schematics in the ready state with the core's estimated wire loads, as the noise bench does, and runs op, ac and noise in one deck. The transistor PWD and bit errors of the carrier run come from the functions of benches/measure.py.
 
 Note that the skew and the injection come from the same carrier run that the model is compared with. The skew is about 0.1 ns, so the comparison rests on the detector fit, the threshold and the stage poles. The injection moves the model's threshold by 0.003 (slow) to 0.027 (fast) of the step.
 
@@ -50,14 +50,41 @@ Note that the skew and the injection come from the same carrier run that the mod
 
 `signoff sim signoff/askrx.toml model --corner C`, bias and detector on the schematic and the core from its reduced extraction.
 
-RESULTS_TABLE
+One run a corner at commit 8ba21af.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| step of `env` at 5% (mV) | 25.9 | 27.1 | 24.3 |
+| CW rise of `env` (mV) | 220.4 | 236.3 | 201.9 |
+| tau_rise, tau_fall (ns) | 59.5, 60.2 | 58.2, 61.1 | 59.8, 58.9 |
+| k | 0.0305 | 0.0306 | 0.0304 |
+| injection at the stage 1 input (mV) | 0.36 | 0.08 | 0.63 |
+| threshold, share of the step, model | 0.289 | 0.285 | 0.295 |
+| threshold, share of the step, transistors | 0.295 | 0.288 | 0.303 |
+| stage gain | 15.4 | 17.8 | 13.7 |
+| stage 1 and stage 2 bandwidth (MHz) | 6.17, 14.8 | 4.32, 11.4 | 8.09, 18.1 |
+| splitter skew (ns) | 0.11 | 0.13 | 0.09 |
+| trip spread at the stage 1 input (uV) | 184 | 161 | 204 |
+| input-referred noise at `env` (uV) | 212.5 | 201.2 | 243.3 |
+| bit errors on the transistors | 0 | 0 | 0 |
+| PWD on the transistors (ns) | 76.4 | 59.4 | 76.7 |
+| PWD of the model (ns) | 64.2 | 71.5 | 59.2 |
+| pwd_error_ns (specification: at most 50) | 12.2 | 12.1 | 17.4 |
+| PWD of the model on PRBS7 (ns) | 64.2 | 71.5 | 59.2 |
+| ber_2pct, an estimate from .noise (specification: below 1e-6, stretch) | 8.1e-35 | 1.3e-48 | 5.8e-20 |
 
 The model agrees with the transistors within 12 to 17 ns, against the specification's 50 ns. It reads low at tt and fast and high at slow. The model's PWD falls from slow to fast as the stage bandwidths grow, while the transistors' PWD is lowest at slow, so the stages' large-signal behaviour, which single poles leave out, is the likely cause of the gap. No run has shown that yet.
 
-A PRBS7 word (127 bits, printed as pwd_prbs7_ns) gives the same model PWD as the short pattern within 0.1 ns. The detector's time constants are about 60 ns against a 2.2 us bit, so `env` settles fully inside every bit. The model has no droop term for the AC coupling, because the stage inputs hang on pseudo-resistors of gigaohms or more, a time constant of about a millisecond with C_B, far longer than any word. A run of equal bits therefore adds nothing in the model. doc/model_long.md (`make model-long`) records the check of that against a transistor run of a whole PRBS5 word.
+A PRBS7 word (127 bits, printed as pwd_prbs7_ns) gives the same model PWD as the short pattern within 0.1 ns. The detector's time constants are about 60 ns against a 2.2 us bit, so `env` settles fully inside every bit. The model has no droop term for the AC coupling, because the stage inputs hang on pseudo-resistors of gigaohms or more, a time constant of about a millisecond with C_B, far longer than any word. A run of equal bits therefore adds nothing in the model. `make model-long` checks that against a transistor run of a whole PRBS5 word (31 bits, 75.4 us simulated, about 18 minutes at tt) and writes doc/model_long.md. At commit fb763d0 the transistors gave 77.8 ns on that word against 76.4 ns on the short pattern, and the model 63.5 ns, 14.3 ns from the transistors.
 
 ## Planted fault
 
-tests/faults/rd_length.patch draws R_d three times too long (l=4380u at w=0.5u). The project row `model_detector_fall` holds the model's fitted fall time constant to the 150 ns that the PWD budget assumes for the detector. The fault is listed in signoff/askrx.toml with fails = "spec:model_detector_fall".
+tests/faults/rd_length.patch draws R_d three times too long (l=4380u at w=0.5u), the length that a 1.5 um wide resistor of 750 kohm would need. The short pattern still decodes with it, with a PWD of at most 121 ns against the specification's 150 ns, so we do not expect a binding row to see it. The decode bench was not run with the fault. The project row `model_detector_fall` holds the model's fitted fall time constant to the 150 ns that the PWD budget assumes for the detector, and the fault is listed in signoff/askrx.toml with fails = "spec:model_detector_fall". The faulted runs are `signoff sim signoff/askrx.toml model --corner C` in a copy of the project with the patch applied.
 
-FAULT_TABLE
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| tau_fall_ns, clean | 60.2 | 61.1 | 58.9 |
+| tau_fall_ns, R_d three times too long | 154.6 | 161.0 | 157.1 |
+| pwd_measured_ns, R_d three times too long | 110.6 | 84.4 | 121.0 |
+
+The fault misses the row at every corner, but only by 3% to 7%, since the fall time constant grows by about 2.6 times for a threefold R_d. A smaller slip would probably pass the row, and no run has tried one. The faulted tt run was made at commit 8ba21af. The slow and fast ones were made on the tree of commit fb763d0, whose chain deck had a 1 Tohm shunt, which does not enter the fall time constant.
