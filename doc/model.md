@@ -8,7 +8,7 @@ model/askrx_model.py is a behavioural model of the receive path, from the carrie
 
     d env/dt = (env_zero + step * shape(t) - env) / tau,   tau = tau_rise if the target is above env, else tau_fall
 
-The step is `env` between the one and zero levels at the 5% index. For another index m we scale it by the amplitude difference, step(m) = step * (m/(1 + m)) / (0.05/1.05), as a linear detector would.
+The two fits come out nearly equal, about 60 ns at every corner, so at a 26 mV step the detector behaves as one small-signal RC on both edges. The pulse-width distortion then comes from where the threshold sits, not from a fast rise against a slow fall. The step is `env` between the one and zero levels at the 5% index. For another index m we scale it by the amplitude difference, step(m) = step * (m/(1 + m)) / (0.05/1.05), as a linear detector would.
 
 **Threshold.** While stage 1 is in reset C_k sits on `env_ref`. When reset ends C_k moves to `env`, and the stage 1 input steps up by k times the CW rise (`env` minus `env_ref`), with
 
