@@ -48,7 +48,7 @@ Note that the skew and the injection come from the same carrier run that the mod
 
 ## Results
 
-`signoff sim signoff/askrx.toml model --corner C`, bias and detector on the schematic and the core from its reduced extraction.
+`signoff sim signoff/askrx.toml model --corner C`. The detector figures, the injection, the skew and the transistor PWD come from the carrier run (bias and detector on the schematic, the core from its reduced extraction), the stage figures and the noise from the chain run on the schematic, and the rest from the model.
 
 One run a corner at commit 8ba21af.
 
