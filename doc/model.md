@@ -87,4 +87,4 @@ tests/faults/rd_length.patch draws R_d three times too long (l=4380u at w=0.5u),
 | tau_fall_ns, R_d three times too long | 154.6 | 161.0 | 157.1 |
 | pwd_measured_ns, R_d three times too long | 110.6 | 84.4 | 121.0 |
 
-The fault misses the row at every corner, but only by 3% to 7%, since the fall time constant grows by about 2.6 times for a threefold R_d. A smaller slip would probably pass the row, and no run has tried one. The faulted tt run was made at commit 8ba21af. The slow and fast ones were made on the tree of commit fb763d0, whose chain deck had a 1 Tohm shunt, which does not enter the fall time constant.
+The fault misses the row at every corner, but only by 3% to 7%, since the fall time constant grows by about 2.6 times for a threefold R_d. A smaller slip would probably pass the row, and no run has tried one. The faulted tt run in the table was made at commit 8ba21af, and the slow and fast ones on the tree of commit fb763d0, whose chain deck had a 1 Tohm shunt that does not enter the fall time constant. signoff's own check of the fault (`signoff run signoff/askrx.toml --only faults -j 2` at commit aa7d465) missed the row with the same three values, 154.6 to 161.0 ns. That check goes on to rerun the whole clean table, every bench of the configuration, and that part was not run to its end, so the clean figures here come from the `signoff sim` runs alone.
