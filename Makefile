@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/askrx.toml
 CORNER ?= tt
 
-.PHONY: all seq test pytest signoff decode sim long-run crossings hold-time wake-codes datasheet clean
+.PHONY: all seq test pytest signoff decode sim long-run crossings hold-time wake-codes datasheet model-long clean
 
 all: seq layout-gds reduced-core
 
@@ -67,6 +67,10 @@ DECODE_WAVE_NAME ?=
 datasheet:
 	$(PYTHON) scripts/datasheet.py $(SIGNOFF_RUN) --run-name "$(RUN_NAME)" \
 		$(if $(DECODE_WAVE),--decode-wave $(DECODE_WAVE) --decode-wave-name "$(DECODE_WAVE_NAME)")
+
+# the model against a transistor run of a whole PRBS5 word at tt, outside CI: writes doc/model_long.md
+model-long: all
+	$(PYTHON) scripts/model_long.py
 
 clean:
 	rm -rf build

@@ -49,7 +49,7 @@ The figures below come from one clean-clone run of `.ci/run` at commit 46f99b2 o
 
 The core measures 104.80 x 103.44 um (10,841 um2) and carries 752 fF of extracted wiring capacitance (doc/askrx_core_layout.md). The planted layout fault (a C_k unit wired into C_B, tests/faults/ck_in_cb.patch) is caught by LVS in the same run. The planted circuit fault (tests/faults/follower_cc_density.patch) sizes the follower's Miller capacitor for ten times the MIM density, so it is 20 fF. It drops the stability row to 47.5, 48.7 and 46.6 deg at tt, slow and fast against 74.0, 72.9 and 74.7 deg clean (`signoff sim signoff/askrx.toml stability --corner C` on a patched copy and on the clean tree at commit 5d9835d), and it has not been through a whole CI run yet. Since that run the macro's benches (decode, wake, active, power, startup and drift) simulate the drawn core from its reduced extraction (doc/reduced_core.md, doc/askrx_core_layout.md), so their wiring capacitance is the layout's. One decode run at tt on it gave 0 bit errors, 69.7 ns PWD and a threshold of 0.359 at the old reltol of 1e-3 (`make decode`, commit 9cd4de6). The threshold that the CI run of 46f99b2 read on the carrier (0.31 to 0.44 of the step) lay above the 0.26 to 0.28 of the core bench because charge crept onto the floating stage 1 input at the carrier benches' reltol of 1e-3. The carrier benches now run at reltol 1e-4, and decode reads 0.259, 0.275 and 0.306 at tt, slow and fast (doc/failure_threshold_match.md). The figures of the carrier benches in the table come from the old tolerance, and `threshold_match` lists what has not been rerun. At the slow corner the stability bench reaches its operating point only through ngspice's transient fallback, which signoff notes.
 
-The sequencer's layout through the stock OpenROAD flow (bench seq_flow, commit 1d5a15d) has no violation after routing, 9.231 ns of setup slack and 0.134 ns of hold slack, the worst of the slow and fast corners with a 5% derate, on a 50.27 x 50.27 um die with 45 cells (doc/sequencer.md). The model rows are not built yet, and signoff/pending lists them with everything else that is open.
+The sequencer's layout through the stock OpenROAD flow (bench seq_flow, commit 1d5a15d) has no violation after routing, 9.231 ns of setup slack and 0.134 ns of hold slack, the worst of the slow and fast corners with a 5% derate, on a 50.27 x 50.27 um die with 45 cells (doc/sequencer.md). The model bench met its rows at tt, slow and fast in `signoff sim` runs, with the model's PWD within 12 to 17 ns of the transistors' (doc/model.md).
 
 ## Benches
 
@@ -67,6 +67,7 @@ The sequencer's layout through the stock OpenROAD flow (bench seq_flow, commit 1
 | envdet | benches/envdet.sp | bias and detector on the carrier, stage 1 as load, not in CI | env_ref_v, cw_rise_mv, step_mv, rise_ns, fall_ns |
 | stage | benches/stage.sp | each stage at its trip point into its real load, AC, not in CI | gain, bandwidth, stage current, header V_SD |
 | drift | benches/drift.sp | bias and detector without a carrier after `ready`, the core released as load, not in CI | drift_uv_per_us |
+| model | model/bench.py, which writes benches/model_carrier.sp and benches/model_chain.sp | bias, detector and the extracted core on the carrier, CW then 001011 (19.8 us), the detector bias and stage chain in the ready state (op, ac and .noise), then the Python model | pwd_error_ns, ber_2pct (an estimate from .noise), tau_fall_ns and the model's parameters |
 | core | benches/core.sp (signoff/askrx_core.toml) | the core from a baseband copy of the detector, the word; `supply_step` moves vdd | bit_errors, pwd_ns, threshold_frac |
 | hold | benches/core.sp (signoff/askrx_core.toml) | the same after a CW wait (`t_hold`), with the detector's drift added | bit_errors, pwd_ns |
 
@@ -86,6 +87,7 @@ Every carrier bench drives `rf` from a 900 MHz sine through 2 kohm into 1 pF tun
 | the wake at both ends of the settle_cycles range, outside CI (doc/wake_codes.md) | `make wake-codes` |
 | the datasheet's tables and figures from a signoff build folder (doc/datasheet.md) | `make datasheet SIGNOFF_RUN=build/signoff RUN_NAME="the CI run of commit ..."` |
 | the sequencer's layout and its violations and slacks, under build/seq_flow | `make seq-flow` |
+| the model against a transistor run of a whole PRBS5 word at tt, outside CI (doc/model_long.md) | `make model-long` |
 
 Both build everything they need from source. `make sim BENCH=noise CORNER=slow` runs one bench at one corner. CI runs `.ci/run`, which installs what it uses and then calls `make test`.
 
@@ -115,7 +117,8 @@ The project needs `signoff`, the sign-off tool installed on this machine, with n
 | flow/ | the sequencer's ORFS configuration, constraints, power grid and routing tracks |
 | layout/ | core.py, which draws the core with klayout.db and the kit's PCells, and the picture script |
 | benches/ | ngspice decks, the cosimulation wrapper, the Icarus testbench and measure.py |
+| model/ | the Python model of the receive path (askrx_model.py) and the model bench that feeds it (bench.py) |
 | scripts/ | sequencer synthesis and SPICE writer, our layout rule and coupling checks, and the scripts behind the recorded make targets |
 | signoff/ | the two configurations (askrx.toml, askrx_core.toml), the locked limits (a copy of the lock) and the pending list |
-| tests/ | pytest tests of measure.py, the datasheet script, the flow script's report readers, the layout scripts and the ngspice breakpoint check, with our own test inputs in tests/cases/ and the planted faults in tests/faults/ |
+| tests/ | pytest tests of measure.py, the model, the datasheet script, the flow script's report readers, the layout scripts and the ngspice breakpoint check, with our own test inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | design notes, the design review table, the recorded runs and one note for each design failure met |
