@@ -34,27 +34,27 @@ CASES = [
 
 PAGE = """# Wiring capacitance and the stored threshold
 
-On the extracted core the stored threshold sits about 0.03 of the step further below the one level
-than on the core's schematic (0.283 against 0.261 on the core bench at tt). `make threshold-coupling`
-runs the core bench at {corner} on the core's schematic and on the reduced extraction with groups of
-Magic's wiring capacitors left out (commit {commit}), so each group's share can be read off. The
-devices, the MIM units and their junctions stay as extracted in every case but the first. signoff
-will not take an extraction with no wiring at all, so the schematic stands for that case.
+The stored threshold is set by C_k and by the charge that the release of stage 1 leaves on its input,
+and the drawn core adds wiring to both. `make threshold-coupling` runs the core bench at {corner} on
+the reduced extraction with groups of Magic's wiring capacitors left out (commit {commit}), at the
+core configuration's tolerance, so each group's share can be read off. The devices, the MIM units and
+their junctions stay as extracted in every case. signoff takes no extraction without wiring, and the
+schematic's operating point fails at this tolerance, so there is no wiring-free case.
 
 | Case | Wiring left out | {header} |
 |---|---|{rule}
 {rows}
 
-Nearly all of the move comes from the wiring between the release lines and the middle node of the
-reset switch's NMOS side (`xamp1_sn`), about 1.2 fF from each of `rst1` and `rst1_b`. The two edges
-would cancel if they came together, but `rst1_b` rises first, since `rst1` is made from it by one more
-inverter. We read it as the rising edge kicking the middle node while the NMOS side still conducts,
-so part of that charge stays on `in1`, and the falling edge of `rst1` coming once the switch is open.
-The capacitance that loads `in1` itself nets out to little, because the C_k plate wiring raises the
-stored step about as much as the load on `in1` lowers it. The rest of the wiring mostly slows the
-stages (the latency column). The shift is charge injection, so it belongs to the trip spread that the
-model takes from its core runs, and the 5% word stays inside the specification's limits with it. The
-core has not been rerouted for it.
+The wiring between the release lines and the middle node of the reset switch's NMOS side
+(`xamp1_sn`), about 1.2 fF from each of `rst1` and `rst1_b`, lifts the threshold by about 0.03 of
+the step. The two edges would cancel if they came together, but `rst1_b` rises first, since `rst1` is
+made from it by one more inverter. We read it as the rising edge kicking the middle node while the
+NMOS side still conducts, so part of that charge stays on `in1`, and the falling edge of `rst1` coming
+once the switch is open. The C_k plate wiring raises the stored step by about 0.01, and the rest of
+the load on `in1` takes about as much off again. The remaining wiring mostly slows the stages (the
+latency column). The shift is charge injection, so it belongs to the trip spread that the model
+takes from its core runs, and the 5% word stays inside the specification's limits with it. The core
+has not been rerouted for it.
 """
 
 
@@ -83,8 +83,7 @@ def run(name, config):
     out = BUILD / name / "signoff"
     command = ["signoff", "sim", str(config.relative_to(ROOT)), "core", "--corner", CORNER,
                "--samples", "0", "--at", "supply_step=0", "--out", str(out)]
-    if name == "schematic":
-        command.append("--schematic")
+
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     log = BUILD / f"{name}.log"
     log.write_text(result.stdout + result.stderr)
@@ -106,11 +105,10 @@ def main():
         sys.exit(f"threshold_coupling: {REDUCED} is missing (make reduced-core)")
     BUILD.mkdir(parents=True, exist_ok=True)
     commit = revision()
-    configs = {"schematic": ROOT / "signoff" / "askrx_core.toml"}
-    configs.update({name: variant(name, keep) for name, _, keep in CASES})
+    configs = {name: variant(name, keep) for name, _, keep in CASES}
     with ThreadPoolExecutor(2) as pool:
         results = dict(zip(configs, pool.map(lambda item: run(*item), configs.items())))
-    cases = [("schematic", "the core's schematic, which has no wiring")] + [case[:2] for case in CASES]
+    cases = [case[:2] for case in CASES]
     rows = [f"| {name} | {about} | " + " | ".join(results[name][f] for f in FIGURES) + " |"
             for name, about in cases]
     page = PAGE.format(corner=CORNER, commit=commit, header=" | ".join(FIGURES),

@@ -21,7 +21,7 @@ Nothing in the circuit can carry some 70 pA onto `in1` at 27 C. The pseudo-resis
 
 At reltol 1e-3 ngspice accepts a Newton solution once each device current agrees to 0.1% of its size. The carrier puts about 9 mV peak to peak on `in1` through C_B, so some 20 uA of displacement current flows in and out of that node every cycle. A bias of a few parts per million in what each step leaves behind then adds up to tens of picoamps on a node that nothing discharges. We did not find which part of Revision 2 made `in1` prone to this. The first landing's input, which had smaller weak-inversion devices and a trip point near half the supply, held its level through the word in the study's 100 ps reference run, read again from its waveform.
 
-## Fix
+## First fix
 
 benches/stimulus.spice now sets reltol 1e-4 for every carrier bench. The truncation test scales with reltol, so at xtrtol 15 the steps fell below the cap and the tank, which is pre-warped for steps at the cap, lost its tune. In one scratch run the CW rise fell from 220 to 119 mV. xtrtol 150 keeps the truncation test where it was, so the step stays at the 150 ps cap. The run has the same 281,336 points, the pin still sees 0.500 V at tt, and the Newton iterations cost about 7% more time. The same decode at tt with the old tolerance, rerun from commit 5494ee2 beside the new slow run, read 0.334 again and took 685 s of user CPU time against 734 s.
 
@@ -40,10 +40,22 @@ The threshold now lies nearer the one level, so the pulse-width distortion of th
 
 ## On the extracted core
 
-The CI run of commit 10cdeb8 put the reduced extraction of the core into every carrier bench, and decode then read 0.30, 0.30 and 0.35 of the step at tt, slow and fast. The core bench on the extraction reads 0.283 at tt, against 0.261 on the core's schematic.
+The CI run of commit 10cdeb8 put the reduced extraction of the core into every carrier bench, and decode then read 0.30, 0.30 and 0.35 of the step at tt, slow and fast, against 0.283 on the core bench at tt. Both benches were still short of converged on the floating stage 1 input, and by different amounts.
 
-The core bench's move with the extraction is charge injection through wiring. `make threshold-coupling` (doc/threshold_coupling.md) runs the core bench on the reduction with groups of wiring capacitors left out. Leaving out only the 1.2 fF from each of `rst1` and `rst1_b` to the middle node of stage 1's NMOS reset switch takes the threshold back to 0.256. `rst1_b` rises one inverter delay before `rst1` falls, so its kick reaches `in1` while the NMOS side still conducts.
+At the fast corner the decode waveform showed `in1` rising about 0.9 mV against `env` over the word at reltol 1e-4. A copy of signoff's deck of that run (`signoff sim signoff/askrx.toml decode --corner fast --samples 0 --at mod_index=0.05 --at vdd_step=0`, commit cd1431b) with only the carrier `.option` line changed to reltol 1e-5, trtol and xtrtol 1500 held `in1` within 0.3 mV of `env` and read 0.316 instead of 0.346. `env` itself rose about 1 mV over the word in both runs, about 35 uV/us, which is the detector's own drift at 85 C with the carrier on.
 
-The 0.02 left between decode and the core bench at tt lies in the two detectors, not in the core. We read the stage 1 input of the decode run at tt behind the datasheet's figure (commit 5d9835d) and of the `all` case of that study with measure.py's 20 ns averaging. Both store nearly the same step on CW (7.32 and 7.59 mV above the trip point). On the core bench the one level after the word's zeros then sags 0.5 mV below the CW level, and on decode it sits 0.1 mV above it, with a step at `in1` of 24.4 mV on decode against 24.75 mV. The baseband copy of the detector in the core bench has its own fall and recovery, so its steady ones differ slightly from the carrier detector's.
+The core bench simulates Magic's full extraction, whose many nets held only by capacitors make it harder still. It read 0.283 at tt at reltol 1e-4 and 1e-5, and 0.271 at 1e-6, where the reduced extraction already reads 0.273 at 1e-5. At 1e-6 the operating point at time zero fails at tt and ngspice starts from its transient fallback. Every block is held in reset at that time, and the threshold is stored 5.5 us later, so the start does not reach the figure.
 
-At the fast corner decode reads 0.06 above the core bench. The decode waveform of the CI run shows the stage 1 input creeping up by about 1.4 mV over the word, about 47 uV/us, against the detector drift of 21.84 uV/us that the core bench adds from the drift bench, which has no carrier. Whether the carrier raises the detector's drift at 85 C or `in1` leaks faster has not been separated by a run, so the row stays listed.
+## Second fix
+
+The carrier benches now run at reltol 1e-5 with trtol and xtrtol at 1500, which keeps every step at the 150 ps cap and the pin at 0.5 V. A decode run takes the same wall time as at 1e-4, because each time point still takes about three Newton iterations. signoff/askrx_core.toml sets reltol 1e-6 for the core bench, which adds about a fifth to its half-minute runs.
+
+| Threshold fraction, nominal runs | tt | slow | fast |
+|---|---|---|---|
+| decode, extracted core, reltol 1e-4 (CI run of 10cdeb8) | 0.304 | 0.300 | 0.346 |
+| decode, extracted core, reltol 1e-5 | 0.271 | 0.261 | 0.316 |
+| core bench, Magic's extraction, reltol 1e-4 | 0.283 | | |
+| core bench, Magic's extraction, reltol 1e-6 | 0.271 | 0.260 | 0.306 |
+| core bench, reltol 1e-6, with the detector's drift of 21.84 uV/us | 0.286 | 0.274 | 0.320 |
+
+The decode runs at 1e-5 at tt and slow are `signoff sim signoff/askrx.toml decode --corner C --samples 0 --at mod_index=0.05 --at vdd_step=0` on a copy of commit cd1431b with the new `.option` line, and the fast one is the deck copy above. The core bench rows are `signoff sim signoff/askrx_core.toml core --corner C --samples 0 --at supply_step=0` and `signoff sim signoff/askrx_core.toml hold --corner C --at t_hold=0 --at drift=21.84` at commit 706be60. The two benches now agree within 0.01 at every corner, with the fast corner's decode between the core bench without and with the drift bench's rate. Nothing is trimmed and no limit moved. The pulse-width distortion of the nominal decode at tt rose from 77.6 to 83.9 ns, because the threshold now lies nearer the one level, and it stays far inside the specification's 150 ns.
