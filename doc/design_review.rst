@@ -43,7 +43,7 @@ second reading of the plan and are kept with the same columns.
        2%, so 2% cannot decode.
      - moderate
      - k is chosen from the simulated detector for about 26% of the step at 5%.
-     - ``decode_3pct`` stretch row. The model row ``model_ber_2pct`` is not built yet.
+     - ``decode_3pct`` stretch row, and the model's ``model_ber_2pct`` stretch row.
    * - 5
      - While stage 2 is in reset the splitter input sits at its trip point and draws microamps of
        crowbar current.
@@ -56,8 +56,8 @@ second reading of the plan and are kept with the same columns.
      - moderate
      - A window of code + 1 cycles, default code 7, the legal range bounded by bias settling and the
        10 us wake.
-     - ``wake`` row at the worst synchroniser phase. The make target at both ends of the legal range is
-       not built yet (``wake_codes`` in signoff/pending).
+     - ``wake`` row at the worst synchroniser phase, and ``make wake-codes`` at both ends of the legal
+       range (doc/wake_codes.md).
    * - 7
      - At a short window the standing current is a few percent low when stage 1 is released, and the
        threshold lands at or below the zero level.
@@ -123,7 +123,8 @@ second reading of the plan and are kept with the same columns.
      - serious
      - The core gets its layout and an analog configuration with DRC, LVS and extraction, and the decode
        bench uses the extracted netlist.
-     - Not built yet, listed in signoff/pending (``core_layout``).
+     - signoff/askrx_core.toml (DRC, LVS, extraction and ``core_pwd``), and signoff/askrx.toml, whose
+       carrier benches simulate the core's reduced extraction (doc/reduced_core.md).
    * - 16
      - Found in the first block runs, after the plan was fixed. One kit flop leaks about 19.5 nA at
        ff and 85 C, so the eight flops of the sequencer alone draw 303 nA powered down, and the
@@ -206,3 +207,88 @@ rows below keep the numbering of that reading.
        at slow (4.3 MHz), not at fast.
      - ``noise`` row at every corner, and the stage bench, whose gain and bandwidth at each corner are
        in doc/askrx_core.md.
+
+Rows and their runs
+-------------------
+
+Every row of the two locked tables and every project row is judged by ``signoff run`` in CI, on the
+configuration and bench below. The corners are tt (1.2 V, 27 C), slow (ss, 1.1 V, -25 C, wcs passives)
+and fast (ff, 1.3 V, 85 C, bcs passives). "Extracted core" means that the bench simulates the drawn
+core from its reduced extraction, with the bias, the detector and the top as schematics carrying
+estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 30 30
+
+   * - Row
+     - Bench
+     - Runs
+     - Netlist
+   * - decode_tt, decode
+     - decode (askrx)
+     - tt, and tt, slow and fast
+     - extracted core
+   * - pwd
+     - decode (askrx)
+     - four mismatch samples at each corner
+     - extracted core
+   * - decode_3pct (stretch)
+     - decode (askrx)
+     - every corner at ``mod_index = 0.03``
+     - extracted core
+   * - decode_supply_step (project)
+     - decode (askrx)
+     - tt, vdd stepped 50 mV down on CW and up in the word
+     - extracted core
+   * - active_current, seq_window, seq_order (the last two project rows)
+     - active (askrx)
+     - tt for the current, every corner for the window and order
+     - extracted core, sequencer as cell SPICE
+   * - powerdown_current
+     - power (askrx)
+     - every corner, ``clk`` running
+     - extracted core, sequencer as cell SPICE
+   * - wake
+     - wake (askrx)
+     - every corner, stage inputs from either rail
+     - extracted core
+   * - noise
+     - noise (askrx)
+     - every corner, .noise in the ``ready`` state
+     - schematic with wire-load estimates
+   * - stability
+     - stability (askrx)
+     - every corner, stage loops and the follower loop
+     - schematic with wire-load estimates
+   * - startup
+     - startup (askrx)
+     - every corner, from zero current
+     - extracted core as load
+   * - model_pwd, model_ber_2pct (stretch), model_detector_fall (project)
+     - model (askrx)
+     - every corner, block runs and one short detector and core run
+     - model, against the extracted core
+   * - seq_bench, seq_reset
+     - seq_bench (askrx)
+     - Icarus, RTL and synthesised netlist
+     - logic
+   * - seq_route, seq_setup, seq_hold
+     - seq_flow (askrx)
+     - stock OpenROAD flow, timed at slow and fast with a 5% derate
+     - routed standard cells
+   * - core_pwd
+     - core (askrx_core)
+     - four mismatch samples at each corner
+     - Magic's extraction of the core
+   * - core_supply_up, core_supply_up_pwd, core_supply_down, core_supply_down_pwd (project)
+     - core (askrx_core)
+     - slow stepping up, fast stepping down
+     - Magic's extraction of the core
+   * - core_hold, core_hold_pwd (project)
+     - hold (askrx_core)
+     - fast, word ending 236 us after ``ready`` with the detector's drift
+     - Magic's extraction of the core
+
+The planted faults and the check that catches each are listed in signoff/askrx.toml and
+signoff/askrx_core.toml beside their patches in tests/faults/.

@@ -71,7 +71,7 @@ The sequencer's layout through the stock OpenROAD flow (bench seq_flow, commit 1
 | core | benches/core.sp (signoff/askrx_core.toml) | the core from a baseband copy of the detector, the word; `supply_step` moves vdd | bit_errors, pwd_ns, threshold_frac |
 | hold | benches/core.sp (signoff/askrx_core.toml) | the same after a CW wait (`t_hold`), with the detector's drift added | bit_errors, pwd_ns |
 
-Every carrier bench drives `rf` from a 900 MHz sine through 2 kohm into 1 pF tuned by a shunt inductor, with 50 ns envelope edges, and clocks the sequencer at 2 MHz through 1 kohm with 0.5 ns edges. decode, wake and active integrate with a 150 ps step cap, and the inductor is pre-warped so that trap integration at that cap keeps the tank on the carrier. decode and wake run at reltol 1e-4 with every step at the cap, and active at reltol 1e-3 (doc/failure_step_cap.md). benches/measure.py takes bit errors, pulse-width distortion, the wake time and the stored threshold from the waveform that decode and wake write. A bit is scored on both outputs at its centre plus the median output delay. The pulse-width distortion is the largest error of any pulse against its whole number of bit times, on either output, plus the largest skew between `data` and `data_b` edges. The wake time runs from the `en` edge to the first scored bit after which every bit is right.
+Every carrier bench drives `rf` from a 900 MHz sine through 2 kohm into 1 pF tuned by a shunt inductor, with 50 ns envelope edges, and clocks the sequencer at 2 MHz through 1 kohm with 0.5 ns edges. decode, wake and active integrate with a 150 ps step cap, and the inductor is pre-warped so that trap integration at that cap keeps the tank on the carrier. decode, wake and the model's carrier run use reltol 1e-5 with every step at the cap, and active reltol 1e-3 (doc/failure_step_cap.md). The core bench runs at reltol 1e-6, because the floating stage 1 input of Magic's full extraction holds its charge only there (doc/failure_threshold_match.md). benches/measure.py takes bit errors, pulse-width distortion, the wake time and the stored threshold from the waveform that decode and wake write. A bit is scored on both outputs at its centre plus the median output delay. The pulse-width distortion is the largest error of any pulse against its whole number of bit times, on either output, plus the largest skew between `data` and `data_b` edges. The wake time runs from the `en` edge to the first scored bit after which every bit is right.
 
 ## Commands
 

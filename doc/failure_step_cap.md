@@ -35,6 +35,17 @@ The wake bench at the committed settings (`signoff sim signoff/askrx.toml wake -
 
 The third attempt kept the committed tolerances and stretched the cap a little, with `--at step_cap=155p` and `--at step_cap=160p` on the same command (commit f6a88c3, two runs side by side). Every step sits at the cap, so the points and the Newton iterations fall with it, to about 66.4% and 64.3% of the reference by the ratio of the caps (the iterations of these runs were not counted). At 155 ps the threshold is 0.012 above the reference, and at 160 ps the pulse-width distortion is 6.0 ns above it, so both miss the accuracy rule. The threshold does not move smoothly with the cap (0.259, 0.267 and 0.262 at 150, 155 and 160 ps), which puts about 0.01 of numerical scatter on any single run. With three attempts recorded, the two thirds stays out of reach at this accuracy, and the run time stays listed with its best figure, 68.6% of the reference's Newton iterations at 150 ps.
 
+## At reltol 1e-5
+
+The carrier benches later moved to reltol 1e-5, with trtol and xtrtol at 1500 so that the truncation test stays where it was and every step stays at the cap, because at 1e-4 the floating stage 1 input still crept at the fast corner (doc/failure_threshold_match.md). The accuracy rule was checked again at tt on the extracted core (`signoff sim signoff/askrx.toml decode --corner tt --samples 0 --at mod_index=0.05 --at vdd_step=0`, with `--at step_cap=100p` for the reference, on a copy of commit cd1431b with the new `.option` line, the two runs side by side with three other carrier runs on the machine).
+
+| Run | Cap | Bit errors | PWD (ns) | Threshold fraction | Pin (V) | Wall time (min) |
+|---|---|---|---|---|---|---|
+| reference | 100 ps | 0 | 85.2 | 0.262 | 0.500 | 17.9 |
+| committed | 150 ps | 0 | 83.9 | 0.271 | 0.500 | 12.1 |
+
+The 150 ps run is within 1.3 ns and 0.009 of the reference and takes 67.7% of its wall time. The Newton iterations were not counted in these runs. A decode run at the fast corner took the same 12.7 minutes of wall time at 1e-4 and 1e-5.
+
 ## The active bench
 
 The active bench runs the sequencer in transistors, so it has no XSPICE bridge and trtol applies as set. At trtol 15 or 150 its step collapsed at a falling clock edge at 1.75 us (timestep too small at node sc0), at a 150 ps cap. It measures supply averages and clock counts, not held levels, so it keeps reltol 1e-3 and trtol 7 in its own `.option` line and takes the 150 ps cap. Its steps then do not all sit at the cap, so the tank runs slightly off tune, which the current averages do not notice.
