@@ -27,11 +27,10 @@ Bamplitude amplitude 0 V = 0.5*min(time/100n, 1)*(1 - (1 - v(tx))*2*{mod_index}/
 X1 rf en clk sc0 sc1 sc2 sc3 data data_b ready vdd 0 askrx_top
 
 .csparam settle_from={t_en+0.5u} data_from={t_frame} data_to={t_frame+t_data} half_vdd={vdd/2}
-.csparam clock_period={t_clock} enable_at={t_en}
 
 .tran 5n {t_frame+t_data} 0 {step_cap}
 .control
-save i(Vsupply) v(ready) v(x1.rst2) v(x1.rst1)
+save i(Vsupply) v(ready)
 run
 meas tran t_ready when v(ready)=$&half_vdd rise=1
 meas tran i_settle avg i(Vsupply) from=$&settle_from to=$&t_ready
@@ -45,27 +44,5 @@ end
 print i_settle_ua
 print i_data_ua
 print i_active_ua
-
-* sequencer from cell SPICE: window length and release order
-* Clock edge k rises at k periods, so each release is counted in whole cycles. The
-* synchroniser takes two edges, then the window runs settle_cycles + 1 cycles.
-meas tran t_rst2 when v(x1.rst2)=$&half_vdd fall=1
-meas tran t_rst1 when v(x1.rst1)=$&half_vdd fall=1
-let rst2_edge = floor(t_rst2/clock_period + 0.5)
-let rst1_edge = floor(t_rst1/clock_period + 0.5)
-let ready_edge = floor(t_ready/clock_period + 0.5)
-let window_cycles = rst2_edge - 2
-let early_to = t_rst1 - clock_period/2
-meas tran ready_early max v(ready) from=$&enable_at to=$&early_to
-let order_ok = 0
-if rst1_edge eq rst2_edge + 1
-  if ready_edge eq rst1_edge
-    if ready_early lt half_vdd
-      let order_ok = 1
-    end
-  end
-end
-print window_cycles
-print order_ok
 .endc
 .end

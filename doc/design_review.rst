@@ -170,7 +170,7 @@ rows below keep the numbering of that reading.
        The first runs of the check also showed both reset lines pulsing low for about 1.35 ns at wake,
        because the isolation gates followed ``en_b`` while the sequencer's outputs still read 0. The
        isolation now follows the RC-delayed reset (doc/failure_isolation_glitch.md).
-     - ``seq_window`` and ``seq_order`` project rows on the active bench, which runs the sequencer as
+     - ``seq_window`` and ``seq_order`` project rows on the seq_wake bench, which runs the sequencer as
        kit cell SPICE on its switched rail, at every corner.
    * - R2.2
      - A core bench that drives ``env`` from a source behind R and C has one time constant on both
@@ -241,9 +241,13 @@ estimated wire loads.
      - decode (askrx)
      - tt, vdd stepped 50 mV down on CW and up in the word
      - extracted core
-   * - active_current, seq_window, seq_order (the last two project rows)
+   * - active_current
      - active (askrx)
-     - tt for the current, every corner for the window and order
+     - tt, wake and 3 us of data
+     - extracted core, sequencer as cell SPICE
+   * - seq_window, seq_order (project)
+     - seq_wake (askrx)
+     - every corner, the wake without a carrier
      - extracted core, sequencer as cell SPICE
    * - powerdown_current
      - power (askrx)
@@ -290,5 +294,30 @@ estimated wire loads.
      - fast, word ending 236 us after ``ready`` with the detector's drift
      - Magic's extraction of the core
 
-The planted faults and the check that catches each are listed in signoff/askrx.toml and
-signoff/askrx_core.toml beside their patches in tests/faults/.
+The planted faults are patches in tests/faults/, each listed in its configuration with the row or
+check that catches it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - filter_cap_node.patch
+     - the follower's input filter capacitor on the wrong side of its switch, which also moves the
+       model's noise figure
+     - ``noise`` row (askrx)
+   * - follower_cc_density.patch
+     - the follower's Miller capacitor sized for ten times the MIM density
+     - ``stability`` row (askrx)
+   * - settle_short.patch
+     - the settle counter compared one count short
+     - ``seq_bench`` row (askrx)
+   * - ck_in_cb.patch
+     - a C_k unit wired into C_B in the drawn core
+     - LVS (askrx_core)
+   * - rd_length.patch
+     - R_d drawn three times too long, which moves the model's fall time constant
+     - ``model_detector_fall`` project row (askrx), only with ``--release``, because it reruns the
+       model bench's carrier runs after the rest of CI

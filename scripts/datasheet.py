@@ -44,6 +44,7 @@ MACRO_BENCH_SOURCE = {
     "decode": "macro",
     "wake": "macro",
     "active": "macro",
+    "seq_wake": "macro",
     "power": "macro",
     "startup": "macro",
     "drift": "macro",
@@ -60,7 +61,7 @@ SOURCES = {
               "The core is its reduced extraction, and the bias, the detector and the top are schematics "
               "with estimated wire loads. The sequencer is its synthesised netlist, in Icarus through "
               "d_cosim for decode and wake and as the kit's cell SPICE for active and power "
-              "(signoff/askrx.toml, benches decode, wake, active, power and startup)."),
+              "(signoff/askrx.toml, benches decode, wake, active, seq_wake, power and startup)."),
     "schematic": ("Schematic",
                   "The core is built from its schematic leaf cells with estimated wire loads "
                   "(signoff/askrx.toml, benches noise and stability)."),

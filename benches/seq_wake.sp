@@ -1,0 +1,63 @@
+askrx sequencer wake from cell SPICE on its switched rail, no carrier
+.include $ROOT/spice/askrx_core.spice
+.include $ROOT/spice/askrx_top.spice
+.include $ROOT/build/seq/askrx_seq.spice
+
+.param t_clock=500n t_en=0.26u t_stop=7u
+
+Vsupply vdd 0 {vdd}
+
+* pins, code 7 on settle_cycles
+* en rises just after a falling clock edge, as on the carrier benches
+Vclock clock_source 0 pulse(0 {vdd} 0 0.5n 0.5n {t_clock/2-0.5n} {t_clock})
+Rclock clock_source clk 1k
+Venable enable_source 0 pwl(0 0 {t_en} 0 {t_en+0.5n} {vdd})
+Renable enable_source en 1k
+Rsc0 sc0 vdd 1k
+Rsc1 sc1 vdd 1k
+Rsc2 sc2 vdd 1k
+Rsc3 sc3 0 1k
+Rantenna rf 0 2k
+Charvester rf 0 1p
+Cdata data 0 10f
+Cdata_b data_b 0 10f
+Cready ready 0 10f
+
+X1 rf en clk sc0 sc1 sc2 sc3 data data_b ready vdd 0 askrx_top
+
+* At -25 C the powered-down nodes float on leakage alone and the operating point fails
+* without a shunt.
+.option rshunt=1e12
+
+.csparam clock_period={t_clock} enable_at={t_en} half_vdd={vdd/2}
+
+* With a 1 ns cap the step collapsed at clk just after en rose, at tt and slow.
+.tran 1n {t_stop} 0 0.2n
+.control
+save v(ready) v(x1.rst2) v(x1.rst1)
+run
+
+* window length and release order
+* Clock edge k rises at k periods, so each release is counted in whole cycles. The
+* synchroniser takes two edges, then the window runs settle_cycles + 1 cycles.
+meas tran t_ready when v(ready)=$&half_vdd rise=1
+meas tran t_rst2 when v(x1.rst2)=$&half_vdd fall=1
+meas tran t_rst1 when v(x1.rst1)=$&half_vdd fall=1
+let rst2_edge = floor(t_rst2/clock_period + 0.5)
+let rst1_edge = floor(t_rst1/clock_period + 0.5)
+let ready_edge = floor(t_ready/clock_period + 0.5)
+let window_cycles = rst2_edge - 2
+let early_to = t_rst1 - clock_period/2
+meas tran ready_early max v(ready) from=$&enable_at to=$&early_to
+let order_ok = 0
+if rst1_edge eq rst2_edge + 1
+  if ready_edge eq rst1_edge
+    if ready_early lt half_vdd
+      let order_ok = 1
+    end
+  end
+end
+print window_cycles
+print order_ok
+.endc
+.end

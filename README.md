@@ -58,7 +58,8 @@ The sequencer's layout through the stock OpenROAD flow (bench seq_flow, commit 1
 | decode | benches/decode.sp | en just after a falling clk edge, wake on CW, the word 0001 0000 1110 1111 at 450 kb/s; `words` repeats it, `vdd_step` steps vdd | bit_errors, pwd_ns, t_first_bit_us, threshold_frac, rf_amp_v |
 | wake | benches/wake.sp | the same wake with both stage inputs from either rail (x_start), then 1010 | t_first_bit_us |
 | power | benches/power.sp | whole macro powered down, sequencer in transistors, clk running, 3 us | i_pd_na |
-| active | benches/active.sp | whole macro in transistors, the sequencer as cell SPICE, through wake and 3 us of data | i_active_ua (the larger of the settle and data averages), window_cycles, order_ok |
+| active | benches/active.sp | whole macro in transistors, the sequencer as cell SPICE, through wake and 3 us of data | i_active_ua (the larger of the settle and data averages) |
+| seq_wake | benches/seq_wake.sp | whole macro without a carrier, the sequencer as cell SPICE on its switched rail, through the wake | window_cycles, order_ok |
 | noise | benches/noise.sp | .noise in the ready state, detector output to stage 2 output, 1 kHz to 2 MHz | vn_in_uv |
 | stability | benches/stability.sp | each stage loop broken at the reset switch in reset and at the pseudo-resistor in operation, and the detector's gate-bias follower | pm_deg |
 | startup | benches/startup.sp | bias and detector enabled from zero current, no carrier, the core in reset as load | t_bias_us |

@@ -53,3 +53,5 @@ The decode runs set the pace. Twenty of them at 14 min need three rounds of 8, w
 The clean-clone run of `.ci/run` at commit 46f99b2 took 2396 s (40 min) on 8 cores, with both configurations side by side. It ran 28 carrier runs: the 19 decode runs above, 6 wake runs and the active run at all three corners for the wake-order rows. The decode runs took about 10 minutes each with eight at a time, in three rounds, and the active runs about 13 to 14 minutes. For its first five minutes the machine also ran four wake simulations outside CI.
 
 The clean-clone run of `.ci/run` at commit 10cdeb8 took 2106 s (35 min) on 8 cores. It ran the same carrier runs on the reduced extraction of the core, with decode and wake at reltol 1e-4 and the active bench at the 150 ps cap, and the machine ran nothing else.
+
+The clean-clone run of `.ci/run` at commit 8d89ceb took 3166 s (53 min) on 8 cores, and both configurations ended SIGNOFF PASS. It added the model bench's three 19.8 us carrier runs, the sequencer's flow (about a minute on two cores) and three planted faults. signoff ran the table in 2550 s and the faults after it in 579 s, almost all of that in the model bench's carrier runs again for the R_d fault. The active bench's runs at slow and fast, for the window and order rows, took 12 to 13 minutes each in the last round of carrier runs. The R_d fault therefore now runs only with `--release`, the noise row catches a second circuit fault that also moves the model's noise, and the window and order rows moved to the seq_wake bench, which has no carrier (doc/failure_seq_wake_step.md).

@@ -42,7 +42,7 @@ The noise is the integrated .noise figure from 1 kHz to 2 MHz, referred to `env`
 | trip spread | spread_uv | kT/C and the mismatch left after auto-zero, from a and the stage 1 gain |
 | input-referred noise | noise_uv | chain run: .noise from `env` to the stage 2 output, default solver |
 
-The carrier run (benches/model_carrier.sp) drives the bias, the detector (schematic) and the core (its reduced extraction) from the benches' 900 MHz source. The controls come from kit inverters at the sequencer's timing for the default code, stage 2 released at 5.0 us and stage 1 with `ready` at 5.5 us. The word 001011 follows at 6.0 us, which holds a two-bit zero, an isolated one and an isolated zero. The run is 19.8 us long and takes about 290 s of CPU time at tt, so the bench and the fault's reruns add six such runs, about 30 CPU minutes, to a CI run. The chain run (benches/model_chain.sp) builds the bias, the detector and the stage chain from the leaf schematics in the ready state with the core's estimated wire loads, as the noise bench does, and runs op, ac and noise in one deck. The transistor PWD and bit errors of the carrier run come from the functions of benches/measure.py.
+The carrier run (benches/model_carrier.sp) drives the bias, the detector (schematic) and the core (its reduced extraction) from the benches' 900 MHz source. The controls come from kit inverters at the sequencer's timing for the default code, stage 2 released at 5.0 us and stage 1 with `ready` at 5.5 us. The word 001011 follows at 6.0 us, which holds a two-bit zero, an isolated one and an isolated zero. The run is 19.8 us long and takes about 290 s of CPU time at tt, so the bench adds three such runs, about 15 CPU minutes, to a CI run. The chain run (benches/model_chain.sp) builds the bias, the detector and the stage chain from the leaf schematics in the ready state with the core's estimated wire loads, as the noise bench does, and runs op, ac and noise in one deck. The transistor PWD and bit errors of the carrier run come from the functions of benches/measure.py.
 
 Note that the skew and the injection come from the same carrier run that the model is compared with. The skew is about 0.1 ns, so the comparison rests on the detector fit, the threshold and the stage poles. The injection moves the model's threshold by 0.003 (slow) to 0.027 (fast) of the step.
 
@@ -77,9 +77,11 @@ The model agrees with the transistors within 12 to 17 ns, against the specificat
 
 A PRBS7 word (127 bits, printed as pwd_prbs7_ns) gives the same model PWD as the short pattern within 0.1 ns. The detector's time constants are about 60 ns against a 2.2 us bit, so `env` settles fully inside every bit. The model has no droop term for the AC coupling, because the stage inputs hang on pseudo-resistors of gigaohms or more, a time constant of about a millisecond with C_B, far longer than any word. A run of equal bits therefore adds nothing in the model. `make model-long` checks that against a transistor run of a whole PRBS5 word (31 bits, 75.4 us simulated, about 18 minutes at tt) and writes doc/model_long.md. At commit fb763d0 the transistors gave 77.8 ns on that word against 76.4 ns on the short pattern, and the model 63.5 ns, 14.3 ns from the transistors.
 
-## Planted fault
+## Planted faults
 
-tests/faults/rd_length.patch draws R_d three times too long (l=4380u at w=0.5u), the length that a 1.5 um wide resistor of 750 kohm would need. The short pattern still decodes with it, with a PWD of at most 121 ns against the specification's 150 ns, so we do not expect a binding row to see it. The decode bench was not run with the fault. The project row `model_detector_fall` holds the model's fitted fall time constant to the 150 ns that the PWD budget assumes for the detector, and the fault is listed in signoff/askrx.toml with fails = "spec:model_detector_fall". The faulted runs are `signoff sim signoff/askrx.toml model --corner C` in a copy of the project with the patch applied.
+tests/faults/filter_cap_node.patch wires the follower's input filter capacitor to `rep`, ahead of the switch, instead of to `rep_hold`. After `ready` the follower's input then keeps only its wiring to filter the pseudo-resistor's noise. The noise row catches it in CI, and it moves the model too. On a patched copy at commit 8d89ceb, `signoff sim signoff/askrx.toml noise --corner C` gave 295.7, 201.1 and 614.3 uV at tt, slow and fast, against 212.5, 201.2 and 243.3 uV clean. `signoff sim signoff/askrx.toml model --corner fast` on the same copy gave a noise of 614.3 uV, so `ber_2pct` rose to 4.5e-7, just inside its 1e-6, from 3.8e-20 in the CI run of commit 8d89ceb.
+
+tests/faults/rd_length.patch draws R_d three times too long (l=4380u at w=0.5u), the length that a 1.5 um wide resistor of 750 kohm would need. The short pattern still decodes with it, with a PWD of at most 121 ns against the specification's 150 ns, so we do not expect a binding row to see it. The decode bench was not run with the fault. The project row `model_detector_fall` holds the model's fitted fall time constant to the 150 ns that the PWD budget assumes for the detector, and the fault is listed in signoff/askrx.toml with fails = "spec:model_detector_fall" and release = true. It reruns the model bench's three carrier runs after the rest of the table, which took CI to 53 minutes (CI run of commit 8d89ceb), so it runs only with `signoff run --release`. The faulted runs are `signoff sim signoff/askrx.toml model --corner C` in a copy of the project with the patch applied.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
