@@ -53,6 +53,7 @@ MACRO_BENCH_SOURCE = {
     "stage": "schematic",
     "envdet": "schematic",
     "seq_bench": "logic",
+    "seq_flow": "flow",
     "model": "model",
 }
 
@@ -60,7 +61,7 @@ SOURCES = {
     "macro": ("Macro on the extracted core",
               "The core is its reduced extraction, and the bias, the detector and the top are schematics "
               "with estimated wire loads. The sequencer is its synthesised netlist, in Icarus through "
-              "d_cosim for decode and wake and as the kit's cell SPICE for active and power "
+              "d_cosim for decode and wake and as the kit's cell SPICE for active, seq_wake and power "
               "(signoff/askrx.toml, benches decode, wake, active, seq_wake, power and startup)."),
     "schematic": ("Schematic",
                   "The core is built from its schematic leaf cells with estimated wire loads "
@@ -71,6 +72,9 @@ SOURCES = {
     "model": ("Model", "The Python model, with its transistor reference (bench model)."),
     "logic": ("Sequencer testbench",
               "Icarus runs of the sequencer's RTL and synthesised netlist, on which no corner bears."),
+    "flow": ("Sequencer layout",
+             "The sequencer through the stock OpenROAD flow, timed at the slow and fast corners with a "
+             "5% derate (bench seq_flow)."),
 }
 
 
