@@ -87,6 +87,8 @@ Every carrier bench drives `rf` from a 900 MHz sine through 2 kohm into 1 pF tun
 | the datasheet's tables and figures from a signoff build folder (doc/datasheet.md) | `make datasheet SIGNOFF_RUN=build/signoff RUN_NAME="the CI run of commit ..."` |
 | the sequencer's layout and its violations and slacks, under build/seq_flow | `make seq-flow` |
 | the model against a transistor run of a whole PRBS5 word at tt, outside CI (doc/model_long.md) | `make model-long` |
+| the core bench on Magic's extraction and on its reduction, outside CI (doc/reduced_core.md) | `make reduced-check` |
+| the core bench with groups of wiring capacitance left out, outside CI (doc/threshold_coupling.md) | `make threshold-coupling` |
 
 Both build everything they need from source. `make sim BENCH=noise CORNER=slow` runs one bench at one corner. CI runs `.ci/run`, which installs what it uses and then calls `make test`.
 
