@@ -10,7 +10,7 @@ askrx active current, the whole macro in transistors through wake and data
 * numerics
 * With the sequencer in transistors there is no XSPICE bridge, so trtol applies as set, and
 * at 15 or more the step collapses at a falling clock edge (1.75 us at tt). The deck measures
-* supply averages and clock counts, not held levels, so it keeps reltol 1e-3 and trtol 7.
+* supply averages, not held levels, so it keeps reltol 1e-3 and trtol 7.
 .option reltol=1e-3 trtol=7
 .param t_en=0.26u t_frame=6.0u t_data=3u
 

@@ -1,12 +1,9 @@
 #!/usr/bin/env python3
 """Runs the core bench on Magic's extraction and on its reduction, and writes doc/reduced_core.md."""
 
-import re
-import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from records import ROOT, revision
+from records import ROOT, core_bench, revision
 
 BUILD = ROOT / "build" / "reduced_check"
 FIGURES = ("bit_errors", "pwd_ns", "threshold_frac", "rise_ns", "fall_ns")
@@ -49,25 +46,7 @@ def config():
 
 
 def run(name, path):
-    out = BUILD / name
-    command = ["signoff", "sim", str(path), "core", "--corner", CORNER, "--samples", "0",
-               "--out", str(out)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (BUILD / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode:
-        sys.exit(f"reduced_check: {' '.join(command)} failed, see {BUILD / name}.log")
-    runs = {}
-    for line in result.stdout.splitlines():
-        match = re.match(rf"^core {CORNER} supply_step=(\S+): (.*)$", line)
-        if match:
-            values = dict(pair.split("=") for pair in match.group(2).split(", "))
-            missing = [f for f in FIGURES if f not in values]
-            if missing:
-                sys.exit(f"reduced_check: {name} printed no {', '.join(missing)}")
-            runs[match.group(1)] = values
-    if not runs:
-        sys.exit(f"reduced_check: no core run read from {BUILD / name}.log")
-    return runs
+    return core_bench("reduced_check", name, path, BUILD / name, BUILD / f"{name}.log", CORNER, FIGURES)
 
 
 def main():

@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
 """Core bench on the reduced extraction with groups of wiring capacitance left out: doc/threshold_coupling.md."""
 
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from records import ROOT, revision
+from records import ROOT, core_bench, revision
 
 BUILD = ROOT / "build" / "threshold_coupling"
 REDUCED = ROOT / "build" / "reduced" / "askrx_core.spice"
@@ -80,24 +78,9 @@ def variant(name, keep):
 
 
 def run(name, config):
-    out = BUILD / name / "signoff"
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), "core", "--corner", CORNER,
-               "--samples", "0", "--at", "supply_step=0", "--out", str(out)]
-
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    log = BUILD / f"{name}.log"
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode:
-        sys.exit(f"threshold_coupling: {' '.join(command)} failed, see {log}")
-    for line in result.stdout.splitlines():
-        match = re.match(rf"^core {CORNER} supply_step=\S+: (.*)$", line)
-        if match:
-            values = dict(pair.split("=") for pair in match.group(1).split(", "))
-            missing = [f for f in FIGURES if f not in values]
-            if missing:
-                sys.exit(f"threshold_coupling: {name} printed no {', '.join(missing)}")
-            return values
-    sys.exit(f"threshold_coupling: no core run read from {log}")
+    runs = core_bench("threshold_coupling", name, config.relative_to(ROOT), BUILD / name / "signoff",
+                      BUILD / f"{name}.log", CORNER, FIGURES, extra=("--at", "supply_step=0"))
+    return next(iter(runs.values()))
 
 
 def main():
