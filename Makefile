@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/askrx.toml
 CORNER ?= tt
 
-.PHONY: all seq test pytest signoff decode sim long-run crossings hold-time wake-codes datasheet model-long clean
+.PHONY: all seq test pytest signoff decode sim long-run crossings hold-time wake-codes held-current datasheet model-long clean
 
 all: seq layout-gds reduced-core
 
@@ -53,9 +53,13 @@ crossings: all
 wake-codes: all
 	$(PYTHON) scripts/wake_codes.py
 
-# CW wait after ready stepped on the core bench at the fast corner, outside CI: writes doc/hold_time.md
+# CW wait after ready stepped on the core bench at every corner, and bench held, outside CI: writes doc/hold_time.md
 hold-time: all
 	$(PYTHON) scripts/hold_time.py
+
+# current into each held node at tt, slow and fast, outside CI: writes doc/held_current.md
+held-current: reduced-core
+	$(PYTHON) scripts/held_current.py
 
 # datasheet figures and tables from a signoff build folder: writes doc/datasheet.md and doc/datasheet_*.png
 # make datasheet SIGNOFF_RUN=path RUN_NAME="the CI run of commit 1234567"

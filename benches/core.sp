@@ -67,10 +67,12 @@ Cdata_b data_b 0 10f
 .csparam fall_from={t_frame} rise_from={t_frame+3*bit}
 .csparam cw_wait={t_hold} data_end={t_frame+16*bit} ready_at={t_rst1}
 
-* The core is powered down at the operating point, and its floating nodes need a shunt.
-.option rshunt=1e12
+* The header reference carries no current before en, so its node has no DC level of its own.
+.nodeset v(pbias)={vdd}
 
-.tran 1n {t_stop} 0 2n
+* The 20 ns step limit gave the same PWD and stored threshold as 2 ns at every corner (the
+* edges are held by the truncation error at reltol 1e-6) and a seventh of the run time.
+.tran 1n {t_stop} 0 20n
 .control
 save v(vdd) v(en) v(frame) v(tx) v(data) v(data_b) v(rst1) v(xcore.in1) v(env) v(env_ref)
 run

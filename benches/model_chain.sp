@@ -57,6 +57,7 @@ Xw_xsplit xsplit.gh xsplit.x xsplit.a xsplit.b xsplit.t xsplit.u 0 splitter_wire
 * below that and, at -25 C, a 10 Tohm shunt on every node, as in the noise bench. With R_d
 * three times too long (tests/faults/rd_length.patch) it also needs more iterations than the
 * default at the slow corner (doc/failure_model_fault_operating_point.md).
+* It may stay below 1e15, because no figure here reads a held node and a DC op stores no charge.
 .option gmin=1e-15 rshunt=1e13 itl1=1000 itl6=1000
 .control
 op

@@ -43,7 +43,7 @@ Xw_xstage2 xstage2.vp xstage2.vn 0 amp_wires
 Xw_xhbias xhbias.ncopy xhbias.plocal pbias_1 pbias_2 xhbias.foot 0 hbias_wires
 Xw_xsplit xsplit.gh xsplit.x xsplit.a xsplit.b xsplit.t xsplit.u 0 splitter_wires
 
-.option gmin=1e-15 rshunt=1e13
+.option gmin=1e-15
 .control
 op
 let i_stage1_ua = -i(Vstage1)*1e6

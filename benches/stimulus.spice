@@ -58,14 +58,15 @@ Renable enable_source en 1k
 * step at the cap, so trtol is 1500. ngspice replaces trtol by xtrtol once an XSPICE bridge is in the deck,
 * and it takes xtrtol from the first place the deck sets it, so xtrtol stays on this line and
 * no deck sets it again. The active bench has no bridge and sets its own reltol and trtol.
-* At -25 C some powered-down nodes float on leakage alone and the operating point fails
-* without a 1 Tohm shunt on every node.
+* There is no rshunt, because at 1e12 it is as large as the held nodes' own leakage.
+* Each deck instead holds the few powered-down nodes that the operating point cannot place
+* with an .ic of its own (doc/failure_bench_shunt.md).
 * ngspice with XSPICE merges breakpoints only within 1e-10 times the step cap, a few units
 * in the last place of the time after some tens of microseconds. Two sources that break at
 * the same nominal time (a clock edge and a data edge) then leave the solver stepping by
 * less than the time resolution, and the run can stop. minbreak=1e-14 merges them
 * (doc/failure_long_run.md).
-.option method=trap reltol=1e-5 klu trtol=1500 xtrtol=1500 rshunt=1e12 minbreak=1e-14
+.option method=trap reltol=1e-5 klu trtol=1500 xtrtol=1500 minbreak=1e-14
 Bcarrier antenna 0 V = source_gain*v(amplitude)*sin(2*pi*f_carrier*time)
 Rantenna antenna rf 2k
 Charvester rf 0 {c_harvester}

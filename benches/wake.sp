@@ -20,6 +20,14 @@ Bamplitude amplitude 0 V = 0.5*min(time/100n, 1)*(1 - (1 - v(tx))*2*{mod_index}/
 
 X1 rf en clk sc0 sc1 sc2 sc3 data data_b ready vdd 0 askrx_top
 
+* powered-down operating point
+* At -25 C these nodes float on leakage alone while en is low, and the operating point fails
+* unless each starts at its typical level: the follower's pseudo-resistor wells, the header
+* bias copy and the sequencer's switched rail. The stage inputs are placed by the .ic below.
+* xhbias_foot is the extracted core's name, so a --schematic run ignores it with a warning.
+.ic v(x1.xdet.xgbias.well1)=0 v(x1.xdet.xgbias.well2)=0 v(x1.xcore.pbias_1)={vdd-0.06}
++ v(x1.xcore.xhbias_foot)={vdd-0.45} v(x1.seq_vdd)=0
+
 * self-biased nodes start from a rail
 .ic v(x1.xcore.in1)={x_start*vdd} v(x1.xcore.in2)={x_start*vdd}
 

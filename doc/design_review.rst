@@ -22,7 +22,7 @@ second reading of the plan and are kept with the same columns.
      - serious
      - Long stacked pseudo-resistor devices with their gates beyond their sources, for under 5 pA at
        ff and 85 C. The hold time is stated from the measured drift.
-     - ``make hold-time`` at the fast corner, and the ``core_hold`` rows at the stated hold time.
+     - ``make hold-time`` at every corner, and the ``core_hold_*`` rows (R3.9).
    * - 2
      - The replica copied only the diode and R_d, while the main detector current also drops across the
        gate-bias resistor. With 0.6 uA and 100 kohm the threshold moves from 42% to 30% of the step, and
@@ -107,9 +107,8 @@ second reading of the plan and are kept with the same columns.
        within it meets no margin at all.
      - moderate
      - The hold time is defined as the latest end of data at which decoding and PWD still meet their
-       limits, with a fast-corner case that ends there.
-     - ``make hold-time`` (doc/hold_time.md), and the ``core_hold`` and ``core_hold_pwd`` project rows
-       on the core bench at the stated hold time.
+       limits, with a case at each corner that ends 236 us after ``ready`` (R3.9).
+     - ``make hold-time`` (doc/hold_time.md), and the ``core_hold_*`` project rows on the core bench.
    * - 14
      - The word starts 0001 and ``data`` is 0 while not ready, so a stage stuck at 0 until 12.5 us scores
        its first three bits right and passes a 10 us wake row.
@@ -208,6 +207,50 @@ rows below keep the numbering of that reading.
      - ``noise`` row at every corner, and the stage bench, whose gain and bandwidth at each corner are
        in doc/askrx_core.md.
 
+Held charge
+-----------
+
+The landed macro was read against its own benches once it met the specification. The core bench was
+run with 200 us of CW after ``ready``, with and without the benches' shunt option, and the current into
+each held node was taken device by device (doc/held_current.md). Two serious faults came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R3.8
+     - The carrier benches and the core bench set ``rshunt=1e12``, 1 pA/V from every node to ground,
+       as large as the design's own leakage at the stage inputs. After 200 us of CW at slow it moved
+       the stored threshold from 0.26 to 0.04 of the step and PWD to 180 ns. Without it the
+       threshold still moved toward the one level at tt and slow, and that move came from ngspice's
+       default gmin of 1e-12, which drew about 8 pA out of the stage 1 input through the inner nodes
+       of its MIM units.
+     - serious
+     - No bench that judges held charge sets ``rshunt`` below 1e15, the core configuration and the
+       macro's configuration set ``gmin=1e-15``, and a node set helps the operating points that
+       needed the shunt (doc/failure_bench_shunt.md).
+     - Every held figure run again: the decode rows, the stored fraction, the model and the hold
+       rows, in the CI run that the README names.
+   * - R3.9
+     - The hold time was stated at the fast corner only. There the PMOS half of each reset switch
+       leaked about 8 pA from its well into the stage input and the NMOS half about 3 pA, so the
+       stage 1 threshold moved toward mid-step and the stage 2 input toward its trip point, and the
+       fast row passed only with the detector's measured drift (+21.8 uV/us) added. That drift came
+       from the follower's dummy switch, whose gate sat at vdd over the held input, and from the
+       charge that the filter switch leaves on 100 fF, and the follower's mismatch can flip its sign.
+     - serious
+     - NMOS-only reset switches with a minimum input-side device, three coupling units on stage 2
+       instead of two, no dummy on the follower's filter switch, and a 200 fF filter capacitor
+       (400 fF slowed the start-up past 3 us at slow), and C_B retuned to 24 units. The detector now drifts -3.7, -3.1 and
+       +7.6 uV/us at tt, slow and fast (doc/failure_hold_leakage.md).
+     - ``core_hold_*`` rows at tt, slow and fast with the drift at both signs, ``make hold-time``
+       per corner, and ``make held-current`` for the node currents.
+
 Rows and their runs
 -------------------
 
@@ -289,9 +332,10 @@ estimated wire loads.
      - core (askrx_core)
      - slow stepping up, fast stepping down
      - Magic's extraction of the core
-   * - core_hold, core_hold_pwd (project)
+   * - core_hold_tt_up, core_hold_tt_down, and likewise at slow and fast, each with its PWD row
+       (project)
      - hold (askrx_core)
-     - fast, word ending 236 us after ``ready`` with the detector's drift
+     - each corner, word ending 236 us after ``ready`` with the detector's drift at both signs
      - Magic's extraction of the core
 
 The planted faults are patches in tests/faults/, each listed in its configuration with the row or

@@ -293,13 +293,13 @@ ROWS = [
     ("headers", "pmos", "top", [
         "dummy:amp1.head_a", "amp1.head_a", "amp2.head_a", "amp2.head_b", "amp1.head_b", "dummy:amp1.head_b"]),
     ("stage_p", "pmos", "bottom", [
-        "amp1.snh", "amp1.sp2", "amp1.pr2", "amp1.sp1", "amp1.pr1",
+        "amp1.snh", "amp1.pr2", "amp1.pr1",
         "dummy:amp1.mp_a", "amp1.mp_a", "amp2.mp_a", "amp2.mp_b", "amp1.mp_b", "dummy:amp1.mp_b",
-        "amp2.pr1", "amp2.sp1", "amp2.pr2", "amp2.sp2", "amp2.snh"]),
+        "amp2.pr1", "amp2.pr2", "amp2.snh"]),
     ("stage_n", "nmos", "top", [
-        "amp1.foot", "amp1.clamp", "amp1.spl", "amp1.sn2", "amp1.sn1",
+        "amp1.foot", "amp1.clamp", "amp1.sn2", "amp1.sn1",
         "dummy:amp1.mn_a", "amp1.mn_a", "amp2.mn_a", "amp2.mn_b", "amp1.mn_b", "dummy:amp1.mn_b",
-        "amp2.sn1", "amp2.sn2", "amp2.spl", "amp2.clamp", "amp2.foot"]),
+        "amp2.sn1", "amp2.sn2", "amp2.clamp", "amp2.foot"]),
     ("bias_n", "nmos", "bottom", [
         "d1n", "d2n", "rn", "en",
         "hbias.foot", "hbias.nd", "hbias.nm",
@@ -598,7 +598,9 @@ def mim_roles(units):
         if roles[above] == "C_B":
             roles[above] = roles[image(above)] = "dummy"
     spare = sum(role == "C_B" for role in roles.values()) - units["C_B"]
-    candidates = sorted((slot for slot in inner if roles[slot] == "C_B"),
+    # The exits of env and in1 leave through the bottom inner row, so spares come from the rows
+    # between it and its image.
+    candidates = sorted((slot for slot in inner if roles[slot] == "C_B" and 1 < slot[0] < rows),
                         key=lambda slot: (-abs(slot[0] - centre[0]) - abs(slot[1] - centre[1]), slot))
     for slot in candidates:
         if spare <= 0:

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Steps the CW wait after ready on the core bench at the fast corner and writes doc/hold_time.md."""
+"""Steps the CW wait after ready on the core bench at every corner and writes doc/hold_time.md."""
 
 import argparse
 import datetime
@@ -8,19 +8,21 @@ import subprocess
 import sys
 from pathlib import Path
 
+import held_current
 from records import revision
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "hold"
-CORNER = "fast"
-WAITS_US = [0, 100, 200, 250, 300, 350, 400]
+CORNERS = ("tt", "slow", "fast")
+WAITS_US = [0, 200, 400, 600, 800, 1000]
 PWD_LIMIT_NS = 150
+HELD_NODES = ("in1", "in2", "rep_hold")
 
 
-def signoff_sim(config, bench, out, *extra):
-    command = ["signoff", "sim", config, bench, "--corner", CORNER, "--samples", "0", "--out", str(out), *extra]
+def signoff_sim(config, bench, corner, out, *extra):
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "--out", str(out), *extra]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (BUILD / f"{bench}.log").write_text(result.stdout + result.stderr)
+    (BUILD / f"{bench}_{corner}.log").write_text(result.stdout + result.stderr)
     return result.stdout
 
 
@@ -28,33 +30,36 @@ def figures(line):
     return {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)(?=,|$)", line)}
 
 
-def measured_drift():
+def measured_drift(corner):
     """The detector's drift of env against env_ref in V/s (1 V/s is 1 uV/us), from bench drift."""
-    output = signoff_sim("signoff/askrx.toml", "drift", BUILD / "drift")
+    output = signoff_sim("signoff/askrx.toml", "drift", corner, BUILD / "drift" / corner)
     for line in output.splitlines():
-        if line.startswith(f"drift {CORNER}:"):
+        if line.startswith(f"drift {corner}:"):
             values = figures(line.split(":", 1)[1])
             if "drift_uv_per_us" in values:
                 return values["drift_uv_per_us"]
-    raise SystemExit(f"hold_time: bench drift printed no drift_uv_per_us, see {BUILD / 'drift.log'}")
+    raise SystemExit(f"hold_time: bench drift printed no drift_uv_per_us at {corner}, "
+                     f"see {BUILD / f'drift_{corner}.log'}")
 
 
-def sweep(drift, jobs):
+def sweep(corner, drifts, jobs):
+    """Bit errors, PWD and the stored fraction for every wait and both signs of the drift."""
     waits = ",".join(f"{wait}e-6" for wait in WAITS_US)
-    output = signoff_sim("signoff/askrx_core.toml", "hold", BUILD / "hold", "-j", str(jobs),
-                         "--at", f"t_hold={waits}", "--at", f"drift={drift:.4g}")
+    rates = ",".join(f"{drift:.4g}" for drift in drifts)
+    output = signoff_sim("signoff/askrx_core.toml", "hold", corner, BUILD / "hold" / corner, "-j", str(jobs),
+                         "--at", f"t_hold={waits}", "--at", f"drift={rates}")
     results = {}
     for line in output.splitlines():
-        match = re.match(rf"hold {CORNER} .*t_hold=([-+0-9.eE]+): (.*)$", line)
+        match = re.match(rf"hold {corner} drift=([-+0-9.eE]+) t_hold=([-+0-9.eE]+): (.*)$", line)
         if not match:
             continue
-        wait_us = round(float(match.group(1)) * 1e6, 3)
-        values = figures(match.group(2))
-        values["note"] = "" if "bit_errors" in values else match.group(2)
-        results[wait_us] = values
-    missing = [wait for wait in WAITS_US if wait not in results]
+        key = (round(float(match.group(1)), 3), round(float(match.group(2)) * 1e6, 3))
+        values = figures(match.group(3))
+        values["note"] = "" if "bit_errors" in values else match.group(3)
+        results[key] = values
+    missing = [(drift, wait) for drift in drifts for wait in WAITS_US if (round(drift, 3), wait) not in results]
     if missing:
-        raise SystemExit(f"hold_time: no result for waits {missing} us, see {BUILD / 'hold.log'}")
+        raise SystemExit(f"hold_time: no result at {corner} for {missing}, see {BUILD / f'hold_{corner}.log'}")
     return results
 
 
@@ -62,57 +67,113 @@ def passes(values):
     return values.get("bit_errors") == 0 and values.get("pwd_ns", float("inf")) <= PWD_LIMIT_NS
 
 
+def hold_time(results, drift):
+    """The end of data of the last wait before the first that fails, or None."""
+    hold = None
+    for wait in WAITS_US:
+        values = results[(round(drift, 3), wait)]
+        if not passes(values):
+            return hold, False
+        hold = values
+    return hold, True
+
+
+def held_currents():
+    """Voltage and total current of the main held nodes at every corner, from bench held."""
+    lines = ["| Corner | " + " | ".join(f"`{node}` (mV, fA)" for node in HELD_NODES) + " |",
+             "|---|" + "---|" * len(HELD_NODES)]
+    for corner in CORNERS:
+        status = held_current.simulate(corner)
+        summary = None if status else held_current.corner_summary(corner)
+        if summary is None:
+            raise SystemExit(f"hold_time: bench held failed at {corner}, see {held_current.log_path(corner)}")
+        nodes = {node["label"]: node for node in summary}
+        missing = [node for node in HELD_NODES if node not in nodes]
+        if missing:
+            raise SystemExit(f"hold_time: bench held gave no {', '.join(missing)} at {corner}")
+        lines.append(f"| {corner} | " + " | ".join(
+            f"{nodes[node]['node_v'] * 1e3:.0f}, {nodes[node]['total_fa']:+.0f}" for node in HELD_NODES) + " |")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, default=4, help="simulations at a time")
+    parser.add_argument("--jobs", type=int, default=6, help="simulations at a time")
     parser.add_argument("--doc", default=str(ROOT / "doc" / "hold_time.md"))
     args = parser.parse_args(argv)
 
     BUILD.mkdir(parents=True, exist_ok=True)
     simulated = revision()
-    drift = measured_drift()
-    results = sweep(drift, args.jobs)
+    summary, tables = [], []
+    for corner in CORNERS:
+        drift = measured_drift(corner)
+        drifts = (drift, -drift)
+        results = sweep(corner, drifts, args.jobs)
+        tables += [f"### {corner}", "",
+                   "| Drift (uV/us) | CW wait after ready (us) | End of data after ready (us) | Bit errors | PWD (ns) "
+                   "| Threshold, share of the step |",
+                   "|---|---|---|---|---|---|"]
+        for rate in drifts:
+            for wait in WAITS_US:
+                values = results[(round(rate, 3), wait)]
+                if values["note"]:
+                    tables.append(f"| {rate:+.2f} | {wait:g} | | no result | | {values['note']} |")
+                    continue
+                tables.append(f"| {rate:+.2f} | {wait:g} | {values.get('data_end_us', float('nan')):.1f} | "
+                              f"{values['bit_errors']:.0f} | {values.get('pwd_ns', float('nan')):.1f} | "
+                              f"{values.get('threshold_frac', float('nan')):.3f} |")
+            hold, whole = hold_time(results, rate)
+            if hold is None:
+                stated = "none, the word failed at once"
+            else:
+                stated = f"{hold['data_end_us']:.0f} us" + (" or more (every wait passed)" if whole else "")
+            summary.append(f"| {corner} | {rate:+.2f} | {stated} |")
+        tables.append("")
 
-    # the hold time is the end of data of the last wait before the first one that fails
-    hold = None
-    for wait in WAITS_US:
-        if not passes(results[wait]):
-            break
-        hold = results[wait]
     lines = [
         "# Hold time",
         "",
-        "Written by scripts/hold_time.py (`make hold-time`). The hold time is the latest end of data, counted "
-        "from `ready`, at which the word still decodes without error with a pulse-width distortion within the "
-        f"specification's {PWD_LIMIT_NS} ns, at the fast corner. The core bench (benches/core.sp, bench `hold` of "
-        "signoff/askrx_core.toml) holds CW for a wait after `ready` and then sends the word. The baseband copy of "
-        "the detector has no held follower input, so the detector's own drift of `env` against `env_ref` is added "
-        "as a ramp from `ready` on, at the rate that bench `drift` (benches/drift.sp, bias and detector without a "
-        "carrier, the core as load) measures at the fast corner. Every figure is from the schematic.",
+        "The stored threshold sits as charge on the stage 1 input, and the stage 2 input and the detector "
+        "follower's held input hold their own levels beside it, so leakage into these nodes sets how long a "
+        "tag may sit on CW after `ready` before the data must have ended. We call that time the hold time: "
+        "the latest end of data, counted from `ready`, at which the word still decodes without error with "
+        f"a pulse-width distortion within the specification's {PWD_LIMIT_NS} ns. A tag that must wait longer "
+        "re-arms on CW.",
         "",
-        f"Run of commit {simulated} (+ marks uncommitted changes) on {datetime.date.today().isoformat()}, "
-        f"corner {CORNER}, drift {drift:.4g} uV/us.",
+        "Written by scripts/hold_time.py (`make hold-time`). The core bench (benches/core.sp, bench `hold` of "
+        "signoff/askrx_core.toml, the drawn core from Magic's extraction) holds CW for a wait after `ready` "
+        "and then sends the word. Its baseband copy of the detector has no held follower input, so the "
+        "detector's own drift of `env` against `env_ref` is added as a ramp from `ready` on, at the rate that "
+        "bench `drift` (benches/drift.sp, bias and detector as schematics without a carrier, the drawn core "
+        "as load) gives at that corner, and again at the opposite sign, because the follower's mismatch can "
+        "flip it. The waits stop at the last one listed, so a corner where every wait passed has a hold time "
+        "of at least that end of data.",
         "",
-        "| CW wait after ready (us) | End of data after ready (us) | Bit errors | PWD (ns) | Threshold, share of the step |",
-        "|---|---|---|---|---|",
+        f"Run of commit {simulated} (+ marks uncommitted changes) on {datetime.date.today().isoformat()}.",
+        "",
+        "| Corner | Drift (uV/us) | Hold time |",
+        "|---|---|---|",
+        *summary,
+        "",
+        "## Current into the held nodes",
+        "",
+        "Bench `held` (benches/held.sp, the same netlists) gives the level of each held node 20 us after "
+        "`ready` and the total current into it, positive where it charges the node up. The stage 1 input "
+        "holds about 0.79 pF, so 1 pA moves it by 1.3 uV/us, while the stage 2 input holds about 80 fF and "
+        "the follower's held input about 230 fF. doc/held_current.md (`make held-current`) lists the "
+        "devices behind each total.",
+        "",
+        *held_currents(),
+        "",
+        "## Sweeps",
+        "",
+        *tables,
     ]
-    for wait in WAITS_US:
-        values = results[wait]
-        if values["note"]:
-            lines.append(f"| {wait:g} | | no result | | {values['note']} |")
-            continue
-        lines.append(f"| {wait:g} | {values.get('data_end_us', float('nan')):.1f} | {values['bit_errors']:.0f} | "
-                     f"{values.get('pwd_ns', float('nan')):.1f} | {values.get('threshold_frac', float('nan')):.3f} |")
-    lines.append("")
-    if hold is None:
-        lines.append("Even the word sent at once after `ready` failed, so no hold time can be stated.")
-    else:
-        lines.append(f"The hold time at this step of the sweep is {hold['data_end_us']:.0f} us, the end of data "
-                     f"of the {hold['wait_us']:g} us wait.")
     Path(args.doc).write_text("\n".join(lines) + "\n")
-    print(f"hold_time: drift {drift:.4g} uV/us, "
-          f"hold time {'none' if hold is None else format(hold['data_end_us'], '.0f') + ' us'}, written to {args.doc}")
-    return 0 if hold is not None else 1
+    print(f"hold_time: written to {args.doc}")
+    for row in summary:
+        print(row)
+    return 0
 
 
 if __name__ == "__main__":

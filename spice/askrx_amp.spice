@@ -31,13 +31,13 @@ Xpr1 in vdd mid vdd sg13_lv_pmos w=0.15u l=2u ng=1
 Xpr2 mid vdd out vdd sg13_lv_pmos w=0.15u l=2u ng=1
 
 * reset switch
-* Each side is a series pair whose middle node is pulled to the far rail while open, so the
-* device at the input always sees its gate well beyond its source. A single switch at
-* V_GS = 0 leaks about 0.5 nA at ff 85 C once the output reaches a rail.
-Xsn1 in rst sn vss sg13_lv_nmos w=0.4u l=0.13u ng=1
+* NMOS only, because both trip points sit at 0.2 to 0.36 V, where a PMOS half barely conducts
+* and its p+ drain on the input leaked about 8 pA from the well at ff 85 C. The switch is a
+* series pair whose middle node is pulled to vdd while open, so the device at the input sees
+* its gate below its source. A single switch at V_GS = 0 leaks about 0.5 nA at ff 85 C once
+* the output reaches a rail. No device uses rst_b any more, and it stays on the pins only so
+* that the core and the benches keep their wiring.
+Xsn1 in rst sn vss sg13_lv_nmos w=0.15u l=0.13u ng=1   $ narrow, its subthreshold current at V_GS = -0.2 V feeds the held input
 Xsn2 sn rst out vss sg13_lv_nmos w=0.4u l=0.13u ng=1
-Xsp1 in rst_b sp vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
-Xsp2 sp rst_b out vdd sg13_lv_pmos w=0.8u l=0.13u ng=1
 Xsnh sn rst vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
-Xspl sp rst_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 .ends askrx_amp

@@ -7,16 +7,18 @@ Xpeak_ref rep gate_ref env_ref vss askrx_peakdet
 
 * follower input filter
 * NMOS switch only, because a PMOS drain in a well at vdd leaks pA into rep_hold
-* at 85 C. The half-size dummy on settle_b takes back the channel charge.
+* at 85 C. No dummy takes back the channel charge, because a dummy sits with its gate
+* at vdd over rep_hold after ready and its gate current (1.7 pA at ff 85 C) drifted the
+* held input more than the 0.25 mV that the charge leaves on the larger filter capacitor.
+* settle_b is then unused, and stays on the pins so that the detector keeps its wiring.
 Xswitch rep settle rep_hold vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-Xdummy rep_hold settle_b rep_hold vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 * Two back-to-back pairs keep the pseudo-resistor above 1e10 ohm at ff and 85 C,
 * so its noise corner stays well below 1 kHz once the switch opens.
 Xpra rep well1 well1 well1 sg13_lv_pmos w=0.15u l=2u ng=1
 Xprb middle well1 well1 well1 sg13_lv_pmos w=0.15u l=2u ng=1
 Xprc middle well2 well2 well2 sg13_lv_pmos w=0.15u l=2u ng=1
 Xprd rep_hold well2 well2 well2 sg13_lv_pmos w=0.15u l=2u ng=1
-Xcf rep_hold vss cap_cmim w=8.2u l=8.2u
+Xcf rep_hold vss cap_cmim w=11.6u l=11.6u                $ 200 fF, twice the leakage hold of 100 fF; 400 fF slowed the start-up to 1% past 3 us at slow
 
 * follower
 * The footer keeps the low-threshold tail device from leaking in power-down.

@@ -90,7 +90,7 @@ def test_rows_go_to_the_netlist_they_ran_on(run):
     assert found["noise"].source == "schematic"
     assert found["core_pwd"].source == "core"
     assert found["seq_bench"].source == "logic"
-    assert found["core_hold_pwd"].typical is None
+    assert found["core_hold_fast_up_pwd"].typical is None
 
 
 def test_unknown_bench_fails():

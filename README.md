@@ -65,12 +65,13 @@ Four planted faults were caught in that run: a filter capacitor on the wrong nod
 | seq_flow | flow/config.mk, flow/constraint.sdc | the sequencer through the stock ORFS flow to a routed layout, then OpenSTA at slow and fast with a 5% derate (about 70 s) | violations, setup_slack_ns, hold_slack_ns |
 | envdet | benches/envdet.sp | bias and detector on the carrier, stage 1 as load, not in CI | env_ref_v, cw_rise_mv, step_mv, rise_ns, fall_ns |
 | stage | benches/stage.sp | each stage at its trip point into its real load, AC, not in CI | gain, bandwidth, stage current, header V_SD |
-| drift | benches/drift.sp | bias and detector without a carrier after `ready`, the core released as load, not in CI | drift_uv_per_us |
+| drift | benches/drift.sp | bias and detector without a carrier after `ready`, the core released as load, not in CI; its rate at each corner feeds the hold rows | drift_uv_per_us |
 | model | model/bench.py, which writes benches/model_carrier.sp and benches/model_chain.sp | bias, detector and the extracted core on the carrier, CW then 001011 (19.8 us), the detector bias and stage chain in the ready state (op, ac and .noise), then the Python model | pwd_error_ns, ber_2pct (an estimate from .noise), tau_fall_ns and the model's parameters |
 | core | benches/core.sp (signoff/askrx_core.toml) | the core from a baseband copy of the detector, the word; `supply_step` moves vdd | bit_errors, pwd_ns, threshold_frac |
-| hold | benches/core.sp (signoff/askrx_core.toml) | the same after a CW wait (`t_hold`), with the detector's drift added | bit_errors, pwd_ns |
+| hold | benches/core.sp (signoff/askrx_core.toml) | the same after a CW wait (`t_hold`) at every corner, with the detector's drift at both signs added | bit_errors, pwd_ns |
+| held | benches/held.sp, benches/held.py | the core held on CW and the detector's held follower input, 20 us after `ready`, device by device, not in CI | voltage and current into each held node |
 
-Every carrier bench drives `rf` from a 900 MHz sine through 2 kohm into 1 pF tuned by a shunt inductor, with 50 ns envelope edges, and clocks the sequencer at 2 MHz through 1 kohm with 0.5 ns edges. decode, wake and active integrate with a 150 ps step cap, and the inductor is pre-warped so that trap integration at that cap keeps the tank on the carrier. decode, wake and the model's carrier run use reltol 1e-5 with every step at the cap, and active reltol 1e-3 (doc/failure_step_cap.md). The core bench runs at reltol 1e-6, because the floating stage 1 input of Magic's full extraction holds its charge only there (doc/failure_threshold_match.md). benches/measure.py takes bit errors, pulse-width distortion, the wake time and the stored threshold from the waveform that decode and wake write. A bit is scored on both outputs at its centre plus the median output delay. The pulse-width distortion is the largest error of any pulse against its whole number of bit times, on either output, plus the largest skew between `data` and `data_b` edges. The wake time runs from the `en` edge to the first scored bit after which every bit is right.
+Every carrier bench drives `rf` from a 900 MHz sine through 2 kohm into 1 pF tuned by a shunt inductor, with 50 ns envelope edges, and clocks the sequencer at 2 MHz through 1 kohm with 0.5 ns edges. decode, wake and active integrate with a 150 ps step cap, and the inductor is pre-warped so that trap integration at that cap keeps the tank on the carrier. decode, wake and the model's carrier run use reltol 1e-5 with every step at the cap, and active reltol 1e-3 (doc/failure_step_cap.md). The core bench runs at reltol 1e-6, because the floating stage 1 input of Magic's full extraction holds its charge only there (doc/failure_threshold_match.md). No bench that judges held charge puts a leak of its own on a node: none sets `rshunt` below 1e15, and both configurations set `gmin=1e-15`, since ngspice's default of 1e-12 drew about 8 pA out of the stage 1 input (doc/failure_bench_shunt.md). benches/measure.py takes bit errors, pulse-width distortion, the wake time and the stored threshold from the waveform that decode and wake write. A bit is scored on both outputs at its centre plus the median output delay. The pulse-width distortion is the largest error of any pulse against its whole number of bit times, on either output, plus the largest skew between `data` and `data_b` edges. The wake time runs from the `en` edge to the first scored bit after which every bit is right.
 
 ## Commands
 
@@ -82,7 +83,8 @@ Every carrier bench drives `rf` from a 900 MHz sine through 2 kohm into 1 pF tun
 | the drawn core's GDS under build/layout and its picture | `make layout` |
 | our own LU.b and wide-metal spacing check, and the coupling into the stage 1 input | `make layout-rules`, `make coupling` |
 | the blocks' shortest benches at the crossings of the ranges, outside CI (doc/crossings.md) | `make crossings` |
-| the hold time at the fast corner, outside CI (doc/hold_time.md) | `make hold-time` |
+| the hold time at every corner with the detector's drift at both signs, and the current into the held nodes, outside CI (doc/hold_time.md) | `make hold-time` |
+| the current into each held node, device by device, at every corner, outside CI (doc/held_current.md) | `make held-current` |
 | the wake at both ends of the settle_cycles range, outside CI (doc/wake_codes.md) | `make wake-codes` |
 | the datasheet's tables and figures from a signoff build folder (doc/datasheet.md) | `make datasheet SIGNOFF_RUN=build/signoff RUN_NAME="the CI run of commit ..."` |
 | the sequencer's layout and its violations and slacks, under build/seq_flow | `make seq-flow` |

@@ -6,4 +6,4 @@ The first `make crossings` run gave no start-up figure at the crossing of slow d
 
 ## Fix
 
-The start-up bench now puts a 1 Tohm shunt on every node (`.option rshunt=1e12`), as the carrier benches and the power bench already do. At that crossing the bench then gives 1.92 us to 1%, and at tt 1.87 us instead of 1.78 us, because the shunts load the held follower input a little while the bias starts. The power-down current that the same bench prints moves by picoamps.
+The start-up bench first put a 1 Tohm shunt on every node (`.option rshunt=1e12`), as the carrier benches and the power bench did. That shunt is as large as the held nodes' own leakage and moved the power-down state, so it is gone from every bench that judges held charge (doc/failure_bench_shunt.md). The bench now starts six powered-down nodes at their typical levels with an `.ic`, which holds them only while the operating point is solved: the wells of the follower's pseudo-resistor, the header bias copy and its foot, and both stage inputs. At the crossing the operating point then converges without the transient fallback, and the bench gives 1.47 us to 1% there and 1.81 us at tt, on the extracted core at commit b50d2db with the new decks. Note that at -25 C the start-up time depends on the level that the stage 1 input is given in power-down, from 1.47 to 2.50 us at this crossing. doc/failure_bench_shunt.md gives those runs.
