@@ -54,11 +54,13 @@ Xw_xhbias xhbias.ncopy xhbias.plocal pbias_1 pbias_2 xhbias.foot 0 hbias_wires
 Xw_xsplit xsplit.gh xsplit.x xsplit.a xsplit.b xsplit.t xsplit.u 0 splitter_wires
 
 * The stage inputs hang on teraohm pseudo-resistors, so the operating point needs gmin
-* below that and, at -25 C, a 10 Tohm shunt on every node, as in the noise bench. With R_d
+* below that and, at -25 C, a 1 Tohm shunt on every node, as in the noise bench. With R_d
 * three times too long (tests/faults/rd_length.patch) it also needs more iterations than the
 * default at the slow corner (doc/failure_model_fault_operating_point.md).
-* It may stay below 1e15, because no figure here reads a held node and a DC op stores no charge.
-.option gmin=1e-15 rshunt=1e13 itl1=1000 itl6=1000
+* The shunt is 1 Tohm since the follower's held input lost the gate leakage of its dummy
+* switch. It may stay below 1e15, because no figure here reads a held node and a DC op stores
+* no charge.
+.option gmin=1e-15 rshunt=1e12 itl1=1000 itl6=1000
 .control
 op
 let trip1_mv = v(in1)*1e3

@@ -55,9 +55,10 @@ Xw_xhbias xhbias.ncopy xhbias.plocal pbias_1 pbias_2 xhbias.foot 0 hbias_wires
 Xw_xsplit xsplit.gh xsplit.x xsplit.a xsplit.b xsplit.t xsplit.u 0 splitter_wires
 
 * The stage inputs hang on pseudo-resistors of teraohms, and the operating point only
-* converges with gmin well below that conductance and, at -25 C, a 10 Tohm shunt on every node.
-* It may stay below 1e15, because no figure here reads a held node and a DC op stores no charge.
-.option gmin=1e-15 rshunt=1e13
+* converges with gmin well below that conductance and, at -25 C, a 1 Tohm shunt on every node,
+* since the follower's held input lost the gate leakage of its dummy switch. The shunt may stay
+* below 1e15, because no figure here reads a held node and a DC op stores no charge.
+.option gmin=1e-15 rshunt=1e12
 * ngspice integrates the totals and prints them in V rms
 .noise v(out2) Vprobe dec 40 1k 2meg
 .control

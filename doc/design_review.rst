@@ -232,8 +232,10 @@ each held node was taken device by device (doc/held_current.md). Two serious fau
        of its MIM units.
      - serious
      - No bench that judges held charge sets ``rshunt`` below 1e15, the core configuration and the
-       macro's configuration set ``gmin=1e-15``, and a node set helps the operating points that
-       needed the shunt (doc/failure_bench_shunt.md).
+       macro's configuration set ``gmin=1e-15``, and an ``.ic`` on the few powered-down nodes that
+       float holds them while the operating point is solved (doc/failure_bench_shunt.md). The noise
+       bench and the model's chain deck keep a 1 Tohm shunt, because they judge a DC operating
+       point, which stores no charge.
      - Every held figure run again: the decode rows, the stored fraction, the model and the hold
        rows, in the CI run that the README names.
    * - R3.9

@@ -109,7 +109,7 @@ The project needs `signoff`, the sign-off tool installed on this machine, with n
 | ready | out | high once the threshold is set |
 | vdd, vss | supply | 1.1 to 1.3 V |
 
-`en` must be low while vdd ramps and for two `clk` cycles after. The reader must hold CW from before `en` rises until `ready` is high. Data may start once `ready` is high and must end within the hold time, 236 us after `ready` at the fast corner (swept on the schematic core in doc/hold_time.md, and held on the extracted core by the core_hold rows). While `ready` is high vdd may move by up to 50 mV either way at up to 50 mV/us, inside 1.1 to 1.3 V. The legal settle_cycles codes are 2 to 12. Below 2 stage 1 can be released before the standing current has settled to 1% at the slow corner, and above 12 the first correct bit comes later than 10 us after `en` (doc/wake_codes.md).
+`en` must be low while vdd ramps and for two `clk` cycles after. The reader must hold CW from before `en` rises until `ready` is high. Data may start once `ready` is high and must end within the hold time: at least 1036 us after `ready` at tt and slow, and 636 us at fast (swept on the drawn core with the detector's drift at both signs in doc/hold_time.md, and held at 236 us at every corner by the core_hold rows). A tag that must wait longer on CW powers down and wakes again. While `ready` is high vdd may move by up to 50 mV either way at up to 50 mV/us, inside 1.1 to 1.3 V. The legal settle_cycles codes are 2 to 12. Below 2 stage 1 can be released before the standing current has settled to 1% at the slow corner, and above 12 the first correct bit comes later than 10 us after `en` (doc/wake_codes.md).
 
 ## Layout of the repository
 
@@ -123,5 +123,5 @@ The project needs `signoff`, the sign-off tool installed on this machine, with n
 | model/ | the Python model of the receive path (askrx_model.py) and the model bench that feeds it (bench.py) |
 | scripts/ | sequencer synthesis and SPICE writer, our layout rule and coupling checks, and the scripts behind the recorded make targets |
 | signoff/ | the two configurations (askrx.toml, askrx_core.toml), the locked limits (a copy of the lock) and the pending list |
-| tests/ | pytest tests of measure.py, the model, the datasheet script, the flow script's report readers, the layout scripts and the ngspice breakpoint check, with our own test inputs in tests/cases/ and the planted faults in tests/faults/ |
+| tests/ | pytest tests of measure.py, held.py, the model, the datasheet script, the flow script's report readers, the layout scripts and the ngspice breakpoint check, with our own test inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | design notes, the design review table, the recorded runs and one note for each design failure met |

@@ -41,11 +41,20 @@ When `en` rises the bias and the envelope detector start, and the sequencer hold
 | `en` during power-up | low while vdd ramps and for two `clk` cycles after |
 | Carrier at `rf` | 900 MHz, 0.5 V amplitude for a one, 5% modulation index, NRZ at 450 kb/s |
 | Reader CW | from before `en` rises until `ready` is high |
-| End of data after `ready` (hold time) | within 236 us |
+| End of data after `ready` (hold time) | within 1036 us at tt and slow, 636 us at fast |
 | `clk` | 2 MHz |
 | settle_cycles | 2 to 12 |
 
-The threshold is taken from the CW level, so the reader must keep its carrier unmodulated from before `en` rises until `ready` is high. Data may start at any time after that, but it must end within the hold time. After `ready` the detector's output drifts slowly on leakage against the stored threshold, and 236 us is the latest end of data that still decodes within the PWD limit at the fast corner, where leakage is highest (doc/hold_time.md).
+The threshold is taken from the CW level, so the reader must keep its carrier unmodulated from before `en` rises until `ready` is high. Data may start at any time after that, but it must end within the hold time. After `ready` the stored threshold and the detector's output move slowly on leakage, and the hold time is the latest end of data that still decodes within the PWD limit. `make hold-time` swept the CW wait on the drawn core at every corner, with the detector's drift taken at the rate of the drift bench and at the opposite sign (doc/hold_time.md, a run of commit b50d2db with the uncommitted changes that became commit d75a1a9, whose circuits differ from them only in comments).
+
+| Corner | Detector drift (uV/us) | Hold time |
+|---|---|---|
+| tt | -3.67 and +3.67 | 1036 us or more, every wait of the sweep passed |
+| slow | -3.08 and +3.08 | 1036 us or more, every wait of the sweep passed |
+| fast | +7.62 | 1036 us or more, every wait of the sweep passed |
+| fast | -7.62 | 636 us |
+
+A tag that must wait longer on CW powers down and wakes again.
 
 Every bench clocks the sequencer at 2 MHz, and no other frequency has been simulated. The window then lasts `settle_cycles + 1` periods of 500 ns. Codes below 2 can release stage 1 before the detector's standing current has settled at the slow corner, and codes above 12 put the first correct bit later than the 10 us wake limit (doc/wake_codes.md). The benches use code 7.
 

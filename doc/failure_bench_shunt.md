@@ -4,7 +4,7 @@ ngspice's `.option rshunt=R` puts R from every node to ground, the internal node
 
 ## What failed
 
-The shunts were added because at -25 C the operating point of a powered-down macro failed without them (doc/failure_startup_cold_operating_point.md). They moved the power-down state that every wake starts from. In the start-up bench at tt, for example, the shunt put the bias start-up stack (`xbias.up1`) at 0.16 V instead of 1.18 V and the middle of the stage 2 pseudo-resistor at 0.12 V instead of 1.11 V. In the noise bench at the slow corner it pulled the follower's held input to 0.16 V, against 0.38 V on the replica, so `env` sat at 0.5 mV instead of near `env_ref` (68 mV).
+The shunts were added because at -25 C the operating point of a powered-down macro failed without them (doc/failure_startup_cold_operating_point.md). They moved the power-down state that every wake starts from. In the start-up bench at tt, for example, the shunt put the bias start-up stack (`xbias.up1`) at 0.16 V instead of 1.18 V and the middle of the stage 1 pseudo-resistor at 0.12 V instead of 1.11 V. In the noise bench at the slow corner it pulled the follower's held input to 0.16 V, against 0.38 V on the replica, so `env` sat at 0.5 mV instead of near `env_ref` (68 mV).
 
 The shunts did not even make every operating point converge. With the decks of commit b50d2db, gmin and source stepping failed and ngspice fell back to its transient operating point in these runs, which the log only shows as notes:
 
@@ -22,7 +22,7 @@ At -25 C several nodes of the powered-down macro reach the rest of the circuit o
 
 ## Fix
 
-The decks that judge held charge have no shunt. Every deck that starts with `en` low instead holds a few nodes with `.ic` while the operating point is solved and lets them go at time zero, so nothing is added to the circuit in the transient. The levels are those that the typical corner gives without help, taken relative to vdd.
+The decks that judge held charge have no shunt. Every deck that starts with `en` low instead holds a few nodes with `.ic` while the operating point is solved and lets them go at time zero, so nothing is added to the circuit in the transient. The levels are those that the typical corner gives without help, rounded and taken relative to vdd.
 
 | Node (under `x1.` in the macro decks) | Level | Why it floats in power-down |
 |---|---|---|
@@ -30,11 +30,11 @@ The decks that judge held charge have no shunt. Every deck that starts with `en`
 | `xcore.pbias_1` | vdd - 0.06 V | the header bias copy and its filters, cut off at the copy's foot |
 | `xcore.xhbias_foot` | vdd - 0.45 V | the copy's foot, between its off footer and the copy |
 | `xcore.in1`, `xcore.in2` | vdd - 0.13 V, vdd - 0.4 V | each stage input, joined to its output by the closed reset, between an off header and an off footer |
-| `seq_vdd` | 0 | the sequencer's switched rail (decode, wake, active, power, seq_wake) |
+| `seq_vdd` | 0 | the sequencer's switched rail, in the decks that simulate the sequencer in transistors (power, seq_wake, active) |
 
-The wake bench already starts both stage inputs from a rail with its own `.ic`, so it holds the other nodes only. `xhbias_foot` is the name in the reduced extraction that the benches simulate. A `--schematic` run warns that the node does not exist and ignores it. Each of these nodes was needed by at least one deck at the slow corner, and the stage 1 input by decode at tt as well. With them the operating point converged without the transient fallback at tt, slow and fast for startup, drift, power, seq_wake, decode, wake, active and the model's carrier deck, and for startup also at ss, 1.3 V and -25 C. The carrier decks were checked over their first microsecond only (`--at t_stop=1e-6`, or `--at t_frame=0.5e-6 --at t_data=0.5e-6` for active, and a copy of the model's carrier deck with its stop time at 1 us).
+The wake bench already starts both stage inputs from a rail with its own `.ic`, so it holds the wells and the bias copy only. `xhbias_foot` is the name in the reduced extraction that the benches simulate. A `--schematic` run warns that the node does not exist and ignores it. Leaving out any one node failed at least one deck. Without the stage 1 input decode and the model's carrier deck failed at tt and slow, power, seq_wake and active at slow, and startup at the crossing. Without the rail power, seq_wake and active failed at slow, and without any of the other four decode and the model's carrier deck failed at slow. With them the operating point converged without the transient fallback at tt, slow and fast for startup, drift, power, seq_wake, decode, wake, active and the model's carrier deck, and for startup also at ss, 1.3 V and -25 C. They did so as well with `gmin=1e-15` in the configuration's options (below). The carrier decks were checked over their first microsecond only (`--at t_stop=1e-6`, or `--at t_frame=0.5e-6 --at t_data=0.5e-6` for active, and a copy of the model's carrier deck with its stop time at 1 us).
 
-The stage bench converges without its shunt at every corner and gives the same gain, bandwidth, trip points and currents to four digits, so the shunt is gone there as well. The noise bench and the model's chain deck keep 1e13. Their figures come from a DC operating point, which holds no stored charge, and no figure of theirs reads a held node. Without the shunt their operating point fails at the slow corner, and no node set converged it. At tt and fast the noise figure without the shunt (211.5 and 243.3 uV, tt with a node set on `xstage2.vp`) is within 1 uV of the figure with it. Note that the slow corner's noise figure is still taken with the follower's held input where the shunt puts it.
+The stage bench converges without its shunt at every corner and gives the same gain, bandwidth, trip points and currents to four digits, so the shunt is gone there as well. The noise bench and the model's chain deck keep a shunt. Their figures come from a DC operating point, which holds no stored charge, and no figure of theirs reads a held node. Without the shunt their operating point fails at the slow corner, and no node set converged it. They kept 1e13 until the follower's dummy switch was removed (doc/failure_hold_leakage.md), whose gate leakage had given the follower's held input a DC path. After that they needed 1e12 at the slow corner, and with it the noise bench gives 216.5, 202.6 and 230.0 uV at tt, slow and fast (`signoff sim signoff/askrx.toml noise --corner C --samples 0`, schematic). At tt and fast the noise figure without the shunt (211.5 and 243.3 uV, tt with a node set on `xstage2.vp`) is within 1 uV of the figure with it. Note that the slow corner's noise figure is still taken with the follower's held input where the shunt puts it.
 
 ## Figures
 
@@ -63,7 +63,7 @@ The start-up figure at -25 C depends on where the stage 1 input sits in power-do
 | slow | 2.44 | 2.31 | 2.24 | 2.17 | 1.46 | 1.89 |
 | tt | 2.01 | 2.09 | 2.07 | 2.02 | 1.07 | 1.81 |
 
-The old shunt held that input at 0.88 V at the crossing and 0.74 V at slow. Every case is inside the specification's 3 us. The levels given to the macro in power-down by a later revision would remove this dependence, and until then the start-up row can read up to about 0.6 us better at cold than the worst start.
+The old shunt held that input at 0.88 V at the crossing and 0.74 V at slow. Every case is inside the specification's 3 us, but note that at the crossing the bench now reads 1.47 us where a start from 0.2 V reads 2.50 us. These were ngspice runs on copies of signoff's decks from the runs above, with only the `.ic` line changed.
 
 ## gmin
 

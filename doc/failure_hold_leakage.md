@@ -9,7 +9,7 @@ CW, with the detector's drift at zero, the core schematic read 0.43 of the step 
 stage 2 input had moved toward its trip point as well. At tt and slow the threshold barely moved
 once gmin was down.
 
-The detector's drift was the other half. The drift bench gave -6.3, -12.0 and +21.9 uV/us at tt,
+The detector's drift was the other half. The drift bench gave -6.3, -5.5 and +21.9 uV/us at tt,
 slow and fast, about 5 mV at fast over the 236 us that the hold rows ask for, and the follower's
 mismatch can flip its sign.
 
