@@ -1,12 +1,12 @@
 # Amplifier stages, phase splitter and core
 
-The core takes the detector output `env` and the replica level `env_ref`, and gives `data` and `data_b`. Stage 1 sees `env` through C_B and C_k, stage 2 sees stage 1 through a two-unit coupling capacitor, and the splitter turns the stage 2 output into two gated logic outputs. Every stage draws a fixed current through a PMOS header, which askrx_hbias biases from the `pbias` pin.
+The core takes the detector output `env` and the replica level `env_ref`, and gives `data` and `data_b`. Stage 1 sees `env` through C_B and C_k, stage 2 sees stage 1 through a three-unit coupling capacitor, and the splitter turns the stage 2 output into two gated logic outputs. Every stage draws a fixed current through a PMOS header, which askrx_hbias biases from the `pbias` pin.
 
 ## Amplifier stage (askrx_amp)
 
 Each stage is an inverter whose PMOS source is fed by a header (w=10u l=4u in all) at about ten times the bias current, so about 1 uA. The NMOS (w=2u l=1u in all) and the PMOS (w=1u l=0.5u in all) both sit in weak inversion. The header and each inverter device are written as two equal halves, so that the layout can place the two stages' halves in common-centroid rows (doc/askrx_core_layout.md). Each half then has a mismatch draw of its own, as a drawn finger has. The header fixes the current, so the trip point is the NMOS gate voltage at that current and does not follow vdd. It lies low, at 0.21 V at fast to 0.34 V at slow. Below the header's drain pole the PMOS only cascodes, so the stage's transconductance is gm_n alone. A minimum-length footer on `en` cuts the stage off in power-down.
 
-The reset switch shorts input to output while `rst` is high and auto-zeroes the trip point. Because the trip point is low, the NMOS pair of the switch does the work and the PMOS pair only helps when a node starts near a rail. The pseudo-resistor is two series PMOS of 0.15/2 um with their gates at vdd, so their channels stay off for any swing. After reset the stage input is held by its charge alone. Note that the self-bias loop through the pseudo-resistor therefore never reaches unity gain.
+The reset switch shorts input to output while `rst` is high and auto-zeroes the trip point. It is a series pair of NMOS only, because the trip points sit at 0.2 to 0.36 V, where a PMOS half barely conducts, and the PMOS half that the first layout carried leaked about 8 pA from its well into the held input at ff and 85 C (doc/failure_hold_leakage.md). Its middle node is pulled to vdd while it is open, and its input-side device has the minimum width. The pseudo-resistor is two series PMOS of 0.15/2 um with their gates at vdd, so their channels stay off for any swing. After reset the stage input is held by its charge alone. Note that the self-bias loop through the pseudo-resistor therefore never reaches unity gain.
 
 With a fixed current the output runs to vdd as soon as the NMOS takes less than the header gives, and it then has to come back through the trip point on the small excess current that a few mV of overdrive gives the NMOS. A weak diode-connected NMOS (w=0.15u l=8u) from the output to the footer node holds a zero about 0.2 V above the trip point, which keeps that recovery short. It costs some gain (15 instead of 23 at tt). doc/failure_stage_recovery.md has the numbers.
 
@@ -46,7 +46,7 @@ Stage 2 rests at its own trip point, well below the threshold of a plain inverte
 
 ## Threshold capacitors
 
-C_B, C_k and the stage 2 coupling capacitor are built from one 4 x 4 um cap_cmim unit (24.6 fF). The unit counts live in spice/askrx_units.spice, which askrx_core and every bench that rebuilds the chain include. C_B is 30 units, C_k one and the coupling capacitor two. The C_k bottom plate is switched from `env_ref` to `env` by a select that lags `rst1` by two slow inverters, so the stage 1 reset switch is open before the bottom plate moves. With the detector's CW rise of about 220 mV the stage 1 input then steps up by 6 to 7 mV above its trip point, and the threshold lies about 0.26 of the step below the one level. The count was set on the core bench at tt. The threshold scales roughly as 1/(cb_units + 2), so a change of one unit moves it by about 0.01.
+C_B, C_k and the stage 2 coupling capacitor are built from one 4 x 4 um cap_cmim unit (24.6 fF). The unit counts live in spice/askrx_units.spice, which askrx_core and every bench that rebuilds the chain include. C_B is 24 units, C_k one and the coupling capacitor three. The C_k bottom plate is switched from `env_ref` to `env` by a select that lags `rst1` by two slow inverters, so the stage 1 reset switch is open before the bottom plate moves. With the detector's CW rise of about 220 mV the stage 1 input then steps up by about 8 mV above its trip point, less the 1.5 mV or so that the release of stage 1 takes off, and the threshold lies about 0.29 of the step below the one level. The count was set on the decode bench at tt, after the reset switch lost its PMOS half. The threshold scales roughly as 1/(cb_units + 2), so a change of one unit moves it by about 0.01.
 
 ## Core (askrx_core)
 

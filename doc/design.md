@@ -6,7 +6,7 @@ The macro is a chain of four analog blocks and a small sequencer, all in sg13_lv
 
 askrx_bias is a weak-inversion beta multiplier with K = 8 and a 668 kohm rppd resistor, about 118 nA a branch at tt. `pbias` feeds the PMOS mirrors of the detector and askrx_hbias in the core (a single w=1u l=4u gate), and `nbias` the NMOS mirrors of the detector. A slow always-on pull-up of five long PMOS in series holds a start-up node high whenever `nbias` is low, and a 6 fF capacitor from `en` kicks that node at the enable edge, so the reference cannot rest in its zero state. In power-down the core is opened at its foot by a short NMOS and every held node is tied off through a short device. We use minimum-length devices on every power-down path, because a long sg13_lv device has a lower threshold and leaks more at ff and 85 C.
 
-The startup bench enables the bias and the detector from zero current, with the core held in reset as their load, so `env` also charges the whole of C_B. `env` settles to 1% in 1.87 us at tt, 1.77 us at slow and 1.85 us at fast (the CI run of commit 46f99b2, schematic). The bench puts a 1 Tohm shunt on every node, which it needs at the cold crossing with the high supply (doc/failure_startup_cold_operating_point.md).
+The startup bench enables the bias and the detector from zero current, with the core held in reset as their load, so `env` also charges the whole of C_B. `env` settles to 1% in 1.87 us at tt, 1.77 us at slow and 1.85 us at fast (the CI run of commit 46f99b2, schematic). The bench holds a few powered-down nodes with an `.ic` while the operating point is solved, which it needs at -25 C (doc/failure_startup_cold_operating_point.md). These times were taken with the 100 fF follower filter and a 1 Tohm shunt. With the 200 fF filter and no shunt (`signoff sim signoff/askrx.toml startup --corner C` at commit 52c98fa) the bench reads 2.04, 2.30 and 2.08 us at tt, slow and fast, and 2.15 us at ss, 1.3 V and -25 C.
 
 ## Envelope detector
 
@@ -14,7 +14,7 @@ The startup bench enables the bias and the detector from zero current, with the 
 
 The hold capacitor is a PMOS (5 um / 5.5 um) with its gate on `env` and its well, source and drain on vss. Its fixed plate is then on vss, so a supply step no longer reaches `env`. The first landing's hold capacitor had its channel on vdd and coupled about a quarter of any supply step into `env`. With `env` between 0.1 and 0.3 V the new device sits in depletion at about a quarter of its oxide capacitance, so it is drawn 4.5 times the area of the old one for the same 74 fF. A one-off run of the envdet bench at tt with the old capacitor put back (and an earlier stage 1 as load, not kept) gave the same CW rise and step within 0.2 mV and the same edges within 4 ns.
 
-The replica branch repeats askrx_peakdet and carries the standing current from a 1:1 mirror of `pbias`, so its lower node `env_ref` sits at the no-carrier `env` level. The follower is an NMOS-input stage with a PMOS output device that copies the replica's top node onto R_gb and supplies the extra current that flows under CW. A 100 fF filter with a PMOS pseudo-resistor sits at the follower's input. An NMOS switch shorts the filter while `settle` is high and opens it at `ready`, which leaves the follower's noise frozen as a static offset. The replica, the filter and the follower form the leaf askrx_gbias, whose inverting input is a port of its own. askrx_envdet closes it on the follower's output, and the stability bench breaks it there.
+The replica branch repeats askrx_peakdet and carries the standing current from a 1:1 mirror of `pbias`, so its lower node `env_ref` sits at the no-carrier `env` level. The follower is an NMOS-input stage with a PMOS output device that copies the replica's top node onto R_gb and supplies the extra current that flows under CW. A 200 fF filter with a PMOS pseudo-resistor sits at the follower's input. An NMOS switch shorts the filter while `settle` is high and opens it at `ready`, which leaves the follower's noise frozen as a static offset. The replica, the filter and the follower form the leaf askrx_gbias, whose inverting input is a port of its own. askrx_envdet closes it on the follower's output, and the stability bench breaks it there.
 
 | Figure (stability bench, schematic) | tt | slow | fast |
 |---|---|---|---|
