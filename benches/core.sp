@@ -67,8 +67,14 @@ Cdata_b data_b 0 10f
 .csparam fall_from={t_frame} rise_from={t_frame+3*bit}
 .csparam cw_wait={t_hold} data_end={t_frame+16*bit} ready_at={t_rst1}
 
-* The header reference carries no current before en, so its node has no DC level of its own.
-.nodeset v(pbias)={vdd}
+* powered-down operating point
+* Before en these nodes float on leakage alone, and with gmin at 1e-15 the operating point
+* fails in some mismatch samples unless each starts at its typical level: the header
+* reference, which carries no current yet, the header bias copy and its foot, and both stage
+* inputs (each tied to its output by the closed reset). An .ic holds a node only while the
+* operating point is solved. xhbias_foot is the extracted core's name.
+.ic v(pbias)={vdd-0.06} v(xcore.pbias_1)={vdd-0.06} v(xcore.xhbias_foot)={vdd-0.45}
++ v(xcore.in1)={vdd-0.13} v(xcore.in2)={vdd-0.4}
 
 * The 20 ns step limit gave the same PWD and stored threshold as 2 ns at every corner (the
 * edges are held by the truncation error at reltol 1e-6) and a seventh of the run time.
