@@ -31,8 +31,8 @@ The stage header and the stage inverter pair are split into two equal halves in 
 | Row | Gates | Devices, left to right |
 |---|---|---|
 | headers | up | dummy, head_a of stage 1 and 2, head_b of stage 2 and 1, dummy |
-| stage_p | down | snh, sp2, pr2, sp1, pr1 of stage 1, the mp quad with its dummies, the same five of stage 2 mirrored |
-| stage_n | up | foot, clamp, spl, sn2, sn1 of stage 1, the mn quad with its dummies, the same five of stage 2 mirrored |
+| stage_p | down | snh, pr2, pr1 of stage 1, the mp quad with its dummies, the same three of stage 2 mirrored |
+| stage_n | up | foot, clamp, sn2, sn1 of stage 1, the mn quad with its dummies, the same four of stage 2 mirrored |
 | bias_n | down | C_k select (d1n, d2n, rn, en), header bias (foot, nd, nm), splitter |
 | bias_p | up | C_k select (d1p, d2p, rp, ep), header bias (copy, pd, c1, c2), splitter |
 
@@ -46,7 +46,7 @@ The stage 1 input `in1` is kept apart from anything that swings. Its track is al
 
 ## MIM array
 
-Every capacitor uses the same 4 x 4 um cap_cmim unit on a 6 um pitch. The inner grid is the smallest odd by odd grid that holds C_B, C_k and the dummies that keep C_B centred on C_k, 5 x 7 for 30 C_B units. C_k takes the centre. The two coupling units sit in the bottom right corner of the dummy ring, and the inner unit above one of them is a dummy, as is its point image, so every neighbour of an `in2` plate is on vss. Spare inner units are dummies too, in point-symmetric pairs. A full ring of dummies surrounds the inner grid, with both plates on vss.
+Every capacitor uses the same 4 x 4 um cap_cmim unit on a 6 um pitch. The inner grid is the smallest odd by odd grid that holds C_B, C_k and the dummies that keep C_B centred on C_k, 5 x 7 for 24 C_B units. C_k takes the centre. The three coupling units sit in the bottom right corner of the dummy ring, and the inner units above them are dummies, as are their point images, so every neighbour of an `in2` plate is on vss. Spare inner units are dummies too, in point-symmetric pairs taken from the rows between the bottom inner row and its image, because the exits of `env` and `in1` leave through the bottom inner row. A full ring of dummies surrounds the inner grid, with both plates on vss.
 
 Top plates are joined on TopMetal1 and bottom plates on Metal5, each net only to its own neighbours. Every net leaves along the bottom edge on Metal4, from left to right `vss`, `env`, `in1`, `ck_bot`, `out1` and `in2`. The top-plate nets cross the dummy ring on TopMetal2, because a 1.64 um TopMetal1 line does not fit between two dummy plates at their 1.64 um space.
 

@@ -57,3 +57,5 @@ The clean-clone run of `.ci/run` at commit 10cdeb8 took 2106 s (35 min) on 8 cor
 The clean-clone run of `.ci/run` at commit 8d89ceb took 3166 s (53 min) on 8 cores, and both configurations ended SIGNOFF PASS. It added the model bench's three 19.8 us carrier runs, the sequencer's flow (about a minute on two cores) and three planted faults. signoff ran the table in 2550 s and the faults after it in 579 s, almost all of that in the model bench's carrier runs again for the R_d fault. The active bench's runs at slow and fast, for the window and order rows, took 12 to 13 minutes each in the last round of carrier runs. The R_d fault therefore now runs only with `--release`, the noise row catches a second circuit fault that also moves the model's noise, and the window and order rows moved to the seq_wake bench, which has no carrier (doc/failure_seq_wake_step.md).
 
 The clean-clone run of `.ci/run` at commit a79566f, with those changes, took 2660 s (44.3 min) on 8 cores, and both configurations ended SIGNOFF PASS. signoff ran the table of signoff/askrx.toml in 2618 s and its faults in 15 s. The last round of carrier runs (the three 3% decode runs, the supply-step decode run and the model's three carrier runs) started 29 minutes in, as in the run before, and set the end. That leaves only 40 s under the 45 minutes, so any further carrier run needs another one taken out first.
+
+The clean-clone run of `.ci/run` at commit 384f760 took 2553 s (42.6 min) on 8 cores, and both configurations ended SIGNOFF PASS. It ran the same carrier runs as before, now without a shunt. signoff ran the table of signoff/askrx.toml in 2500 s and its faults in 20 s. The core's configuration finished its table in about 3 minutes, against about 20 before, because the core bench now limits its step to 20 ns instead of 2 ns, and its twelve hold runs at every corner added little. The carrier runs still set the end.
