@@ -76,7 +76,7 @@ Cdata_b data_b 0 10f
 .ic v(pbias)={vdd-0.06} v(xcore.pbias_1)={vdd-0.06} v(xcore.xhbias_foot)={vdd-0.45}
 + v(xcore.in1)={vdd-0.13} v(xcore.in2)={vdd-0.4}
 
-* The 20 ns step limit gave the same PWD and stored threshold as 2 ns at every corner (the
+* The 20 ns step limit gave the same PWD and stored threshold as 2 ns at slow and fast (the
 * edges are held by the truncation error at reltol 1e-6) and a seventh of the run time.
 .tran 1n {t_stop} 0 20n
 .control

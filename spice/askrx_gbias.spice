@@ -9,7 +9,7 @@ Xpeak_ref rep gate_ref env_ref vss askrx_peakdet
 * NMOS switch only, because a PMOS drain in a well at vdd leaks pA into rep_hold
 * at 85 C. No dummy takes back the channel charge, because a dummy sits with its gate
 * at vdd over rep_hold after ready and its gate current (1.7 pA at ff 85 C) drifted the
-* held input more than the 0.25 mV that the charge leaves on the larger filter capacitor.
+* held input more than the fraction of a millivolt that the charge leaves on the larger filter capacitor.
 * settle_b is then unused, and stays on the pins so that the detector keeps its wiring.
 Xswitch rep settle rep_hold vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * Two back-to-back pairs keep the pseudo-resistor above 1e10 ohm at ff and 85 C,
