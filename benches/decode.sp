@@ -36,14 +36,7 @@ Bamplitude amplitude 0 V = 0.5*min(time/100n, 1)*(1 - (1 - v(tx))*2*{mod_index}/
 
 X1 rf en clk sc0 sc1 sc2 sc3 data data_b ready vdd 0 askrx_top
 
-* powered-down operating point
-* These nodes float on leakage alone while en is low, and the operating point fails at tt and
-* at -25 C unless each starts at its typical level: the follower's pseudo-resistor wells, the
-* header bias copy, both stage inputs (each tied to its output by the closed reset) and the
-* sequencer's switched rail. An .ic holds a node only while the operating point is solved.
-* xhbias_foot is the extracted core's name, so a --schematic run ignores it with a warning.
-.ic v(x1.xdet.xgbias.well1)=0 v(x1.xdet.xgbias.well2)=0 v(x1.xcore.pbias_1)={vdd-0.06}
-+ v(x1.xcore.xhbias_foot)={vdd-0.45} v(x1.xcore.in1)={vdd-0.13} v(x1.xcore.in2)={vdd-0.4} v(x1.seq_vdd)=0
+.include $ROOT/benches/powerdown_top.spice
 
 .csparam cw_from={t_frame-1u} cw_to={t_frame-0.5u}
 

@@ -35,14 +35,7 @@ xcore env env_ref data data_b rst rst_b rst rst_b ready ready_b en en_b pbias vl
 cdata data 0 10f
 cdata_b data_b 0 10f
 
-* powered-down operating point
-* At -25 C these nodes float on leakage alone while en is low, and the operating point fails
-* unless each starts at its typical level: the follower's pseudo-resistor wells, the header
-* bias copy and both stage inputs (each tied to its output by the closed reset). An .ic holds
-* a node only while the operating point is solved. xhbias_foot is the extracted core's name,
-* so a --schematic run ignores it with a warning.
-.ic v(xdet.xgbias.well1)=0 v(xdet.xgbias.well2)=0 v(xcore.pbias_1)={vdd-0.06}
-+ v(xcore.xhbias_foot)={vdd-0.45} v(xcore.in1)={vdd-0.13} v(xcore.in2)={vdd-0.4}
+.include $ROOT/benches/powerdown_blocks.spice
 
 .csparam early_from={t_ready+4u} early_to={t_ready+9u} late_from={t_stop-5u} late_to={t_stop}
 .csparam span={t_stop-t_ready-9u}

@@ -39,14 +39,7 @@ Cdata_b data_b 0 10f
 Xw1 env 0 cparasitic c=5f
 Xw2 env_ref 0 cparasitic c=3f
 
-* powered-down operating point
-* These nodes float on leakage alone while en is low, and the operating point fails at tt and
-* at -25 C unless each starts at its typical level: the follower's pseudo-resistor wells, the
-* header bias copy and both stage inputs (each tied to its output by the closed reset). An .ic
-* holds a node only while the operating point is solved. xhbias_foot is the copy's foot in the
-* extracted core.
-.ic v(xdet.xgbias.well1)=0 v(xdet.xgbias.well2)=0 v(xcore.pbias_1)={vdd-0.06}
-+ v(xcore.xhbias_foot)={vdd-0.45} v(xcore.in1)={vdd-0.13} v(xcore.in2)={vdd-0.4}
+.include $ROOT/benches/powerdown_blocks.spice
 
 .tran 1n {t_stop} 0 {step_cap}
 .control

@@ -60,7 +60,8 @@ Renable enable_source en 1k
 * no deck sets it again. The active bench has no bridge and sets its own reltol and trtol.
 * There is no rshunt, because at 1e12 it is as large as the held nodes' own leakage.
 * Each deck instead holds the few powered-down nodes that the operating point cannot place
-* with an .ic of its own (doc/failure_bench_shunt.md).
+* with the .ic of benches/powerdown_top.spice or powerdown_blocks.spice, or with its own
+* (doc/failure_bench_shunt.md).
 * ngspice with XSPICE merges breakpoints only within 1e-10 times the step cap, a few units
 * in the last place of the time after some tens of microseconds. Two sources that break at
 * the same nominal time (a clock edge and a data edge) then leave the solver stepping by

@@ -22,7 +22,7 @@ At -25 C several nodes of the powered-down macro reach the rest of the circuit o
 
 ## Fix
 
-The decks that judge held charge have no shunt. Every deck that starts with `en` low instead holds a few nodes with `.ic` while the operating point is solved and lets them go at time zero, so nothing is added to the circuit in the transient. The levels are those that the typical corner gives without help, rounded and taken relative to vdd.
+The decks that judge held charge have no shunt. Every deck that starts with `en` low instead holds a few nodes with `.ic` while the operating point is solved and lets them go at time zero, so nothing is added to the circuit in the transient. The decks that instantiate the macro include benches/powerdown_top.spice, those that build the bias, the detector and the core themselves include benches/powerdown_blocks.spice, and the wake and core benches, whose sets differ, keep their own `.ic`. The levels are those that the typical corner gives without help, rounded and taken relative to vdd.
 
 | Node (under `x1.` in the macro decks) | Level | Why it floats in power-down |
 |---|---|---|
