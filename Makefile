@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/askrx.toml
 CORNER ?= tt
 
-.PHONY: all seq test pytest signoff decode sim long-run crossings hold-time wake-codes held-current datasheet model-long clean
+.PHONY: all seq test pytest signoff decode sim long-run crossings hold-time wake-codes held-current datasheet model-long clean code-units modes
 
 all: seq layout-gds reduced-core
 
@@ -16,12 +16,15 @@ test: all pytest layout-rules coupling signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, each into its own log, which is printed whole when it ends.
+# The configurations run side by side, each into its own log, which is printed whole when it ends,
+# and each leaves its wall time in seconds beside its log.
 signoff: all
 	@mkdir -p build/logs; status=0; runs=""; \
 	for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
-	    name=$$(basename $$config .toml); \
-	    signoff run $$config > build/logs/signoff-$$name.log 2>&1 & runs="$$runs $$!:$$name"; done; \
+	    name=$$(basename $$config .toml); rm -f build/logs/signoff-$$name.seconds; \
+	    ( started=$$(date +%s); signoff run $$config > build/logs/signoff-$$name.log 2>&1; code=$$?; \
+	      echo $$(( $$(date +%s) - started )) > build/logs/signoff-$$name.seconds; exit $$code ) & \
+	    runs="$$runs $$!:$$name"; done; \
 	for run in $$runs; do \
 	    wait $${run%%:*} || status=1; cat build/logs/signoff-$${run#*:}.log; done; exit $$status
 
@@ -60,6 +63,20 @@ hold-time: all
 # current into each held node at tt, slow and fast, outside CI: writes doc/held_current.md
 held-current: reduced-core
 	$(PYTHON) scripts/held_current.py
+
+# C_k unit counts of the threshold codes from the detector's CW rise and step at tt, outside CI:
+# writes doc/code_units.md. k and the injection are the model bench's at tt in the CI run of 384f760.
+UNIT_K ?= 0.0374
+INJECTION_MV ?= -1.53
+UNIT_SOURCE ?= the model bench at tt in the CI run of commit 384f760
+
+code-units: all
+	$(PYTHON) scripts/code_units.py --unit-k $(UNIT_K) --injection-mv $(INJECTION_MV) --source "$(UNIT_SOURCE)"
+
+# both ends of every threshold code at tt, slow and fast on the decode deck, beside the model,
+# outside CI: writes doc/modes.md
+modes: all
+	$(PYTHON) scripts/modes.py
 
 # datasheet figures and tables from a signoff build folder: writes doc/datasheet.md and doc/datasheet_*.png
 # make datasheet SIGNOFF_RUN=path RUN_NAME="the CI run of commit 1234567"
@@ -132,6 +149,12 @@ seq-clean:
 seq-flow:
 	$(PYTHON) scripts/seq_flow.py
 
+# Short en low pulses after ready on the macro at slow and fast, outside CI: writes doc/seq_pulse.md
+.PHONY: seq-pulse
+
+seq-pulse: seq-spice reduced-core
+	$(PYTHON) scripts/seq_pulse.py
+
 # Drawn core cells: GDS under build/layout, a picture for the docs, and our own rule check
 LAYOUT_BUILD := build/layout
 LAYOUT_CELLS := askrx_core askrx_mim
@@ -174,7 +197,7 @@ layout-rules: $(LAYOUT_GDS)
 
 # Wiring capacitance into the stage 1 input from stage 2 and the splitter, on the extracted core.
 # 1 fF from a full swing moves in1 by about 4 mV against its 5 mV margin, so we allow 0.5 fF in all.
-COUPLING_AGGRESSORS := in2 out2 'xamp2_*' 'xsplit_*' data data_b ready rst2 rst2_b pbias_2
+COUPLING_AGGRESSORS := in2 out2 'xamp2_*' 'xsplit_*' data data_b ready rst2 pbias_2
 
 coupling: $(LAYOUT_GDS)
 	signoff extract signoff/askrx_core.toml askrx_core

@@ -24,7 +24,7 @@ Cready ready 0 10f
 * envelope: 0.5 V for a one, 0.5 (1 - m)/(1 + m) for a zero, carrier on from t = 0
 Bamplitude amplitude 0 V = 0.5*min(time/100n, 1)*(1 - (1 - v(tx))*2*{mod_index}/(1 + {mod_index}))
 
-X1 rf en clk sc0 sc1 sc2 sc3 data data_b ready vdd 0 askrx_top
+X1 rf en clk sc0 sc1 sc2 sc3 ir0 ir1 rearm data data_b ready vdd 0 askrx_top
 
 .include $ROOT/benches/powerdown_top.spice
 

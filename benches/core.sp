@@ -31,6 +31,18 @@ Xrst1 rst1 rst1_b vdd 0 sg13g2_inv_1
 Xready_b ready_b ready_source vdd 0 sg13g2_inv_1
 Xready ready ready_b vdd 0 sg13g2_inv_1
 
+* threshold code, static, through kit cells as from the top's isolation gates
+.param index_code=0
+Vgroup1 group1_source 0 {vdd*(index_code >= 1)}
+Vgroup2 group2_source 0 {vdd*(index_code >= 2)}
+Vgroup3 group3_source 0 {vdd*(index_code >= 3)}
+Xgroup1_b group1_b group1_source vdd 0 sg13g2_inv_1
+Xgroup1 group1 group1_b vdd 0 sg13g2_inv_1
+Xgroup2_b group2_b group2_source vdd 0 sg13g2_inv_1
+Xgroup2 group2 group2_b vdd 0 sg13g2_inv_1
+Xgroup3_b group3_b group3_source vdd 0 sg13g2_inv_1
+Xgroup3 group3 group3_b vdd 0 sg13g2_inv_1
+
 * word 0001 0000 1110 1111, one = CW level
 Vtx tx 0 pwl(0 1 {t_frame} 1 {t_frame+ramp} 0
 + {t_frame+3*bit} 0 {t_frame+3*bit+ramp} 1
@@ -59,7 +71,8 @@ Xw2 env 0 cparasitic c=8f
 Xw3 env_ref 0 cparasitic c=6f
 Xw4 gate_ref 0 cparasitic c=2f
 
-Xcore env env_ref data data_b rst1 rst1_b rst2 rst2_b ready ready_b en en_b pbias vdd 0 askrx_core
+Xcore env env_ref data data_b rst1 rst2 ready
++ group1 group1_b group2 group2_b group3 group3_b en en_b pbias vdd 0 askrx_core
 Cdata data 0 10f
 Cdata_b data_b 0 10f
 
@@ -69,12 +82,12 @@ Cdata_b data_b 0 10f
 
 * powered-down operating point
 * Before en these nodes float on leakage alone, and with gmin at 1e-15 the operating point
-* fails in some mismatch samples unless each starts at its typical level: the header
-* reference, which carries no current yet, the header bias copy and its foot, and both stage
-* inputs (each tied to its output by the closed reset). An .ic holds a node only while the
-* operating point is solved. xhbias_foot is the extracted core's name.
+* falls back to a transient one at slow unless each starts at its typical level: the header
+* reference, which carries no current yet, and the header bias copy and its foot. The stage
+* inputs need nothing, since each follows its output to vss through the closed reset. An .ic
+* holds a node only while the operating point is solved. xhbias_foot is the extracted core's
+* name.
 .ic v(pbias)={vdd-0.06} v(xcore.pbias_1)={vdd-0.06} v(xcore.xhbias_foot)={vdd-0.45}
-+ v(xcore.in1)={vdd-0.13} v(xcore.in2)={vdd-0.4}
 
 * The 20 ns step limit gave the same PWD and stored threshold as 2 ns at slow and fast (the
 * edges are held by the truncation error at reltol 1e-6) and a seventh of the run time.

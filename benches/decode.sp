@@ -4,16 +4,22 @@ askrx decode: wake on CW, then the 16-bit word
 .include $ROOT/benches/askrx_seq_cosim.spice
 .include $ROOT/benches/stimulus.spice
 
-.param mod_index=0.05 words=1
+.param mod_index=0.05 words=1 word_bits=16
 .param step_cap=150p
 .param t_en=0.26u t_frame={6.0u + 1.5u*(vdd_step != 0)}
-.param t_stop={t_frame + words*16*bit + 0.5u}
+.param t_stop={t_frame + words*word_bits*bit + 0.5u}
 
 * supply step (vdd_step=0.05): down during CW after ready, up again in the zeros of bits 4 to 7
 .param t_vdd_down=6.0u t_vdd_up={t_frame + 5*bit}
 
-* word 0001 0000 1110 1111, one = CW level, sent words times
-.if (words == 1)
+* word 0001 0000 1110 1111, one = CW level, sent words times, or the short word 0001 0111
+* (word_bits=8), which keeps an isolated one, an isolated zero and a steady level of each
+.if (word_bits == 8)
+Vtx tx 0 pwl(0 1 {t_frame} 1 {t_frame+ramp} 0
++ {t_frame+3*bit} 0 {t_frame+3*bit+ramp} 1
++ {t_frame+4*bit} 1 {t_frame+4*bit+ramp} 0
++ {t_frame+5*bit} 0 {t_frame+5*bit+ramp} 1)
+.elseif (words == 1)
 Vtx tx 0 pwl(0 1 {t_frame} 1 {t_frame+ramp} 0
 + {t_frame+3*bit} 0 {t_frame+3*bit+ramp} 1
 + {t_frame+4*bit} 1 {t_frame+4*bit+ramp} 0
@@ -29,12 +35,12 @@ Vtx tx 0 pwl(0 1 {t_frame} 1 {t_frame+ramp} 0
 + {t_frame+12*bit} 0 {t_frame+12*bit+ramp} 1
 + {t_frame+16*bit} 1) r={t_frame}
 .endif
-Vframe frame 0 pwl(0 0 {t_frame} 0 {t_frame+1n} 1 {t_frame+words*16*bit} 1 {t_frame+words*16*bit+1n} 0)
+Vframe frame 0 pwl(0 0 {t_frame} 0 {t_frame+1n} 1 {t_frame+words*word_bits*bit} 1 {t_frame+words*word_bits*bit+1n} 0)
 
 * envelope: 0.5 V for a one, 0.5 (1 - m)/(1 + m) for a zero, carrier on from t = 0
 Bamplitude amplitude 0 V = 0.5*min(time/100n, 1)*(1 - (1 - v(tx))*2*{mod_index}/(1 + {mod_index}))
 
-X1 rf en clk sc0 sc1 sc2 sc3 data data_b ready vdd 0 askrx_top
+X1 rf en clk sc0 sc1 sc2 sc3 ir0 ir1 rearm data data_b ready vdd 0 askrx_top
 
 .include $ROOT/benches/powerdown_top.spice
 

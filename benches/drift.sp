@@ -23,7 +23,7 @@ charv rf 0 1p
 lharv rf 0 31.27n
 
 xbias en en_b pbias nbias vdd 0 askrx_bias
-xdet rf env env_ref settle settle_b en en_b pbias nbias vdd 0 askrx_envdet
+xdet rf env env_ref settle en en_b pbias nbias vdd 0 askrx_envdet
 
 * core as the load, released with settle, so C_k moves onto env as in operation
 vload vload 0 {vdd}
@@ -31,7 +31,8 @@ xinv5 rst_b settle_in vlogic 0 sg13g2_inv_1
 xinv6 rst rst_b vlogic 0 sg13g2_inv_1
 xinv7 ready_b rst_b vlogic 0 sg13g2_inv_1
 xinv8 ready ready_b vlogic 0 sg13g2_inv_1
-xcore env env_ref data data_b rst rst_b rst rst_b ready ready_b en en_b pbias vload 0 askrx_core
+xcore env env_ref data data_b rst rst ready 0 vload 0 vload 0 vload
++ en en_b pbias vload 0 askrx_core
 cdata data 0 10f
 cdata_b data_b 0 10f
 

@@ -27,11 +27,11 @@ Xrst2_b rst2_b vlogic vlogic 0 sg13g2_inv_1
 Xrst2 rst2 rst2_b vlogic 0 sg13g2_inv_1
 
 Xbias en_a en_b pbias nbias vdd 0 askrx_bias
-Xdet rf env env_ref settle settle_b en_a en_b pbias nbias vdd 0 askrx_envdet
+Xdet rf env env_ref settle en_a en_b pbias nbias vdd 0 askrx_envdet
 
 * stage 1 as after ready, C_k on env, stage 2 in reset
 Xhbias pbias pbias_1 pbias_2 en_a vload 0 askrx_hbias
-XcB in1 env cap_cmim w={mim_unit} l={mim_unit} m={cb_units}
+XcB in1 env cap_cmim w={mim_unit} l={mim_unit} m={cb_code0_units}
 Xck in1 env cap_cmim w={mim_unit} l={mim_unit} m={ck_units}
 Xstage1 in1 out1 settle settle_b en_a pbias_1 vload 0 askrx_amp
 Xcc in2 out1 cap_cmim w={mim_unit} l={mim_unit} m={cc_units}

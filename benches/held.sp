@@ -45,7 +45,8 @@ Xw2 env 0 cparasitic c=8f
 Xw3 env_ref 0 cparasitic c=6f
 Xw4 gate_ref 0 cparasitic c=2f
 
-Xcore env env_ref data data_b rst1 rst1_b rst2 rst2_b ready ready_b en en_b pbias vdd 0 askrx_core
+Xcore env env_ref data data_b rst1 rst2 ready 0 vdd 0 vdd 0 vdd
++ en en_b pbias vdd 0 askrx_core
 Cdata data 0 10f
 Cdata_b data_b 0 10f
 
@@ -63,25 +64,29 @@ Charvester rf 0 1p
 Lharvester rf 0 31.27n
 
 Xbias det_en det_en_b det_pbias det_nbias vdd 0 askrx_bias
-Xdet rf det_env det_env_ref det_settle det_settle_b det_en det_en_b det_pbias det_nbias vdd 0 askrx_envdet
+Xdet rf det_env det_env_ref det_settle det_en det_en_b det_pbias det_nbias vdd 0 askrx_envdet
 
 * core as the detector's load, released with settle so that C_k moves onto env
 Xdet_rst_b det_rst_b det_settle_source vdd 0 sg13g2_inv_1
 Xdet_rst det_rst det_rst_b vdd 0 sg13g2_inv_1
 Xdet_ready_b det_ready_b det_rst_b vdd 0 sg13g2_inv_1
 Xdet_ready det_ready det_ready_b vdd 0 sg13g2_inv_1
-Xload det_env det_env_ref det_data det_data_b det_rst det_rst_b det_rst det_rst_b det_ready det_ready_b
-+ det_en det_en_b det_pbias vdd 0 askrx_core
+Xload det_env det_env_ref det_data det_data_b det_rst det_rst det_ready
++ 0 vdd 0 vdd 0 vdd det_en det_en_b det_pbias vdd 0 askrx_core
 Cdet_data det_data 0 10f
 Cdet_data_b det_data_b 0 10f
 
-* No shunt and no node set. Where the operating point at time zero fails, ngspice falls back
-* to its transient one. The stage inputs and the follower input are reset at that time, so
-* only the pseudo-resistors' inner nodes start where the fallback leaves them, and they are
-* still moving at the end of the run. After that fallback the default gmin of 1e-12 S stays in
-* the devices for the whole run and drew about 8.7 pA from in1 at tt, twenty times its
-* leakage, so gmin is set a thousand times lower. interp keeps the output to the 1 us grid,
-* so that every node fits in the rawfile.
+* No shunt and no node set. The header reference, the header bias copy and its foot, none of
+* them held, start at their powered-down levels while the operating point is solved, as on the
+* core bench. On the core's schematic at tt the run stopped without them, its transient
+* fallback included. xhbias_foot is the extracted core's name. Where the operating point at
+* time zero still fails, ngspice falls back to its transient one. The stage inputs and the
+* follower input are reset at that time, so only the pseudo-resistors' inner nodes start where
+* the fallback leaves them, and they are still moving at the end of the run. After that
+* fallback the default gmin of 1e-12 S stays in the devices for the whole run and drew about
+* 8.7 pA from in1 at tt, twenty times its leakage, so gmin is set a thousand times lower.
+* interp keeps the output to the 1 us grid, so that every node fits in the rawfile.
+.ic v(pbias)={vdd-0.06} v(xcore.pbias_1)={vdd-0.06} v(xcore.xhbias_foot)={vdd-0.45}
 .option reltol=1e-6 gmin=1e-15 interp
 .tran 1u {t_stop} 0 2n
 

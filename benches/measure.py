@@ -177,7 +177,34 @@ def threshold_fraction(wave, bits, centres, level):
     return (one - trip) / (one - zero)
 
 
-def measure(wave, mode, bit_s=BIT_S):
+def wake_excursion(wave, enable, level, env_column):
+    """Lowest and highest env and stage 1 input from the en edge to the release of stage 1, and
+    the largest distance outside the rails over both."""
+    time = column(wave, "time")
+    edges, direction = crossings(time, column(wave, "rst1"), level)
+    released = edges[(direction < 0) & (edges > enable)]
+    if released.size == 0:
+        raise WaveformError("stage 1 is never released after en rises")
+    inside = (time >= enable) & (time <= released[0])
+    if not np.any(inside):
+        raise WaveformError("no sample between the en edge and the release of stage 1")
+
+    supply = column(wave, "vdd")[inside]
+    nodes = {"env": column(wave, env_column.lower().removeprefix("v(").removesuffix(")"))[inside],
+             "stage1_in": column(wave, "stage1_in")[inside]}
+    figures = {}
+    outside = 0.0
+    for name, value in nodes.items():
+        if not (np.all(np.isfinite(value)) and np.all(np.isfinite(supply))):
+            raise WaveformError(f"{name} or vdd is not a number during the wake")
+        figures[f"{name}_low_v"] = float(np.min(value))
+        figures[f"{name}_high_v"] = float(np.max(value))
+        outside = max(outside, float(np.max(-value)), float(np.max(value - supply)))
+    figures["excursion_v"] = outside
+    return figures
+
+
+def measure(wave, mode, bit_s=BIT_S, env_column=None):
     time = column(wave, "time")
     level = 0.5 * float(np.max(column(wave, "vdd")))
     enable_edges, enable_direction = crossings(time, column(wave, "en"), level)
@@ -199,6 +226,8 @@ def measure(wave, mode, bit_s=BIT_S):
     if mode == "decode":
         figures["pwd_ns"] = pulse_width_distortion(wave, start, bits.size, delay, bit_s, level) * 1e9
         figures["threshold_frac"] = threshold_fraction(wave, bits, centres, level)
+    if env_column is not None:
+        figures.update(wake_excursion(wave, enable, level, env_column))
     return figures
 
 
@@ -207,6 +236,8 @@ def main(argv=None):
     parser.add_argument("mode", choices=["decode", "wake"])
     parser.add_argument("waveform", nargs="?", help="default: $SIGNOFF_DIR/MODE.txt")
     parser.add_argument("--bit-us", type=float, default=BIT_S * 1e6)
+    parser.add_argument("--excursion", metavar="ENV_COLUMN",
+                        help="also give env (this column) and stage1_in outside the rails during the wake")
     args = parser.parse_args(argv)
 
     path = args.waveform
@@ -215,7 +246,7 @@ def main(argv=None):
             parser.error("give the waveform file or set SIGNOFF_DIR")
         path = os.path.join(os.environ["SIGNOFF_DIR"], f"{args.mode}.txt")
     try:
-        figures = measure(read_waveform(path), args.mode, args.bit_us * 1e-6)
+        figures = measure(read_waveform(path), args.mode, args.bit_us * 1e-6, args.excursion)
     except WaveformError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

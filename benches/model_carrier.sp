@@ -30,8 +30,9 @@ Xready ready rst1_source vlogic 0 sg13g2_inv_1
 Xready_b ready_b ready vlogic 0 sg13g2_inv_1
 
 Xbias en_a en_b pbias nbias vdd 0 askrx_bias
-Xdet rf env env_ref settle settle_b en_a en_b pbias nbias vdd 0 askrx_envdet
-Xcore env env_ref data data_b rst1 rst1_b rst2 rst2_b ready ready_b en_a en_b pbias vdd 0 askrx_core
+Xdet rf env env_ref settle en_a en_b pbias nbias vdd 0 askrx_envdet
+Xcore env env_ref data data_b rst1 rst2 ready 0 vdd 0 vdd 0 vdd
++ en_a en_b pbias vdd 0 askrx_core
 Cdata data 0 10f
 Cdata_b data_b 0 10f
 

@@ -28,7 +28,7 @@ Rantenna rf 0 2k
 Charvester rf 0 1p
 
 Xbias en_a en_b pbias nbias vdd 0 askrx_bias
-Xdet rf env env_ref settle settle_b en_a en_b pbias nbias vdd 0 askrx_envdet
+Xdet rf env env_ref settle en_a en_b pbias nbias vdd 0 askrx_envdet
 
 * probe between the detector and the core, so that noise and gain are referred to env
 Vprobe env env_core dc 0 ac 1
@@ -36,7 +36,7 @@ Vprobe env env_core dc 0 ac 1
 * Chain from the leaf cells with C_k on env. An ideal 1 MH inductor across each stage stands in
 * for the reset at DC only, so each input sits at the trip point that reset stores.
 Xhbias pbias pbias_1 pbias_2 en_a vdd 0 askrx_hbias
-XcB in1 env_core cap_cmim w={mim_unit} l={mim_unit} m={cb_units}
+XcB in1 env_core cap_cmim w={mim_unit} l={mim_unit} m={cb_code0_units}
 Xck in1 env_core cap_cmim w={mim_unit} l={mim_unit} m={ck_units}
 Xstage1 in1 out1 rst1 rst1_b en_a pbias_1 vdd 0 askrx_amp
 Lzero1 in1 out1 1meg

@@ -26,7 +26,7 @@ Xref pbias pbias vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xhbias pbias pbias_1 pbias_2 hi vdd lo askrx_hbias
 XA in1 a lo hi hi pbias_1 vdd lo askrx_amp
 XB in1 b brst brst_b lo hi vdd lo askrx_amp
-XcB in1 env cap_cmim w={mim_unit} l={mim_unit} m={cb_units}
+XcB in1 env cap_cmim w={mim_unit} l={mim_unit} m={cb_code0_units}
 Xck in1 ck_bot cap_cmim w={mim_unit} l={mim_unit} m={ck_units}
 Vck ck_bot lo {vref}
 Vdrive drive lo {vdrive}
@@ -49,7 +49,7 @@ Iref pbias lo 100n
 Xref pbias pbias vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 Xhbias pbias pbias_1 pbias_2 hi vdd lo askrx_hbias
 X1 in1 out1 hi lo hi pbias_1 vdd lo askrx_amp
-XcB in1 env cap_cmim w={mim_unit} l={mim_unit} m={cb_units}
+XcB in1 env cap_cmim w={mim_unit} l={mim_unit} m={cb_code0_units}
 Xck in1 ck_bot cap_cmim w={mim_unit} l={mim_unit} m={ck_units}
 Vck ck_bot lo {vref}
 Vdrive drive lo {vdrive}

@@ -27,7 +27,7 @@ Xhbias pbias pbias_1 pbias_2 en_a vdd 0 askrx_hbias
 * Stage chain from the leaf cells, as in the core. An ideal 1 MH inductor stands in for the
 * reset at DC only, so each stage input sits at its trip point (see the noise bench).
 Vin env 0 dc 0 ac 1
-XcB in1 env cap_cmim w={mim_unit} l={mim_unit} m={cb_units}
+XcB in1 env cap_cmim w={mim_unit} l={mim_unit} m={cb_code0_units}
 Xck in1 env cap_cmim w={mim_unit} l={mim_unit} m={ck_units}
 Xstage1 in1 out1 rst1 rst1_b en_a pbias_1 vdd1 0 askrx_amp
 Lzero1 in1 out1 1meg

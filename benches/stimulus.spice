@@ -1,5 +1,5 @@
 * reader, harvester and tag-side sources shared by the carrier benches
-* needs: t_en, an envelope node amplitude, nodes rf en clk sc0..sc3 vdd
+* needs: t_en, an envelope node amplitude, nodes rf en clk sc0..sc3 ir0 ir1 rearm vdd
 
 .param bit={1/450k} ramp=50n f_carrier=900meg t_clock=500n
 
@@ -39,6 +39,23 @@ Rsc0 sc0_tie sc0 1k
 Rsc1 sc1_tie sc1 1k
 Rsc2 sc2_tie sc2 1k
 Rsc3 sc3_tie sc3 1k
+
+* index_range pins, tied like settle_cycles by the bits of index_code
+.param index_code=0
+Eir0 ir0_tie 0 vdd 0 {floor(index_code) - 2*floor(index_code/2)}
+Eir1 ir1_tie 0 vdd 0 {floor(index_code/2) - 2*floor(index_code/4)}
+Rir0 ir0_tie ir0 1k
+Rir1 ir1_tie ir1 1k
+
+* rearm, low unless rearm_width is set, then high for that long from t_rearm
+.param t_rearm=0 rearm_width=0
+.if (rearm_width == 0)
+Rrearm rearm 0 1k
+.else
+Vrearm rearm_source 0 pwl(0 0 {t_rearm} 0 {t_rearm+0.5n} {vdd} {t_rearm+rearm_width} {vdd}
++ {t_rearm+rearm_width+0.5n} 0)
+Rrearm rearm_source rearm 1k
+.endif
 
 * tag clock, 2 MHz through 1 kohm with 0.5 ns edges
 Vclock clock_source 0 pulse(0 {vdd} 0 0.5n 0.5n {t_clock/2-0.5n} {t_clock})

@@ -207,6 +207,83 @@ rows below keep the numbering of that reading.
      - ``noise`` row at every corner, and the stage bench, whose gain and bandwidth at each corner are
        in doc/askrx_core.md.
 
+Revision 3
+----------
+
+The third revision of the plan (a threshold code over the MIM units, re-arm on CW, defined power-down
+levels, the detector and the bias drawn as leaves) was reviewed in one pass by reading and hand
+calculation, from the specification, the locked limits and the plan alone. Four serious and three
+moderate faults came out of it. The detector and the bias are not drawn yet, so the rows below cover
+the parts that are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 30 17
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R3.1
+     - A power-down level device on the stage 1 input would sit there in operation with V_GS = 0 and
+       0.3 to 0.5 V across it. Anything above about 6.5 pA spends the stored threshold within
+       200 us.
+     - serious
+     - No device on either stage input. Minimum-length NMOS on ``en_b`` hold out1, out2, ``env`` and
+       ``env_ref`` at vss, and each input follows its output through its own reset switch, which the
+       isolation closes in power-down. The held currents and the hold time were the same with and
+       without the four devices.
+     - ``make hold-time`` at every corner with the devices in place (doc/hold_time.md), and the decode
+       and hold rows at fast in CI.
+   * - R3.2
+     - The flops' reset came through the RC, so an ``en`` low pulse shorter than about twice the RC
+       could stop the bias while ``ready`` stayed high over a threshold never set again.
+     - serious
+     - A minimum-length NMOS on ``en_b`` across the RC's MIM asserts the reset with ``en``. At
+       0.3 um it was too weak for 1 and 2 ns pulses (doc/failure_seq_short_en_pulse.md), and it is
+       3 um wide.
+     - ``make seq-pulse``: the whole macro with the sequencer as cell SPICE at slow and fast, ``en``
+       low for 1 ns to 1 us (doc/seq_pulse.md).
+   * - R3.3
+     - With C_k fixed, the stored fraction spreads over a code's range by the ratio of the depths at
+       its ends, so ranges of ratio 2.6 and 2.7 could not hold 0.3 to 0.6 of the step.
+     - serious
+     - Ranges split geometrically: 3 to 7, 7 to 15, 15 to 34 and 34 to 100% index. The unit counts
+       (1, 3, 5 and 9) come from the detector's transfer at tt (doc/code_units.md). Even so one unit
+       is too coarse at code 1, which stores about 0.7 of the step at 7%, and code 2 stores 0.60
+       at 15%.
+     - The model's fraction and PWD at both ends of each code, and ``make modes`` on the transistors
+       at every corner (doc/modes.md).
+   * - R3.4
+     - Three more decode runs and the new configurations would take CI past 45 minutes.
+     - serious
+     - The code rows send the short word 0001 0111, about 0.55 of a decode run each, and .ci/run
+       prints each configuration's wall time beside the total.
+     - The clean-clone CI time in doc/ci_time.md.
+   * - R3.5
+     - A re-arm pulse applied as an asynchronous reset could clear ``ready`` and leave the clock-stop
+       flop set, so the macro would stay deaf until ``en`` toggled.
+     - moderate
+     - ``rearm`` passes a two-flop synchroniser clocked from the pin gate, and only its synchronised
+       level touches the window state.
+     - ``seq_bench`` on the RTL and the netlist, with re-arm pulses shorter than, equal to and longer
+       than two cycles, mid-window and after ``ready`` (doc/sequencer.md).
+   * - R3.6
+     - The plan had a re-arm bring ``ready`` 2 us sooner than a wake, while the window is the same
+       count.
+     - moderate
+     - Timing corrected: the re-arm runs the wake's window.
+     - ``core_rearm_to_ready``, the time from the release of ``rearm`` to ``ready`` on the drawn core.
+   * - R3.7
+     - The wake bench starts the stage inputs from either rail, and a rail start at fast pulls ``env``
+       below vss, so an excursion rule judged there would fail on a start that the power-down levels
+       never give.
+     - moderate
+     - The excursion rule is judged on the decode runs, which wake from the power-down levels. The
+       wake bench keeps its rail starts, now forced at the ``en`` edge (doc/failure_wake_rail_start.md).
+     - ``decode_wake_excursion`` at tt, slow and fast.
+
 Held charge
 -----------
 
@@ -286,6 +363,14 @@ estimated wire loads.
      - decode (askrx)
      - tt, vdd stepped 50 mV down on CW and up in the word
      - extracted core
+   * - decode_wake_excursion (project)
+     - decode (askrx)
+     - the nominal runs at tt, slow and fast, from the ``en`` edge to the release of stage 1
+     - extracted core
+   * - decode_code1, decode_code2, decode_code3 and their PWD rows (project)
+     - decode (askrx)
+     - tt, the short word 0001 0111 at 7%, 34% and 100%
+     - extracted core
    * - active_current
      - active (askrx)
      - tt, wake and 3 us of data
@@ -333,6 +418,10 @@ estimated wire loads.
    * - core_supply_up, core_supply_up_pwd, core_supply_down, core_supply_down_pwd (project)
      - core (askrx_core)
      - slow stepping up, fast stepping down
+     - Magic's extraction of the core
+   * - core_rearm, core_rearm_pwd, core_rearm_to_ready (project)
+     - rearm (askrx_core)
+     - every corner, a re-arm on CW 20% lower than at the wake, sequencer in Icarus
      - Magic's extraction of the core
    * - core_hold_tt_up, core_hold_tt_down, and likewise at slow and fast, each with its PWD row
        (project)

@@ -18,15 +18,23 @@ set_load 0.01 [all_outputs]
 set_max_fanout 8 [current_design]
 
 # Code inputs and stage controls
-set_input_delay -clock clk -max $io_max [get_ports {settle_cycles[*]}]
-set_input_delay -clock clk -min 0.2 [get_ports {settle_cycles[*]}]
-set_output_delay -clock clk -max $io_max [get_ports {settle rst2 rst1 ready}]
-set_output_delay -clock clk -min 0.0 [get_ports {settle rst2 rst1 ready}]
+set code_inputs [get_ports {settle_cycles[*] index_range[*]}]
+set controls [get_ports {settle rst2 rst1 ready ck_group[*]}]
+set_input_delay -clock clk -max $io_max $code_inputs
+set_input_delay -clock clk -min 0.2 $code_inputs
+set_output_delay -clock clk -max $io_max $controls
+set_output_delay -clock clk -min 0.0 $controls
 
 # en is asynchronous to clk and is synchronised inside. Its reset release and its pin gate
 # get a delay bound instead of a clocked check, and no hold check.
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports en]
 set_false_path -hold -from [get_ports en]
+
+# rearm reaches only the first flop of its own synchroniser, which may sample it at any
+# phase, so a clocked check would mean nothing. It gets the same bound as en instead of a
+# false path, which keeps the pin's path timed and short, and no hold check.
+set_max_delay 10.0 -ignore_clock_latency -from [get_ports rearm]
+set_false_path -hold -from [get_ports rearm]
 
 # Derates, early and late, on cells and nets at every corner
 set_timing_derate -early 0.95

@@ -184,10 +184,10 @@ def values_of(line, path, *keys):
 
 
 def mim_units(path=CORE_NETLIST):
-    """MIM unit counts of the core, read from the netlist that holds them.
+    """MIM unit counts of the core by role, read from the netlist that holds them.
 
-    C_B is in1 to env, C_k is in1 to ck_bot and the stage 2 coupling C_c is in2 to out1.
-    Every unit must be the same cap_cmim.
+    C_B is in1 to env, C_k is in1 to ck_bot, code group N (C_k<N>) is in1 to ck<N>_bot and the
+    stage 2 coupling C_c is in2 to out1. Every unit must be the same cap_cmim.
     """
     params, body = read_subckt(path, "askrx_core")
     if body is None:
@@ -204,7 +204,11 @@ def mim_units(path=CORE_NETLIST):
             raise LayoutError(f"{words[0]} has a fractional m")
         pair = (words[1], words[2])
         counts[pair] = counts.get(pair, 0) + int(copies)
-    named = {"C_B": ("in1", "env"), "C_k": ("in1", "ck_bot"), "C_c": ("in2", "out1")}
+    named = {role: nets for role, nets in MIM_NETS.items() if role != "dummy"}
+    for top, bottom in counts:
+        group = re.fullmatch(r"ck(\d+)_bot", bottom)
+        if top == "in1" and group:
+            named[f"C_k{group.group(1)}"] = (top, bottom)
     missing = [name for name, pair in named.items() if pair not in counts]
     if missing or len(counts) != len(named):
         raise LayoutError(f"unexpected MIM capacitors in {path}: {sorted(counts)}")
@@ -297,15 +301,15 @@ ROWS = [
         "dummy:amp1.mp_a", "amp1.mp_a", "amp2.mp_a", "amp2.mp_b", "amp1.mp_b", "dummy:amp1.mp_b",
         "amp2.pr1", "amp2.pr2", "amp2.snh"]),
     ("stage_n", "nmos", "top", [
-        "amp1.foot", "amp1.clamp", "amp1.sn2", "amp1.sn1",
+        "level1", "amp1.foot", "amp1.clamp", "amp1.sn2", "amp1.sn1",
         "dummy:amp1.mn_a", "amp1.mn_a", "amp2.mn_a", "amp2.mn_b", "amp1.mn_b", "dummy:amp1.mn_b",
-        "amp2.sn1", "amp2.sn2", "amp2.clamp", "amp2.foot"]),
+        "amp2.sn1", "amp2.sn2", "amp2.clamp", "amp2.foot", "level2"]),
     ("bias_n", "nmos", "bottom", [
-        "d1n", "d2n", "rn", "en",
+        "d1n", "d2n", "rn", "en", "g1k", "g1e", "g2k", "g2e", "g3k", "g3e",
         "hbias.foot", "hbias.nd", "hbias.nm",
         "split.dn", "split.tn", "split.gn2", "split.gn1", "split.in", "split.nn1", "split.nn2", "split.un", "split.en"]),
     ("bias_p", "pmos", "top", [
-        "d1p", "d2p", "rp", "ep",
+        "d1p", "d2p",
         "hbias.copy", "hbias.pd", "hbias.c1", "hbias.c2",
         "split.dp", "split.tp", "split.gp1", "split.gp2", "split.gh", "split.ip", "split.np1", "split.np2",
         "split.up", "split.ep"]),
@@ -319,6 +323,11 @@ GATES_ON_SOURCE_SIDE = {"amp2.mp_a", "amp2.mp_b", "amp2.mn_a", "amp2.mn_b"}
 # Stage 1 inputs: no other track runs on the line beside theirs, and no other column comes
 # closer than ISOLATION. 1 fF from a full swing moves such a node by about 4 mV.
 QUIET_NETS = ("in1",)
+
+# The middle node of the stage 1 reset switch keeps its column as far from the others, because
+# the release edge of rst1 coupled into it stays partly on in1. 1.2 fF there lifted the stored
+# threshold by about 0.03 of the step. Its tracks share no channel with rst1.
+APART_NETS = QUIET_NETS + ("amp1.sn",)
 
 DEVICE_GAP = um(0.6)       # activ to activ in a row
 GATE_CONTACT = um(0.33)    # activ edge to the gate contact centre
@@ -449,8 +458,11 @@ class Row:
                     right = left + um(0.8)
                 spans.append((left, right, net))
 
+            # The switch's middle node is packed first, on the line next to the row, so its stub
+            # stays short beside the in1 stub of sn1.
             lines = []
-            for left, right, net in sorted(span for span in spans if span[2] not in QUIET_NETS):
+            for left, right, net in sorted((span for span in spans if span[2] not in QUIET_NETS),
+                                           key=lambda span: (span[2] not in APART_NETS, span)):
                 for line in lines:
                     if line[-1][1] + TRACK_GAP <= left:
                         line.append((left, right, net))
@@ -556,13 +568,21 @@ def spice_micron(text):
 # MIM array
 
 MIM_PITCH = um(6.0)
-MIM_TOP_NET = {"C_B": "in1", "C_k": "in1", "C_c": "in2", "dummy": "vss"}
-MIM_BOTTOM_NET = {"C_B": "env", "C_k": "ck_bot", "C_c": "out1", "dummy": "vss"}
+PLATE_PITCH = um(1.2)      # Metal4 drops of two switched plates in one column
+MIM_NETS = {"C_B": ("in1", "env"), "C_k": ("in1", "ck_bot"), "C_c": ("in2", "out1"), "dummy": ("vss", "vss")}
+
+
+def plate_nets(role):
+    """(top, bottom) plate nets of a unit. C_k<N> is code group N, whose plate the switches move."""
+    if role in MIM_NETS:
+        return MIM_NETS[role]
+    return "in1", f"ck{role[3:]}_bot"
 
 
 def mim_grid(units):
     """Smallest odd by odd inner grid, no wider than two columns more than its height."""
-    needed = 1 + units["C_B"] + 2 * (units["C_c"] - 1)
+    stage1 = sum(count for role, count in units.items() if role != "C_c")
+    needed = stage1 + 2 * (units["C_c"] - 1)
     best = None
     for rows in range(1, 41, 2):
         for columns in (rows, rows + 2):
@@ -573,14 +593,23 @@ def mim_grid(units):
     return best
 
 
+def neighbours(slot):
+    row, column = slot
+    return [(row + 1, column), (row - 1, column), (row, column + 1), (row, column - 1)]
+
+
 def mim_roles(units):
     """{(row, column): role} over the full grid, row 0 at the bottom, with the ring of dummies.
 
-    C_k takes the centre of the inner grid and C_B the rest of it. The coupling units swing
-    with stage 2, so they sit in the bottom right corner of the ring, where every neighbour
-    is a dummy. Inner units above them are dummies as well, and so are their point images
-    and any spare units, in pairs, so the centroid of C_B stays on C_k.
+    C_k takes the centre of the inner grid. The code groups take point-symmetric pairs around
+    it, nearest first, so each group's centroid is on C_k and each of their units has a stage 1
+    unit on all four sides. C_B takes the rest. The coupling units swing with stage 2, so they
+    sit in the bottom right corner of the ring, where every neighbour is a dummy. Inner units
+    above them are dummies as well, and so are their point images and any spare units, in
+    pairs, so the centroid of C_B stays on C_k too.
     """
+    if units["C_k"] != 1:
+        raise LayoutError(f"the array is drawn for one C_k unit at its centre, not {units['C_k']}")
     rows, columns = mim_grid(units)
     roles = {(row, column): "dummy" for row in range(rows + 2) for column in range(columns + 2)}
     inner = [(row, column) for row in range(1, rows + 1) for column in range(1, columns + 1)]
@@ -597,10 +626,27 @@ def mim_roles(units):
         above = (1, columns + 1 - k)
         if roles[above] == "C_B":
             roles[above] = roles[image(above)] = "dummy"
+
+    def ring(slot):
+        rise, run = abs(slot[0] - centre[0]), abs(slot[1] - centre[1])
+        return max(rise, run), rise + run
+
+    pairs = sorted({tuple(sorted((slot, image(slot)))) for slot in inner if slot != centre},
+                   key=lambda pair: (ring(pair[0]), pair))
+    free = iter(pair for pair in pairs if roles[pair[0]] == roles[pair[1]] == "C_B")
+    for group in sorted((role for role in units if re.fullmatch(r"C_k\d+", role)), key=lambda role: int(role[3:])):
+        if units[group] % 2:
+            raise LayoutError(f"{group} has {units[group]} units, which cannot sit symmetrically about C_k")
+        for _ in range(units[group] // 2):
+            for slot in next(free, ()):
+                roles[slot] = group
+    switched = [slot for slot, role in roles.items() if role.startswith("C_k")]
+
     spare = sum(role == "C_B" for role in roles.values()) - units["C_B"]
     # The exits of env and in1 leave through the bottom inner row, so spares come from the rows
-    # between it and its image.
-    candidates = sorted((slot for slot in inner if roles[slot] == "C_B" and 1 < slot[0] < rows),
+    # between it and its image, and never from beside a switched unit.
+    beside = {slot for one in switched for slot in neighbours(one)}
+    candidates = sorted((slot for slot in inner if roles[slot] == "C_B" and 1 < slot[0] < rows and slot not in beside),
                         key=lambda slot: (-abs(slot[0] - centre[0]) - abs(slot[1] - centre[1]), slot))
     for slot in candidates:
         if spare <= 0:
@@ -609,6 +655,10 @@ def mim_roles(units):
             if roles[one] == "C_B":
                 roles[one] = "dummy"
                 spare -= 1
+
+    for slot in switched:
+        if any(plate_nets(roles[one])[0] != "in1" for one in neighbours(slot)):
+            raise LayoutError(f"the {roles[slot]} unit at {slot} has a neighbour that is no stage 1 unit")
     return roles, rows, columns
 
 
@@ -627,13 +677,14 @@ class MimArray:
         self.roles, rows, columns = mim_roles(self.units)
         self.rows, self.columns = rows, columns
 
-        counted = {role: sum(r == role for r in self.roles.values()) for role in ("C_B", "C_k", "C_c")}
+        counted = {role: sum(r == role for r in self.roles.values()) for role in self.units}
         if counted != self.units:
             raise LayoutError(f"the MIM grid holds {counted}, the netlist asks for {self.units}")
 
         for (row, column) in self.roles:
             self.shapes.place(self.unit, column * MIM_PITCH, row * MIM_PITCH)
         self.draw_bridges()
+        self.draw_links()
         self.draw_ring_ties()
         self.draw_exits()
         s = self.shapes
@@ -649,20 +700,53 @@ class MimArray:
         s = self.shapes
         for slot, role in self.roles.items():
             x, y = self.origin(slot)
+            top, bottom = plate_nets(role)
             for neighbour, horizontal in (((slot[0], slot[1] + 1), True), ((slot[0] + 1, slot[1]), False)):
                 if neighbour not in self.roles:
                     continue
-                other = self.roles[neighbour]
-                if MIM_TOP_NET[role] == MIM_TOP_NET[other]:
+                other_top, other_bottom = plate_nets(self.roles[neighbour])
+                if top == other_top:
                     if horizontal:
                         s.box("topmetal1", x + um(3.79), y + um(1.18), x + MIM_PITCH + um(0.21), y + um(2.82))
                     else:
                         s.box("topmetal1", x + um(1.18), y + um(3.79), x + um(2.82), y + MIM_PITCH + um(0.21))
-                if MIM_BOTTOM_NET[role] == MIM_BOTTOM_NET[other]:
+                if bottom == other_bottom:
                     if horizontal:
                         s.box("metal5", x + um(4.5), y + um(1.0), x + MIM_PITCH - um(0.5), y + um(3.0))
                     else:
                         s.box("metal5", x + um(1.0), y + um(4.5), x + um(3.0), y + MIM_PITCH - um(0.5))
+
+    def draw_links(self):
+        """The switched units and the dummies of the coupling corner cut C_B in two. Its pieces
+        meet diagonally at corners, and a Metal4 square under the gap joins them there."""
+        s = self.shapes
+        piece = {slot: slot for slot, role in self.roles.items() if role == "C_B"}
+
+        def root(slot):
+            while piece[slot] != slot:
+                slot = piece[slot]
+            return slot
+
+        for slot in piece:
+            for one in neighbours(slot):
+                if one in piece:
+                    piece[root(one)] = root(slot)
+        bridged = {slot: root(slot) for slot in piece}
+        for slot in sorted(piece):
+            for one in ((slot[0] + 1, slot[1] - 1), (slot[0] + 1, slot[1] + 1)):
+                if one not in piece or bridged[one] == bridged[slot]:
+                    continue
+                corners = []
+                for unit, other in ((slot, one), (one, slot)):
+                    x, y = self.origin(unit)
+                    corners.append((x + (um(4.3) if other[1] > unit[1] else -um(0.3)),
+                                    y + (um(4.3) if other[0] > unit[0] else -um(0.3))))
+                    s.square("via4", *corners[-1], um(0.19))
+                (x0, y0), (x1, y1) = corners
+                s.box("metal4", min(x0, x1) - um(0.2), min(y0, y1) - um(0.2), max(x0, x1) + um(0.2), max(y0, y1) + um(0.2))
+                piece[root(one)] = root(slot)
+        if len({root(slot) for slot in piece}) > 1:
+            raise LayoutError("the C_B plates are in pieces that no corner joins")
 
     def draw_ring_ties(self):
         """Each dummy's top plate to its bottom plate, through TopVia1 in the ring's bridges."""
@@ -682,21 +766,15 @@ class MimArray:
             "vss": (0, 0, "metal4"),
             "env": (1, max(middle - 2, 1), "metal4"),
             "in1": (1, middle - 1, "topmetal2"),
-            "ck_bot": (self.rows // 2 + 1, middle, "metal4"),
             "out1": (0, self.columns + 2 - self.units["C_c"], "metal4"),
             "in2": (0, self.columns + 1, "topmetal2"),
         }
-        used = [column for _, column, _ in exits.values()]
-        if len(set(used)) != len(used):
-            raise LayoutError(f"the MIM array is too narrow for its exits: {exits}")
-
         stack_y = -um(2.6)
         self.port_y = stack_y - um(2.0)
         for net, (row, column, metal) in exits.items():
             slot = (row, column)
             role = self.roles[slot]
-            plate_net = MIM_BOTTOM_NET[role] if metal == "metal4" else MIM_TOP_NET[role]
-            if plate_net != net:
+            if plate_nets(role)[metal == "metal4"] != net:
                 raise LayoutError(f"the exit of {net} lands on a {role} unit")
             x, y = self.origin(slot)
             x += um(2.0)
@@ -716,7 +794,53 @@ class MimArray:
                 s.square("via4", x, stack_y, um(0.19))
                 s.box("metal4", x - um(0.2), self.port_y, x + um(0.2), stack_y + um(0.25))
             self.exits[net] = (x, self.port_y)
+        self.draw_switched_exits()
+
+        for net, (x, _) in self.exits.items():
             s.label("metal4", net, x, self.port_y + um(0.2))
+        for net, (x, _) in self.exits.items():
+            for other, (other_x, _) in self.exits.items():
+                space = ISOLATION if "in1" in (net, other) else um(1.0)
+                if net != other and abs(x - other_x) < space:
+                    raise LayoutError(f"the exits of {net} and {other} are too close in the MIM array")
+
+    def draw_switched_exits(self):
+        """The bottom plates of C_k and the groups go down on Metal4 under the array, one line for
+        each net in each column. A group in several columns is joined by a Metal3 bar below the
+        array, above the top-plate stacks, and leaves from its rightmost column."""
+        s = self.shapes
+        plates = {}     # net: {column: [rows]}
+        for (row, column), role in sorted(self.roles.items()):
+            if role.startswith("C_k"):
+                plates.setdefault(plate_nets(role)[1], {}).setdefault(column, []).append(row)
+        sharing = {}
+        for net in sorted(plates):
+            for column in plates[net]:
+                sharing.setdefault(column, []).append(net)
+
+        bar_y = -um(1.1)
+        for net, used in sorted(plates.items()):
+            exit_column = max(used)
+            bar = len(used) > 1
+            xs = []
+            for column, rows in used.items():
+                nets = sharing[column]
+                x = column * MIM_PITCH + um(2.0) + (2 * nets.index(net) - len(nets) + 1) * PLATE_PITCH // 2
+                for row in rows:
+                    s.square("via4", x, row * MIM_PITCH - um(0.3), um(0.19))
+                top = max(rows) * MIM_PITCH - um(0.3) + um(0.25)
+                bottom = self.port_y if column == exit_column else bar_y - um(0.2)
+                s.box("metal4", x - um(0.2), bottom, x + um(0.2), top)
+                if bar:
+                    s.square("via3", x, bar_y, VIA)
+                xs.append(x)
+                if column == exit_column:
+                    self.exits[net] = (x, self.port_y)
+            if bar:
+                if bar_y < -um(2.0):
+                    raise LayoutError("no room for another Metal3 bar below the MIM array")
+                s.box("metal3", min(xs) - END, bar_y - WIRE // 2, max(xs) + END, bar_y + WIRE // 2)
+                bar_y -= um(0.6)
 
 
 # Filter resistors of the header bias
@@ -860,7 +984,7 @@ class Core:
             if len(levels) < 2 and net not in fixed:
                 continue
             span = (min(levels), max(levels))
-            wanted.append((net not in fixed, net not in QUIET_NETS, -(span[1] - span[0]), net, span))
+            wanted.append((net not in fixed, net not in APART_NETS, -(span[1] - span[0]), net, span))
         self.columns = []   # (x, net, (first level, last level))
         for _, _, _, net, span in sorted(wanted):
             levels = presence[net]
@@ -890,7 +1014,7 @@ class Core:
         for other_x, other_net, other_span in self.columns:
             if other_span[1] < span[0] or span[1] < other_span[0]:
                 continue
-            space = ISOLATION if (net in QUIET_NETS) != (other_net in QUIET_NETS) else COLUMN_PITCH
+            space = ISOLATION if net in APART_NETS or other_net in APART_NETS else COLUMN_PITCH
             if other_net == net:
                 space = COLUMN_PITCH
             if abs(x - other_x) < space:

@@ -1,5 +1,6 @@
 """Behavioural model of askrx: detector edges, CW-referenced threshold, stage poles and noise."""
 
+import dataclasses
 import math
 from dataclasses import dataclass
 
@@ -56,6 +57,42 @@ def threshold_fraction(parameters):
 def step_at_index(step_v, reference_index, index):
     """A linear detector's step scales with the amplitude difference 2m/(1 + m)."""
     return step_v * (index / (1 + index)) / (reference_index / (1 + reference_index))
+
+
+# Threshold code
+
+def zero_amplitude(index):
+    """Carrier amplitude in a zero, as a share of CW."""
+    return (1 - index) / (1 + index)
+
+
+def detector_offset(cw_rise_v, step_v, reference_index):
+    """Share of the CW amplitude below which env stays at env_ref.
+
+    The diode's rise above env_ref grows linearly with the amplitude above this offset, so
+    the CW rise and the step at one index fix both the slope and the offset.
+    """
+    zero = zero_amplitude(reference_index)
+    offset = 1 - cw_rise_v * (1 - zero) / step_v
+    if not 0 <= offset < zero:
+        raise ModelError(f"a CW rise of {cw_rise_v * 1e3:.1f} mV and a step of {step_v * 1e3:.1f} mV "
+                         "give no detector offset between 0 and the zero amplitude")
+    return offset
+
+
+def step_with_offset(cw_rise_v, offset, index):
+    """env from the one to the zero level at an index, for the detector of detector_offset."""
+    return cw_rise_v * (1 - max(zero_amplitude(index) - offset, 0.0) / (1 - offset))
+
+
+def at_code(parameters, ck_units, index, offset):
+    """The parameters with another C_k and index. The units in all and the detector stay."""
+    p = parameters
+    total = p.ck_units + p.cb_units
+    if not 0 < ck_units < total:
+        raise ModelError(f"C_k of {ck_units} units out of {total}")
+    return dataclasses.replace(p, ck_units=ck_units, cb_units=total - ck_units,
+                               step_v=step_with_offset(p.cw_rise_v, offset, index), mod_index=index)
 
 
 # Signal

@@ -26,6 +26,12 @@ T_FRAME_S = 6.0e-6
 PATTERN = (0, 0, 1, 0, 1, 1)
 CARRIER_HZ = 900e6
 
+# Threshold codes: the C_k bottom-plate net of each group, added one on the other, the index
+# range of each code, and the short word of the code rows on the decode bench
+CODE_GROUPS = ("ck_bot", "ck1_bot", "ck2_bot", "ck3_bot")
+CODE_RANGES = ((0.03, 0.07), (0.07, 0.15), (0.15, 0.34), (0.34, 1.0))
+SHORT_WORD = (0, 0, 0, 1, 0, 1, 1, 1)
+
 # Levels are means over this window before the frame and before the end of the first zero.
 LEVEL_WINDOW_S = 0.3e-6
 
@@ -243,9 +249,17 @@ def carrier_figures(directory, pattern=PATTERN):
 
 # Model
 
+def code_units(netlist):
+    """C_B and C_k units at code 0, and C_k at each code. A group left out counts toward C_B."""
+    fixed, unit_area = count_units(netlist, "in1", "env")
+    groups = [count_units(netlist, "in1", net)[0] for net in CODE_GROUPS]
+    codes = [sum(groups[:code + 1]) for code in range(len(groups))]
+    return fixed + sum(groups[1:]), codes, unit_area
+
+
 def build_parameters(carrier, chain, netlist, temperature_c):
-    cb_units, unit_area = count_units(netlist, "in1", "env")
-    ck_units, _ = count_units(netlist, "in1", "ck_bot")
+    cb_units, codes, unit_area = code_units(netlist)
+    ck_units = codes[0]
     share = chain["in1_share"]
     k = share * ck_units / (cb_units + ck_units)
     input_capacitance = (cb_units + ck_units) * unit_area * MIM_F_PER_UM2 / share
@@ -267,7 +281,26 @@ def build_parameters(carrier, chain, netlist, temperature_c):
     )
 
 
-def report(parameters, carrier, pattern):
+def code_figures(parameters, codes):
+    """Stored fraction and PWD of the short word at both ends of every code's range.
+
+    A threshold outside the step loses a bit, and the PWD is then printed as inf.
+    """
+    offset = model.detector_offset(parameters.cw_rise_v, parameters.step_v, parameters.mod_index)
+    figures = {"detector_offset": offset}
+    for code, (units, ends) in enumerate(zip(codes, CODE_RANGES)):
+        for end, index in zip(("low", "high"), ends):
+            p = model.at_code(parameters, units, index, offset)
+            figures[f"code{code}_{end}_frac"] = model.threshold_fraction(p)
+            try:
+                pwd = model.pulse_width_distortion(p, SHORT_WORD) * 1e9
+            except model.ModelError:
+                pwd = math.inf
+            figures[f"code{code}_{end}_pwd_ns"] = pwd
+    return figures
+
+
+def report(parameters, carrier, pattern, codes):
     p = parameters
     predicted = model.pulse_width_distortion(p, pattern)
     prbs = model.pulse_width_distortion(p, model.prbs(127, 7))
@@ -297,6 +330,7 @@ def report(parameters, carrier, pattern):
         "pwd_prbs7_ns": prbs * 1e9,
         "ber_2pct": ber,
     }
+    figures.update(code_figures(p, codes))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print("note: ber_2pct is an estimate from .noise, because ngspice has no periodic noise analysis")
@@ -337,7 +371,7 @@ def main(argv=None):
         carrier = carrier_figures(directory, pattern)
 
         parameters = build_parameters(carrier, chain, netlist, temperature)
-        report(parameters, carrier, pattern)
+        report(parameters, carrier, pattern, code_units(netlist)[1])
     except (BenchError, measure.WaveformError, model.ModelError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -5,6 +5,7 @@ import argparse
 import csv
 import datetime
 import re
+import shlex
 import shutil
 import subprocess
 import sys
@@ -15,7 +16,7 @@ from records import ROOT, revision
 
 BUILD = ROOT / "build" / "held"
 CORNERS = ("tt", "slow", "fast")
-COMMAND = "signoff sim signoff/askrx.toml held --corner {corner} --samples 0 --out build/held/{corner}"
+COMMAND = "signoff sim signoff/askrx.toml held --corner {corner} --samples 0"
 TABLE_FILE = "held_devices.csv"
 TOP_DEVICES = 3
 IN1_PF = 0.79
@@ -52,10 +53,9 @@ the result against the source currents of seven biased devices. The kit's MIM an
 capacitors are ideal capacitors (cap_cmim has 55 mohm in series), so they carry no current at
 a steady voltage, and no rppd resistor touches a held node.
 
-Made by `make held-current` (scripts/held_current.py) at commit {commit} (+ marks
-uncommitted changes) on {date}, which ran `{command}` for C in tt, slow and fast. The core
-is its reduced extraction (build/reduced/askrx_core.spice), the bias and the detector are
-schematics, and the control inverters are the kit's cell SPICE. No mismatch sample was run.
+Made by {script} at commit {commit} (+ marks uncommitted changes) on {date}, which ran
+`{command}`{where} for C in tt, slow and fast. {core} The bias and the detector are schematics,
+and the control inverters are the kit's cell SPICE. No mismatch sample was run.
 
 {corners}
 ## Reading the slope
@@ -85,10 +85,19 @@ def log_path(corner, build=BUILD):
     return build / f"{corner}.log"
 
 
-def simulate(corner, build=BUILD):
+def shown(path):
+    """A path as the page gives it, relative to the project where it lies inside it."""
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def command(corner, build=BUILD, schematic=False, out=None):
+    return [*COMMAND.format(corner=corner).split(), "--out", str(out or build / corner),
+            *(["--schematic"] if schematic else [])]
+
+
+def simulate(corner, build=BUILD, root=ROOT, schematic=False):
     shutil.rmtree(build / corner, ignore_errors=True)
-    command = COMMAND.format(corner=corner).split()
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    result = subprocess.run(command(corner, build, schematic), cwd=root, capture_output=True, text=True)
     log_path(corner, build).write_text(result.stdout + result.stderr)
     return result.returncode
 
@@ -145,7 +154,7 @@ def corner_title(corner, build=BUILD):
 
 def corner_section(corner, status, build=BUILD):
     summary = corner_summary(corner, build)
-    log = log_path(corner, build).relative_to(ROOT)
+    log = shown(log_path(corner, build))
     if status or summary is None:
         reason = f"signoff exited with {status}" if status else "it wrote no device table"
         return f"## {corner}\n\nThe run failed, {reason}. Its log is {log}.\n"
@@ -154,7 +163,7 @@ def corner_section(corner, status, build=BUILD):
     for node in summary:
         slope = "" if node["slope"] is None else f"{node['slope']:.1f}"
         lines.append(f"| `{node['label']}` | {node['node_v'] * 1e3:.1f} | {node['total_fa']:.1f} | {slope} |")
-    table = run_folder(corner, build).relative_to(ROOT) / TABLE_FILE
+    table = shown(run_folder(corner, build)) / TABLE_FILE
     lines += ["", f"The {TOP_DEVICES} largest currents into each node, from {table}, which lists every device:", "",
               "| Node | Device | Type | Terminals | Current (fA) |", "|---|---|---|---|---|"]
     for node in summary:
@@ -165,32 +174,53 @@ def corner_section(corner, status, build=BUILD):
     return "\n".join(lines) + "\n"
 
 
-def in1_note(status):
+def in1_note(status, build=BUILD, schematic=False):
     """The stage 1 input at tt, its total current over its capacitance against the run's slope."""
-    summary = None if status else corner_summary("tt")
+    summary = None if status else corner_summary("tt", build)
     in1 = next((node for node in summary or [] if node["label"] == "in1"), None)
     if in1 is None or in1["slope"] is None:
         return ""
-    return (f"On `in1` at tt, {in1['total_fa']:.0f} fA on about {IN1_PF} pF (the 31 MIM units and the "
-            f"extraction's wiring) would move the input by {in1['total_fa'] * 1e-3 / IN1_PF:+.1f} uV/us, "
+    wiring = "" if schematic else " and the extraction's wiring"
+    return (f"On `in1` at tt, {in1['total_fa']:.0f} fA on about {IN1_PF} pF (the 31 MIM units{wiring}) "
+            f"would move the input by {in1['total_fa'] * 1e-3 / IN1_PF:+.1f} uV/us, "
             f"while the run moves it by {in1['slope']:+.1f} uV/us. ")
+
+
+def core_source(schematic):
+    """The sentence of a page that says which core a run simulated."""
+    if schematic is None:
+        return "The core is its reduced extraction (build/reduced/askrx_core.spice)."
+    return f"The core is its schematic, not the drawn core's extraction, because {schematic}."
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--doc", default=str(ROOT / "doc" / "held_current.md"))
+    parser.add_argument("--root", type=Path, default=ROOT,
+                        help="tree to simulate, for example a scratch copy of this one")
+    parser.add_argument("--schematic", metavar="REASON",
+                        help="simulate the core's schematic, for the reason given, which the page states")
     args = parser.parse_args(argv)
 
-    BUILD.mkdir(parents=True, exist_ok=True)
+    root = args.root.resolve()
+    build = root / "build" / "held"
+    schematic = args.schematic is not None
+    build.mkdir(parents=True, exist_ok=True)
     commit = revision()
     with ThreadPoolExecutor(2) as pool:
-        status = dict(zip(CORNERS, pool.map(simulate, CORNERS)))
+        status = dict(zip(CORNERS, pool.map(lambda corner: simulate(corner, build, root, schematic), CORNERS)))
 
-    sections = "\n".join(corner_section(corner, status[corner]) for corner in CORNERS)
-    page = PAGE.format(command=COMMAND.format(corner="C"), commit=commit, date=datetime.date.today().isoformat(),
-                       corners=sections, in1_note=in1_note(status["tt"]))
+    sections = "\n".join(corner_section(corner, status[corner], build) for corner in CORNERS)
+    given = sys.argv[1:] if argv is None else argv
+    script = ("`make held-current` (scripts/held_current.py)" if not given
+              else f"`python3 scripts/held_current.py {shlex.join(given)}`")
+    where = "" if root == ROOT else f" in {shown(root)}"
+    shown_command = " ".join(command("C", build, schematic, out=shown(build) / "C"))
+    page = PAGE.format(command=shown_command, where=where, commit=commit,
+                       date=datetime.date.today().isoformat(), script=script, core=core_source(args.schematic),
+                       corners=sections, in1_note=in1_note(status["tt"], build, schematic))
     Path(args.doc).write_text(page)
-    failed = [corner for corner in CORNERS if status[corner] or corner_summary(corner) is None]
+    failed = [corner for corner in CORNERS if status[corner] or corner_summary(corner, build) is None]
     print(f"held_current: written to {args.doc}" + (f", failed at {', '.join(failed)}" if failed else ""))
     return 1 if failed else 0
 

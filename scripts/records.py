@@ -27,7 +27,7 @@ def core_bench(script, name, config, out, log, corner, figures, extra=()):
         sys.exit(f"{script}: {' '.join(command)} failed, see {log}")
     runs = {}
     for line in result.stdout.splitlines():
-        match = re.match(rf"^core {corner} supply_step=(\S+): (.*)$", line)
+        match = re.match(rf"^core {corner} (?:\S+=\S+ )*?supply_step=(\S+): (.*)$", line)
         if match:
             values = dict(pair.split("=") for pair in match.group(2).split(", "))
             missing = [f for f in figures if f not in values]

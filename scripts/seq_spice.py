@@ -6,8 +6,9 @@ import json
 import re
 import sys
 
-PORTS = ["clk", "en", "sc0", "sc1", "sc2", "sc3",
-         "settle", "rst2", "rst1", "ready", "vdd", "vss"]
+PORTS = ["clk", "en", "rearm", "sc0", "sc1", "sc2", "sc3", "ir0", "ir1",
+         "settle", "rst2", "rst1", "ready", "group1", "group2", "group3", "vdd", "vss"]
+VECTORS = {"settle_cycles": ("sc", 0), "index_range": ("ir", 0), "ck_group": ("group", 1)}
 RAILS = {"VDD": "vdd", "VSS": "vss"}
 
 
@@ -22,8 +23,9 @@ def read_subckts(path):
 
 
 def port_net(name, index, width):
-    if name == "settle_cycles":
-        return f"sc{index}"
+    if name in VECTORS:
+        prefix, first = VECTORS[name]
+        return f"{prefix}{index + first}"
     return name if width == 1 else f"{name}_{index}"
 
 

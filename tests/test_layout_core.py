@@ -57,9 +57,19 @@ def test_units_of_two_sizes_fail(tmp_path):
         core.mim_units(write_core(tmp_path, coupling_length="5u"))
 
 
+def test_code_groups_are_read_by_their_plate(tmp_path):
+    path = write_core(tmp_path)
+    text = path.read_text().replace("Xcc1", "Xck2 in1 ck2_bot cap_cmim w=4u l=4u m=4\nXck1 in1 ck1_bot cap_cmim w=4u l=4u m=2\nXcc1")
+    path.write_text(text)
+    units, _ = core.mim_units(path)
+    assert units == {"C_B": 12, "C_k": 1, "C_c": 2, "C_k1": 2, "C_k2": 4}
+    assert core.plate_nets("C_k2") == ("in1", "ck2_bot")
+
+
 def test_the_core_netlist_is_read():
     units, _ = core.mim_units()
     assert units["C_k"] == 1 and units["C_c"] >= 1 and units["C_B"] > 0
+    assert any(role.startswith("C_k") and role != "C_k" for role in units)
 
 
 # Flat netlist
@@ -124,23 +134,56 @@ def test_matched_rows_are_common_centroid():
 
 # MIM grid
 
-@pytest.mark.parametrize("units", [
+GRIDS = [
     {"C_B": 30, "C_k": 1, "C_c": 2},
     {"C_B": 34, "C_k": 1, "C_c": 2},
     {"C_B": 12, "C_k": 1, "C_c": 2},
     {"C_B": 20, "C_k": 1, "C_c": 1},
-])
+    {"C_B": 16, "C_k": 1, "C_c": 3, "C_k1": 2, "C_k2": 2, "C_k3": 4},
+    {"C_B": 30, "C_k": 1, "C_c": 2, "C_k1": 2, "C_k2": 4},
+]
+
+
+def centre_of(rows, columns):
+    return (rows // 2 + 1, columns // 2 + 1)
+
+
+@pytest.mark.parametrize("units", GRIDS)
 def test_grid_holds_the_units_with_c_k_at_the_centre(units):
     roles, rows, columns = core.mim_roles(units)
     assert rows % 2 == 1 and columns % 2 == 1
     assert len(roles) == (rows + 2) * (columns + 2)
     assert {role: sum(r == role for r in roles.values()) for role in units} == units
-    centre = (rows // 2 + 1, columns // 2 + 1)
+    centre = centre_of(rows, columns)
     assert roles[centre] == "C_k"
-    for axis in (0, 1):
-        assert sum(slot[axis] - centre[axis] for slot, role in roles.items() if role == "C_B") == 0
+    for role in units:
+        if role != "C_c":
+            for axis in (0, 1):
+                assert sum(slot[axis] - centre[axis] for slot, one in roles.items() if one == role) == 0, role
     ring = [slot for slot in roles if slot[0] in (0, rows + 1) or slot[1] in (0, columns + 1)]
     assert all(roles[slot] in ("dummy", "C_c") for slot in ring)
+
+
+@pytest.mark.parametrize("units", GRIDS)
+def test_switched_units_have_stage_1_units_on_every_side(units):
+    roles, _, _ = core.mim_roles(units)
+    for slot, role in roles.items():
+        if role.startswith("C_k"):
+            assert all(core.plate_nets(roles[one])[0] == "in1" for one in core.neighbours(slot)), (role, slot)
+
+
+def test_groups_fill_the_rings_round_c_k_in_code_order():
+    units = {"C_B": 16, "C_k": 1, "C_c": 3, "C_k1": 2, "C_k2": 2, "C_k3": 4}
+    roles, rows, columns = core.mim_roles(units)
+    row, column = centre_of(rows, columns)
+    assert {roles[(row + 1, column)], roles[(row - 1, column)]} == {"C_k1"}
+    assert {roles[(row, column + 1)], roles[(row, column - 1)]} == {"C_k2"}
+    assert {roles[(row + a, column + b)] for a in (-1, 1) for b in (-1, 1)} == {"C_k3"}
+
+
+def test_an_odd_group_fails():
+    with pytest.raises(core.LayoutError, match="symmetrically"):
+        core.mim_roles({"C_B": 16, "C_k": 1, "C_c": 3, "C_k1": 3})
 
 
 @pytest.mark.parametrize("units", [{"C_B": 30, "C_k": 1, "C_c": 2}, {"C_B": 20, "C_k": 1, "C_c": 3}])
@@ -268,7 +311,8 @@ def test_mim_array_has_its_units_and_ports(drawn):
     _, rows, columns = core.mim_roles(units)
     layout, cell, labels = read(drawn / "askrx_mim.gds", "askrx_mim")
     assert devices_in(layout, cell)[("cmim", "4u", "4u", None)] == (rows + 2) * (columns + 2)
-    assert sorted(labels) == sorted(["in1", "in2", "env", "ck_bot", "out1", "vss"])
+    plates = {net for role in units for net in core.plate_nets(role)}
+    assert sorted(labels) == sorted(plates | {"vss"})
 
 
 COLUMNS = """
@@ -277,20 +321,23 @@ sys.path.insert(0, sys.argv[1])
 import core
 layout = core.Core(core.Drawing(core.load_kit()))
 layout.draw()
-print(json.dumps({"isolation": core.ISOLATION, "quiet": list(core.QUIET_NETS), "columns": layout.columns}))
+print(json.dumps({"isolation": core.ISOLATION, "apart": list(core.APART_NETS), "columns": layout.columns}))
 """
 
 
-def test_stage_1_input_column_keeps_its_distance():
+@pytest.fixture(scope="module")
+def columns():
     env = dict(os.environ, PDK_ROOT=PDK_ROOT, KLAYOUT_PATH=f"{PDK_ROOT}/ihp-sg13g2/libs.tech/klayout")
     result = subprocess.run([PYTHON_EXE, "-c", COLUMNS, str(ROOT / "layout")], capture_output=True, text=True, env=env)
     assert result.returncode == 0, result.stderr
-    found = json.loads(result.stdout)
-    quiet = [(x, span) for x, net, span in found["columns"] if net in found["quiet"]]
-    assert quiet
-    for x, net, span in found["columns"]:
-        if net in found["quiet"]:
-            continue
-        for quiet_x, quiet_span in quiet:
-            if span[0] <= quiet_span[1] and quiet_span[0] <= span[1]:
-                assert abs(x - quiet_x) >= found["isolation"], net
+    return json.loads(result.stdout)
+
+
+def test_stage_1_input_and_switch_columns_keep_their_distance(columns):
+    apart = [(x, net, span) for x, net, span in columns["columns"] if net in columns["apart"]]
+    assert {net for _, net, _ in apart} == set(columns["apart"])
+    for x, net, span in columns["columns"]:
+        for apart_x, apart_net, apart_span in apart:
+            if net != apart_net and span[0] <= apart_span[1] and apart_span[0] <= span[1]:
+                assert abs(x - apart_x) >= columns["isolation"], (net, apart_net)
+

@@ -216,3 +216,86 @@ def test_frame_that_is_not_whole_bits_fails():
     wave["frame"] = levels(wave["time"], [8e-6, 8e-6 + 3.5 * BIT], 0)
     with pytest.raises(measure.WaveformError, match="whole number"):
         measure.measure(wave, "decode")
+
+
+def wake_wave(env_peak, stage_peak, env_rest=0.1):
+    """make_wave with x1.env at env_rest and one 100 ns excursion on each node during the wake
+    (en at 1 us, release at 7 us), and larger ones before en and after the release."""
+    wave = make_wave()
+    time = wave["time"]
+    env = np.full(time.size, env_rest)
+    env[np.abs(time - 2e-6) < 50e-9] = env_peak
+    env[np.abs(time - 0.5e-6) < 50e-9] = -0.5
+    stage_input = wave["stage1_in"].copy()
+    stage_input[np.abs(time - 3e-6) < 50e-9] = stage_peak
+    stage_input[np.abs(time - 7.5e-6) < 50e-9] = 2.0
+    return dict(wave, **{"x1.env": env, "stage1_in": stage_input})
+
+
+def test_wake_excursion_known_answer():
+    figures = measure.measure(wake_wave(-0.12, VDD + 0.05), "decode", env_column="x1.env")
+    assert figures["env_low_v"] == pytest.approx(-0.12)
+    assert figures["env_high_v"] == pytest.approx(0.1)
+    assert figures["stage1_in_low_v"] == pytest.approx(0.6)
+    assert figures["stage1_in_high_v"] == pytest.approx(VDD + 0.05)
+    assert figures["excursion_v"] == pytest.approx(0.12)
+
+
+def test_wake_excursion_above_vdd_counts_as_below_vss():
+    figures = measure.measure(wake_wave(VDD + 0.12, 0.3), "decode", env_column="x1.env")
+    assert figures["env_high_v"] == pytest.approx(VDD + 0.12)
+    assert figures["excursion_v"] == pytest.approx(0.12)
+
+
+def test_wake_excursion_takes_the_worst_node_in_both_orders():
+    cases = [(-0.08, -0.03, 0.08), (-0.03, -0.08, 0.08),
+             (-0.03, VDD + 0.07, 0.07), (VDD + 0.07, -0.03, 0.07)]
+    for env_peak, stage_peak, worst in cases:
+        figures = measure.measure(wake_wave(env_peak, stage_peak), "decode", env_column="x1.env")
+        assert figures["excursion_v"] == pytest.approx(worst)
+
+
+def test_wake_inside_the_rails_gives_zero():
+    figures = measure.measure(wake_wave(0.4, 0.2), "wake", env_column="x1.env")
+    assert figures["excursion_v"] == 0.0
+
+
+def test_wake_excursion_without_the_option_is_not_given():
+    assert "excursion_v" not in measure.measure(wake_wave(-0.12, 0.3), "decode")
+
+
+def test_wake_excursion_missing_env_column_fails():
+    with pytest.raises(measure.WaveformError, match="x1.env"):
+        measure.measure(make_wave(), "decode", env_column="x1.env")
+
+
+def test_wake_excursion_without_a_release_fails():
+    wave = wake_wave(-0.12, 0.3)
+    wave["rst1"] = np.full(wave["time"].size, VDD)
+    with pytest.raises(measure.WaveformError, match="never released"):
+        measure.measure(wave, "wake", env_column="x1.env")
+
+
+def test_wake_excursion_not_a_number_fails():
+    wave = wake_wave(-0.12, 0.3)
+    wave["x1.env"][np.abs(wave["time"] - 4e-6) < 5e-9] = np.nan
+    with pytest.raises(measure.WaveformError, match="not a number"):
+        measure.measure(wave, "decode", env_column="x1.env")
+
+
+def test_command_line_prints_wake_figures(tmp_path):
+    path = write(wake_wave(-0.12, 0.3), tmp_path / "decode.txt")
+    result = subprocess.run([sys.executable, measure.__file__, "decode", str(path), "--excursion", "x1.env"],
+                            capture_output=True, text=True, check=True)
+    values = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert list(values)[-5:] == ["env_low_v", "env_high_v", "stage1_in_low_v", "stage1_in_high_v", "excursion_v"]
+    assert float(values["excursion_v"]) == pytest.approx(0.12)
+
+
+def test_command_line_missing_env_column_fails(tmp_path):
+    path = write(make_wave(), tmp_path / "decode.txt")
+    result = subprocess.run([sys.executable, measure.__file__, "decode", str(path), "--excursion", "x1.env"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no column x1.env" in result.stderr
+    assert "excursion_v" not in result.stdout

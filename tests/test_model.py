@@ -42,6 +42,31 @@ def test_step_scales_with_index():
     assert model.step_at_index(25.8e-3, 0.05, 0.02) == pytest.approx(25.8e-3 * (0.02 / 1.02) / (0.05 / 1.05))
 
 
+def test_detector_offset_from_cw_rise_and_step():
+    # rise 0.5 of CW above an offset of 0.2: at 5% the zero sits at 0.9048 of CW
+    zero = model.zero_amplitude(0.05)
+    assert zero == pytest.approx(0.95 / 1.05)
+    step = 0.2 * (1 - zero) / 0.8
+    assert model.detector_offset(0.2, step, 0.05) == pytest.approx(0.2)
+    # full depth takes env back to env_ref, and a zero below the offset does too
+    assert model.step_with_offset(0.2, 0.2, 1.0) == pytest.approx(0.2)
+    assert model.step_with_offset(0.2, 0.2, 0.7) == pytest.approx(0.2)
+    assert model.step_with_offset(0.2, 0.2, 0.34) == pytest.approx(0.2 * (1 - (0.66 / 1.34 - 0.2) / 0.8))
+    # a step below what a linear detector gives would need a negative offset
+    with pytest.raises(model.ModelError):
+        model.detector_offset(0.2, 0.2 * (1 - zero) * 0.9, 0.05)
+
+
+def test_code_moves_units_from_c_b_to_c_k():
+    p = parameters(ck_units=1, cb_units=24)
+    code = model.at_code(p, 9, 1.0, 0.2)
+    assert (code.ck_units, code.cb_units, code.mod_index) == (9, 16, 1.0)
+    assert code.step_v == pytest.approx(p.cw_rise_v)
+    assert model.threshold_fraction(code) == pytest.approx(9 / 25)
+    with pytest.raises(model.ModelError):
+        model.at_code(p, 25, 1.0, 0.2)
+
+
 # Detector and widths
 
 def test_detector_is_first_order_each_way():
@@ -153,6 +178,19 @@ def test_units_are_counted_inside_the_core(tmp_path):
     assert bench.count_units(str(netlist), "in1", "env") == (2, 16.0)
     with pytest.raises(bench.BenchError):
         bench.count_units(str(netlist), "in1", "vss")
+
+
+def test_code_units_add_up_the_groups(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    units = {"env": 3, "ck_bot": 1, "ck1_bot": 2, "ck2_bot": 1, "ck3_bot": 4}
+    lines = [".subckt askrx_core env in1"]
+    for net, count in units.items():
+        lines += [f"Xc_{net}_{i} in1 {net} cap_cmim l=4u w=4u" for i in range(count)]
+    netlist.write_text("\n".join(lines + [".ends askrx_core"]) + "\n")
+    assert bench.code_units(str(netlist)) == (3 + 2 + 1 + 4, [1, 3, 4, 8], 16.0)
+    netlist.write_text("\n".join(line for line in lines if "ck2_bot" not in line) + "\n.ends askrx_core\n")
+    with pytest.raises(bench.BenchError):
+        bench.code_units(str(netlist))
 
 
 def test_failed_simulation_fails(tmp_path):

@@ -7,16 +7,17 @@ askrx is an ASK demodulator hard macro for a passive UHF RFID tag on IHP SG13G2.
   rf ------>| envelope|--------->| C_B |-->| stage 1 |-->| stage 2 |-->| phase    |--> data
             | detector|  env_ref | C_k |   | (self-  |   | (self-  |   | splitter |--> data_b
             +---------+--------->+-----+   |  biased)|   |  biased)|   +----------+
-                 ^                         +---------+   +---------+        ^
-                 | pbias, nbias               ^ rst1        ^ rst2          | ready
-            +---------+                       |             |               |
-   en ----->|  bias   |      +----------------+-------------+---------------+--> ready
+                 ^                  ^      +---------+   +---------+        ^
+                 | pbias, nbias     | code    ^ rst1        ^ rst2          | ready
+            +---------+             |         |             |               |
+   en ----->|  bias   |      +------+---------+-------------+---------------+--> ready
             +---------+      |  sequencer (power-gated, isolated outputs)   |
-   clk ----------------------+  settle_cycles[3:0]                          |
+   clk ----------------------+  settle_cycles[3:0], index_range[1:0]        |
+   rearm --------------------+  re-arm synchroniser, code register          |
                              +----------------------------------------------+
 ```
 
-An NMOS diode near threshold, AC-coupled from `rf`, detects the envelope onto a MOS hold capacitor on vss. Two complementary common-source stages amplify the step. Each draws a fixed current of about 1 uA through a PMOS header, so its trip point is set by its NMOS and does not follow vdd, and each is self-biased at that trip point by an off-state PMOS pseudo-resistor. A phase splitter gives true and inverted data. The slicing threshold is set on the reader's CW before data starts: while stage 1 sits in reset, a small capacitor C_k has its bottom plate on `env_ref`, the no-carrier envelope level that a replica gives. When reset ends C_k moves to `env`, which lifts the stage 1 input by a fixed share of the CW rise. The stage then trips about a quarter of the step below the one level, the threshold follows the carrier amplitude, and no trim is stored. A small sequencer holds the stages in reset for `settle_cycles + 1` clocks after `en`, releases them in order and raises `ready`. doc/design.md describes the bias, the detector and the top, doc/askrx_core.md the stages and the splitter, doc/askrx_core_layout.md the drawn core, and doc/sequencer.md the logic.
+An NMOS diode near threshold, AC-coupled from `rf`, detects the envelope onto a MOS hold capacitor on vss. Two complementary common-source stages amplify the step. Each draws a fixed current of about 1 uA through a PMOS header, so its trip point is set by its NMOS and does not follow vdd, and each is self-biased at that trip point by an off-state PMOS pseudo-resistor. A phase splitter gives true and inverted data. The slicing threshold is set on the reader's CW before data starts: while stage 1 sits in reset, a small capacitor C_k has its bottom plate on `env_ref`, the no-carrier envelope level that a replica gives. When reset ends C_k moves to `env`, which lifts the stage 1 input by a fixed share of the CW rise. The stage then trips about a quarter of the step below the one level, the threshold follows the carrier amplitude, and no trim is stored. The threshold code `index_range` selects how many capacitor units form C_k, so that one macro serves readers from a 3% to a 100% modulation index (EPC Gen2 among them), and `rearm` sets the threshold again on CW without a power cycle. A small sequencer holds the stages in reset for `settle_cycles + 1` clocks after `en` or after a re-arm, releases them in order and raises `ready`. doc/design.md describes the bias, the detector and the top, doc/askrx_core.md the stages and the splitter, doc/askrx_core_layout.md the drawn core, and doc/sequencer.md the logic.
 
 ## Results
 
@@ -53,7 +54,7 @@ Three planted faults of signoff/askrx.toml and one of signoff/askrx_core.toml we
 
 | Bench | Deck | What it runs | Figures |
 |---|---|---|---|
-| decode | benches/decode.sp | en just after a falling clk edge, wake on CW, the word 0001 0000 1110 1111 at 450 kb/s; `words` repeats it, `vdd_step` steps vdd | bit_errors, pwd_ns, t_first_bit_us, threshold_frac, rf_amp_v |
+| decode | benches/decode.sp | en just after a falling clk edge, wake on CW, the word 0001 0000 1110 1111 at 450 kb/s; `words` repeats it, `vdd_step` steps vdd, `index_code` sets the threshold code and `word_bits=8` sends the short word 0001 0111 | bit_errors, pwd_ns, t_first_bit_us, threshold_frac, rf_amp_v, and the lowest and highest `env` and stage 1 input from `en` to the release (excursion_v) |
 | wake | benches/wake.sp | the same wake with both stage inputs from either rail (x_start), then 1010 | t_first_bit_us |
 | power | benches/power.sp | whole macro powered down, sequencer in transistors, clk running, 3 us | i_pd_na |
 | active | benches/active.sp | whole macro in transistors, the sequencer as cell SPICE, through wake and 3 us of data | i_active_ua (the larger of the settle and data averages) |
@@ -68,6 +69,7 @@ Three planted faults of signoff/askrx.toml and one of signoff/askrx_core.toml we
 | drift | benches/drift.sp | bias and detector without a carrier after `ready`, the core released as load, not in CI; its rate at each corner feeds the hold rows | drift_uv_per_us |
 | model | model/bench.py, which writes benches/model_carrier.sp and benches/model_chain.sp | bias, detector and the extracted core on the carrier, CW then 001011 (19.8 us), the detector bias and stage chain in the ready state (op, ac and .noise), then the Python model | pwd_error_ns, ber_2pct (an estimate from .noise), tau_fall_ns and the model's parameters |
 | core | benches/core.sp (signoff/askrx_core.toml) | the core from a baseband copy of the detector, the word; `supply_step` moves vdd | bit_errors, pwd_ns, threshold_frac |
+| rearm | benches/rearm.sp (signoff/askrx_core.toml) | the core bench's detector copy with the sequencer in Icarus: wake, CW 20% lower after 8 us, `rearm` high for three cycles, then the word | bit_errors, pwd_ns, threshold_frac, rearm_to_ready_us |
 | hold | benches/core.sp (signoff/askrx_core.toml) | the same after a CW wait (`t_hold`) at every corner, with the detector's drift at both signs added | bit_errors, pwd_ns |
 | held | benches/held.sp, benches/held.py | the core held on CW and the detector's held follower input, 20 us after `ready`, device by device, not in CI | voltage and current into each held node |
 
@@ -86,6 +88,9 @@ Every carrier bench drives `rf` from a 900 MHz sine through 2 kohm into 1 pF tun
 | the hold time at every corner with the detector's drift at both signs, and the current into the held nodes, outside CI (doc/hold_time.md) | `make hold-time` |
 | the current into each held node, device by device, at every corner, outside CI (doc/held_current.md) | `make held-current` |
 | the wake at both ends of the settle_cycles range, outside CI (doc/wake_codes.md) | `make wake-codes` |
+| every threshold code at both ends of its range at tt, slow and fast, beside the model, outside CI (doc/modes.md) | `make modes` |
+| the C_k unit counts of the codes from the detector's transfer at tt, outside CI (doc/code_units.md) | `make code-units` |
+| `en` low pulses against the sequencer in cell SPICE at slow and fast, outside CI (doc/seq_pulse.md) | `make seq-pulse` |
 | the datasheet's tables and figures from a signoff build folder (doc/datasheet.md) | `make datasheet SIGNOFF_RUN=build/signoff RUN_NAME="the CI run of commit ..."` |
 | the sequencer's layout and its violations and slacks, under build/seq_flow | `make seq-flow` |
 | the model against a transistor run of a whole PRBS5 word at tt, outside CI (doc/model_long.md) | `make model-long` |
@@ -104,12 +109,27 @@ The project needs `signoff`, the sign-off tool installed on this machine, with n
 | en | in | high to operate, low for power-down |
 | clk | in | sequencer clock, 2 MHz nominal |
 | settle_cycles[3:0] | in | reset window of value + 1 cycles, 2 to 12, 7 in the benches |
+| index_range[1:0] | in | threshold code (table below), taken at the end of each wake and at each re-arm, 0 for the specification's 5% |
+| rearm | in | high for at least two clock cycles sets the threshold again on CW, the bias staying on |
 | data | out | demodulated data, 0 while not ready |
 | data_b | out | inverted data, 1 while not ready |
 | ready | out | high once the threshold is set |
 | vdd, vss | supply | 1.1 to 1.3 V |
 
-`en` must be low while vdd ramps and for two `clk` cycles after. The reader must hold CW from before `en` rises until `ready` is high. Data may start once `ready` is high and must end within the hold time: at least 1036 us after `ready` at tt and slow, and 636 us at fast (swept on the drawn core with the detector's drift at both signs in doc/hold_time.md, and held at 236 us at every corner by the core_hold rows). A tag that must wait longer on CW powers down and wakes again. While `ready` is high vdd may move by up to 50 mV either way at up to 50 mV/us, inside 1.1 to 1.3 V. The legal settle_cycles codes are 2 to 12. Below 2 stage 1 can be released before the standing current has settled to 1% at the slow corner, and above 12 the first correct bit comes later than 10 us after `en` (doc/wake_codes.md).
+`en` must be low while vdd ramps and for two `clk` cycles after. The reader must hold CW from before `en` rises until `ready` is high. Data may start once `ready` is high and must end within the hold time: at least 1036 us after `ready` at tt and slow, and 636 us at fast (swept with the power-down levels in place and the detector's drift at both signs in doc/hold_time.md, and held at 236 us at every corner by the core_hold rows). While `ready` is high vdd may move by up to 50 mV either way at up to 50 mV/us, inside 1.1 to 1.3 V. The legal settle_cycles codes are 2 to 12. Below 2 stage 1 can be released before the standing current has settled to 1% at the slow corner, and above 12 the first correct bit comes later than 10 us after `en` (doc/wake_codes.md). SHORTEST_EN_LOW
+
+A tag that must wait longer on CW, or whose reader changes its power, re-arms. The reader holds CW from the rising edge of `rearm` until `ready` is high again, and `rearm` stays high for at least two `clk` cycles. `ready` falls within three cycles, and a window of settle_cycles + 1 cycles starts when `rearm` falls, as at a wake, so `ready` returns within settle_cycles + 4 cycles of that edge (5.4 us at code 7 and 2 MHz on the core_rearm_to_ready row). `en` low overrides `rearm`.
+
+`index_range` is taken when the enable synchroniser finishes and at each re-arm. It selects the threshold code by the reader's modulation depth:
+
+| Code | Index range | Depth range | Readers |
+|---|---|---|---|
+| 0 | 3 to 7% | 6 to 13% | long-range, low-depth links, the specification's 5% |
+| 1 | 7 to 15% | 13 to 26% | |
+| 2 | 15 to 34% | 26 to 51% | |
+| 3 | 34 to 100% | 51 to 100% | EPC Gen2 (80 to 100% depth) |
+
+doc/modes.md gives every code at both ends of its range at tt, slow and fast on the transistors, with the model beside them, and doc/code_units.md how the unit counts were chosen.
 
 ## Layout of the repository
 

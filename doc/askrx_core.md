@@ -12,54 +12,19 @@ With a fixed current the output runs to vdd as soon as the NMOS takes less than 
 
 | Port | Function |
 |---|---|
-| in | stage input, high impedance |
-| out | stage output |
-| rst, rst_b | reset switch closed while rst is high |
-| en | stage powered while en is high |
-| pbias | header gate |
-| vdd, vss | supply |
-
-## Header bias (askrx_hbias)
-
-The headers and their filters hold about 0.2 pC of gate charge, which the 100 nA bias diode cannot deliver inside the start-up time (doc/failure_header_bias_startup.md). askrx_hbias therefore copies `pbias` once with the same device as the detector's mirror (w=1u l=4u) and builds a local PMOS diode at about four times the bias current. Two RC filters (500 kohm rppd and a 90 fF PMOS capacitor on vdd) feed the headers, one for stage 1 alone and one for stage 2 and the splitter. The capacitors sit on vdd so that the headers keep their V_SG while vdd moves. Stage 1 has its own filter because the stage 2 and splitter headers kick their gate node by a few mV at every data edge (doc/failure_shared_header_bias.md). The local copy has its own footer on `en`.
-
-| Port | Function |
-|---|---|
-| pbias | bias from askrx_bias |
-| hb1 | stage 1 header gate |
-| hb2 | stage 2 and splitter header gate |
-| en | copy powered while en is high |
-| vdd, vss | supply |
-
-## Phase splitter (askrx_splitter)
-
-Stage 2 rests at its own trip point, well below the threshold of a plain inverter, so the splitter's input stage is a copy of the stage at a fifth of the current. Its header (w=2u l=4u) and NMOS (w=0.4u l=1u) run at the same current density as the stage, so it trips at the stage 2 trip point on every corner (doc/failure_splitter_threshold.md). While `hold` is high a series PMOS opens the input stage and its output is held low. In the core `hold` is `rst1`, which is high in power-down, while stage 2 is in reset and in the clock cycle between the two releases. A NAND with `ready` holds `data` at 0 and `data_b` at 1 until `ready` rises. The true path then has a pass gate and one inverter, and the inverted path two inverters, so both paths have about the same delay. Their skew counts in pwd_ns.
-
-| Port | Function |
-|---|---|
-| in | stage 2 output |
-| hold | high to quiet the input stage (rst1 in the core) |
-| ready | low to hold data = 0 and data_b = 1 |
-| data, data_b | outputs |
-| pbias | input stage header gate (hb2 in the core) |
-| vdd, vss | supply |
-
-## Threshold capacitors
-
-C_B, C_k and the stage 2 coupling capacitor are built from one 4 x 4 um cap_cmim unit (24.6 fF). The unit counts live in spice/askrx_units.spice, which askrx_core and every bench that rebuilds the chain include. C_B is 24 units, C_k one and the coupling capacitor three. The C_k bottom plate is switched from `env_ref` to `env` by a select that lags `rst1` by two slow inverters, so the stage 1 reset switch is open before the bottom plate moves. With the detector's CW rise of about 220 mV the stage 1 input then steps up by about 8 mV above its trip point, less the 1.5 mV or so that the release of stage 1 takes off, and the threshold lies about 0.29 of the step below the one level. The count was set on the decode bench at tt, after the reset switch lost its PMOS half. The threshold scales roughly as 1/(cb_units + 2), so a change of one unit moves it by about 0.01.
-
-## Core (askrx_core)
-
-| Port | Function |
-|---|---|
 | env, env_ref | detector output and replica level |
 | data, data_b | outputs |
-| rst1, rst1_b | stage 1 reset, also the splitter hold |
-| rst2, rst2_b | stage 2 reset |
-| ready, ready_b | output gate (ready_b is not used inside) |
-| en, en_b | power (en_b is not used inside) |
+| rst1 | stage 1 reset, also the splitter hold and the C_k select |
+| rst2 | stage 2 reset |
+| ready | output gate |
+| group1 to group3, group1_b to group3_b | threshold code, as a thermometer over the C_k groups |
+| en, en_b | power and power-down levels |
 | pbias | bias for askrx_hbias |
 | vdd, vss | supply |
+
+## Power-down levels
+
+In power-down two minimum-length NMOS on `en_b` (w=0.15u l=0.13u) hold `out1` and `out2` at vss, and each stage input follows its output through its reset switch, which `rst1` and `rst2` keep closed while `en` is low. No device is placed on `in1` or `in2`, because in operation it would sit at V_GS = 0 with 0.2 to 0.4 V across it, and a few picoamps there spend the stored threshold within the hold time. Once a stage is released its output device is cut off from the input by the open reset switch, whose middle node is pulled to vdd. Bench `held` read the same currents into `in1` and `in2` at the fast corner with and without the level devices, within 1% (doc/design.md, Power-down levels). At the enable edge stage 1 then lifts its input from vss to its trip point and pushes `env` up through C_B, never down (doc/design.md, Power-down levels). A grounded input turns the input PMOS on, so each header's off current now reaches vss, about 3 nA in all at the fast corner.
 
 ## Core bench
 

@@ -1,10 +1,10 @@
 # Drawn core
 
-The whole of askrx_core is drawn by layout/core.py with klayout.db and the kit's PCells (SG13_dev: nmos, pmos, rppd, cmim). The script reads spice/askrx_core.spice and the leaf cells it includes, expands them into one flat list of devices, and draws every transistor as a PCell of exactly its netlist w, l and ng. The MIM unit counts and the filter resistor length come from the same files, so a change there shows up on the next `make layout`. Every wire is drawn by the script, and it stops with a message if the kit, a PCell or a netlist line that it needs is missing, or if its rows and the netlist disagree.
+The whole of askrx_core is drawn by layout/core.py with klayout.db and the kit's PCells (SG13_dev: nmos, pmos, rppd, cmim). The script reads spice/askrx_core.spice and the leaf cells it includes, expands them into one flat list of devices, and draws every transistor as a PCell of exactly its netlist w, l and ng. The MIM unit counts of C_B, C_k, the code groups and the coupling capacitor, and the filter resistor length, come from the same files, so a change there shows up on the next `make layout`. Every wire is drawn by the script, and it stops with a message if the kit, a PCell or a netlist line that it needs is missing, or if its rows and the netlist disagree.
 
 ![Drawn core](askrx_core_layout.png)
 
-`make layout` writes build/layout/askrx_core.gds and askrx_mim.gds and redraws the picture above. The core is 104.80 x 103.44 um (10,841 um2).
+`make layout` writes build/layout/askrx_core.gds and askrx_mim.gds and redraws the picture above. The core is 104.80 x 103.34 um (10,830 um2).
 
 ## Floorplan
 
@@ -12,13 +12,13 @@ The capacitors and resistors sit on top and the transistors below them, in five 
 
 | Block | Size (um) | Contents |
 |---|---|---|
-| MIM array, centre top | 53.20 x 45.20 | C_B, C_k and the stage 2 coupling units, ringed by dummies |
+| MIM array, centre top | 53.20 x 45.20 | C_B, C_k, the three code groups and the stage 2 coupling units, ringed by dummies |
 | Filter resistors, either side of the array | 24.1 x 33.2 each | the two 500 kohm rppd of askrx_hbias, 30 segments of 32 um each |
 | headers (P) | 104.0 x 7.0 | both stage headers in common centroid |
-| stage_p (P) | 34.9 x 9.6 | the stage PMOS, input pair in common centroid |
-| stage_n (N) | 46.0 x 9.5 | the stage NMOS, input pair in common centroid |
-| bias_n (N) | 43.2 x 7.5 | C_k select, header bias and splitter NMOS |
-| bias_p (P) | 63.6 x 13.2 | C_k select, header bias, filter capacitors and splitter PMOS |
+| stage_p (P) | 29.2 x 8.5 | the stage PMOS, input pair in common centroid |
+| stage_n (N) | 46.1 x 9.5 | the stage NMOS, input pair in common centroid, power-down levels |
+| bias_n (N) | 51.6 x 9.4 | C_k select and plate switches, code group switches, header bias and splitter NMOS |
+| bias_p (P) | 60.8 x 12.4 | C_k select, header bias, filter capacitors and splitter PMOS |
 
 The row sizes are those of the ring, with the NWell round it for P rows. Tracks may run past a ring to reach a column.
 
@@ -32,29 +32,47 @@ The stage header and the stage inverter pair are split into two equal halves in 
 |---|---|---|
 | headers | up | dummy, head_a of stage 1 and 2, head_b of stage 2 and 1, dummy |
 | stage_p | down | snh, pr2, pr1 of stage 1, the mp quad with its dummies, the same three of stage 2 mirrored |
-| stage_n | up | foot, clamp, sn2, sn1 of stage 1, the mn quad with its dummies, the same four of stage 2 mirrored |
-| bias_n | down | C_k select (d1n, d2n, rn, en), header bias (foot, nd, nm), splitter |
-| bias_p | up | C_k select (d1p, d2p, rp, ep), header bias (copy, pd, c1, c2), splitter |
+| stage_n | up | level1, then foot, clamp, sn2, sn1 of stage 1, the mn quad with its dummies, the same four of stage 2 mirrored, then level2 |
+| bias_n | down | C_k select and plate switches (d1n, d2n, rn, en), group switches (g1k, g1e, g2k, g2e, g3k, g3e), header bias (foot, nd, nm), splitter |
+| bias_p | up | C_k select (d1p, d2p), header bias (copy, pd, c1, c2), splitter |
 
-The C_k select inverters and switches take the left end of the two bias rows, under stage 1. The splitter takes the right end, with its true path (pass gate and `data` inverter) on the left and the inverted path (two inverters to `data_b`) on the right, mirror images about its middle.
+The power-down levels sit at the two ends of stage_n, each beside the output that it holds (`out1` on the left, `out2` on the right), and take `en_b` on a track along the row's gate channel. The C_k select inverters, the two plate switches and the six group switches take the left end of the two bias rows, under stage 1, so `ck_bot`, `env` and the group plates meet on short tracks. The group switches are static while the code holds, and their gates (`group1` to `group3_b`) run straight down to their ports. The splitter takes the right end of the bias rows, with its true path (pass gate and `data` inverter) on the left and the inverted path (two inverters to `data_b`) on the right, mirror images about its middle.
 
 ## Routing
 
-Each channel holds horizontal Metal2 tracks, packed from the row outward. A terminal reaches its track on a Metal1 stub. Nets that leave a channel do it on vertical Metal3 columns at 0.6 um pitch, with a Via2 on each track they join, and the MIM exits come down to their columns through a Via3. Every port is a column that runs to the bottom edge, where its label sits on Metal3. The labels are written in the order of the .subckt line. `ready_b` and `en_b` have no device in the core and get a stub of their own.
+Each channel holds horizontal Metal2 tracks, packed from the row outward. A terminal reaches its track on a Metal1 stub. Nets that leave a channel do it on vertical Metal3 columns at 0.6 um pitch, with a Via2 on each track they join, and the MIM exits come down to their columns through a Via3. Every port is a column that runs to the bottom edge, where its label sits on Metal3. The labels are written in the order of the .subckt line.
 
 The stage 1 input `in1` is kept apart from anything that swings. Its track is always the outermost line of a channel, and the line inside it stays empty along its span. No other column comes within 2 um of the `in1` column. Stage 2's input pair takes its gate contacts on the source and drain side of its rows, so `in2` never shares a channel with `in1` across the quad. doc/failure_in1_coupling.md tells why.
 
+The middle node of the stage 1 reset switch (`amp1.sn`, `xamp1_sn` in the extraction) is kept clear of the release lines `rst1`, `sel` and `sel_b`. Its column also keeps 2 um from every other column, and its tracks take the line next to the row, so that its stubs beside the `in1` stub of sn1 are short. `sn` only uses source and drain channels, while `rst1` reaches the switch on gate channels and `sel` and `sel_b` never leave the bias rows. The one crossing left is the `sn` column over the `rst1` gate track of sn2 and sn1. The extraction gives 0.26 fF between `rst1` and `xamp1_sn`, against 1.2 fF from each of `rst1` and `rst1_b` in the first drawn core, and nothing from `sel` or `sel_b`. doc/threshold_coupling.md gives the effect on the stored threshold, and doc/failure_switch_node_routing.md the layout that came before.
+
 ## MIM array
 
-Every capacitor uses the same 4 x 4 um cap_cmim unit on a 6 um pitch. The inner grid is the smallest odd by odd grid that holds C_B, C_k and the dummies that keep C_B centred on C_k, 5 x 7 for 24 C_B units. C_k takes the centre. The three coupling units sit in the bottom right corner of the dummy ring, and the inner units above them are dummies, as are their point images, so every neighbour of an `in2` plate is on vss. Spare inner units are dummies too, in point-symmetric pairs taken from the rows between the bottom inner row and its image, because the exits of `env` and `in1` leave through the bottom inner row. A full ring of dummies surrounds the inner grid, with both plates on vss.
+Every capacitor uses the same 4 x 4 um cap_cmim unit on a 6 um pitch. The inner grid is the smallest odd by odd grid that holds C_B, C_k, the groups and the dummies that keep C_B centred on C_k, 5 x 7 for the 25 units on `in1`. C_k takes the centre, and the code groups take point-symmetric pairs round it, nearest first: group 1 above and below C_k, group 2 left and right of it, and group 3 on the four diagonals. Each group's centroid is then on C_k, and at code 3 C_k is the whole 3 x 3 block. C_B takes the rest. The map below has row 0, the bottom of the ring, at the bottom (K is C_k, 1 to 3 the groups, B is C_B, c the coupling units and a dot a dummy).
 
-Top plates are joined on TopMetal1 and bottom plates on Metal5, each net only to its own neighbours. Every net leaves along the bottom edge on Metal4, from left to right `vss`, `env`, `in1`, `ck_bot`, `out1` and `in2`. The top-plate nets cross the dummy ring on TopMetal2, because a 1.64 um TopMetal1 line does not fit between two dummy plates at their 1.64 um space.
+```
+. . . . . . . . .
+. . . B B B B B .
+. . B 3 1 3 B . .
+. . B 2 K 2 B . .
+. . B 3 1 3 B . .
+. B B B B B . . .
+. . . . . . c c c
+```
+
+Every unit of the inner grid has a unit on each side, dummies included, so the switched units sit in the same surroundings as the C_B units round them. Every unit of C_k and of the groups has in fact a stage 1 unit on all four sides. The three coupling units sit in the bottom right corner of the dummy ring, and the inner units above them are dummies, as are their point images, so every neighbour of an `in2` plate is on vss. Spare inner units are dummies too, in point-symmetric pairs taken from the rows between the bottom inner row and its image and never beside a switched unit, because the exits of `env` and `in1` leave through the bottom inner row. Here they are the ends of the three middle rows. A full ring of dummies surrounds the inner grid, with both plates on vss.
+
+Top plates are joined on TopMetal1 and bottom plates on Metal5, each net only to its own neighbours. The switched block and the dummies of the coupling corner cut the C_B bottom plates in two pieces, lower left and upper right. The pieces meet diagonally at two point-symmetric corners, next to group 3 at the lower right and at the upper left, where a Metal4 square under the gap joins a Via4 in the margin of each plate.
+
+The bottom plates of C_k and the groups leave on Metal4 under the array. Each net has one line in each column that holds its units, dropped from a Via4 in the bottom margin of each plate, so two nets share a column at 1.2 um apart. Groups 2 and 3 span two columns, and a Metal3 bar below the array, above the top-plate stacks, joins each pair. Every net leaves along the bottom edge on Metal4, from left to right `vss`, `env`, `in1`, `ck1_bot`, `ck_bot`, `ck2_bot`, `ck3_bot`, `out1` and `in2`. The script checks that no exit lies within 2 um of the `in1` exit or within 1 um of another. The top-plate nets cross the dummy ring on TopMetal2, because a 1.64 um TopMetal1 line does not fit between two dummy plates at their 1.64 um space.
 
 | Net | Plate | Exit |
 |---|---|---|
 | env | C_B bottom | Metal4 from an inner unit |
-| in1 | C_B and C_k top | TopMetal2, then a via stack to Metal4 |
+| in1 | C_B, C_k and group top | TopMetal2, then a via stack to Metal4 |
 | ck_bot | C_k bottom | Metal4 from the centre unit |
+| ck1_bot | group 1 bottom | one Metal4 line down the centre column |
+| ck2_bot, ck3_bot | group 2 and 3 bottom | Metal4 lines joined by a Metal3 bar, out of the column right of centre |
 | out1 | coupling bottom | Metal4 |
 | in2 | coupling top | TopMetal2, then a via stack to Metal4 |
 | vss | dummy ring | Metal4 from the corner unit |
@@ -71,31 +89,38 @@ Each 960 um rppd of askrx_hbias is a string of equal unbent segments, joined hea
 | vss | Metal3 | the column from the MIM ring exit, also tied to every N row ring |
 | vdd | Metal3 | its column, tied to every P row ring |
 
+A port that no device used would get a column stub of its own. Every port of the present core has a device.
+
 ## Results
 
-Every figure below comes from the extracted core. `signoff run signoff/askrx_core.toml` ran in full (DRC, LVS, extraction, the core rows and the planted fault) and ended with SIGNOFF PASS. `make layout-rules` and `make coupling` ran on the same GDS.
+Every figure below comes from the extracted core at commit cfcaeca with the working tree's changes. `signoff run -j 2 signoff/askrx_core.toml` ran in full (DRC, LVS, extraction, every row of the core configuration and the planted fault) and ended with SIGNOFF PASS. `make layout-rules`, `make coupling`, `make reduced-check` and `make threshold-coupling` ran on the same GDS.
 
 | Check | Result |
 |---|---|
 | DRC, kit KLayout decks (main and maximal, no density) | no violation |
-| LVS | 71 devices and 15 ports match |
-| Extraction, capacitance only | 752 fF of wiring (`askrx_core.wiring_fF`) |
+| LVS | 74 devices and 18 ports match |
+| Extraction, capacitance only | 782 fF of wiring (`askrx_core.wiring_fF`) |
 | Our rule check, LU.b and wide-metal space | 0 violations in askrx_core and askrx_mim |
-| Wiring capacitance on `in1` (`make coupling`) | 41.1 fF in all, 0.29 fF from stage 2 and the splitter (bound 0.5 fF) |
+| Wiring capacitance on `in1` (`make coupling`) | 35.0 fF in all, 0.28 fF from stage 2 and the splitter (bound 0.5 fF) |
+| Release lines into `xamp1_sn` | 0.26 fF from `rst1`, none from `sel` or `sel_b` |
 | Planted fault ck_in_cb | caught by LVS |
 
 | Row | Limit | Worst on the extraction | Where |
 |---|---|---|---|
-| core_pwd, 4 mismatch samples a corner | 150 ns | 63.5 ns | fast, sample 4 (12 values from 44.9 to 63.5 ns) |
-| core_supply_up and its PWD | 0 errors, 150 ns | 0, 58.1 ns | slow |
-| core_supply_down and its PWD | 0 errors, 150 ns | 0, 58.5 ns | fast |
-| core_hold and its PWD | 0 errors, 150 ns | 0, 87.5 ns | fast, word ending 200 us after the wait |
+| core_pwd, 4 mismatch samples a corner | 150 ns | 60.4 ns | fast, sample 4 (12 values from 32.9 to 60.4 ns) |
+| core_supply_up and its PWD | 0 errors, 150 ns | 0, 46.7 ns | slow |
+| core_supply_down and its PWD | 0 errors, 150 ns | 0, 59.4 ns | fast |
+| core_hold at tt, drift down and up, and their PWD | 0 errors, 150 ns | 0, 57.3 ns | drift -3.67 uV/us |
+| core_hold at slow, drift down and up, and their PWD | 0 errors, 150 ns | 0, 44.4 ns | drift -3.08 uV/us |
+| core_hold at fast, drift up and down, and their PWD | 0 errors, 150 ns | 0, 89.5 ns | drift -7.62 uV/us |
+| core_rearm and its PWD | 0 errors, 150 ns | 0, 80.4 ns | fast |
+| core_rearm_to_ready | 5.6 us | 5.38 us | every corner |
 
-Most of the wiring capacitance on `in1` lies between the MIM plates (20.5 fF to `env` and 14 fF to vss). It adds to C_B and to the stage input capacitance alike, so it moves the stored threshold by a few percent of its value and not by a fixed voltage.
+Most of the wiring capacitance on `in1` lies between the MIM plates (13.8 fF to vss, 9.5 fF to `env` and 7.1 fF to the C_k and group plates). It adds to C_B, C_k and the stage input capacitance alike, so it moves the stored threshold by a few percent of its value and not by a fixed voltage. The 0.29 fF between `in1` and `xamp1_sn` moves the stored threshold by 0.016 of the step at code 0 and by less at the higher codes, because that node rises to vdd once the switch is open (doc/threshold_coupling.md).
 
 ## Planted fault
 
-tests/faults/ck_in_cb.patch makes the bottom-plate bridges of the MIM array compare top-plate nets. The C_k unit then gets Metal5 bridges to its four C_B neighbours, and its bottom plate joins `env`, a slip that DRC and our own rule check both pass. signoff's LVS finds one MIM capacitor too few and the nets `in1` and `ck_bot` unmatched. The fault is the [[fault]] entry of signoff/askrx_core.toml, rebuilt with `make layout`.
+tests/faults/ck_in_cb.patch makes the bottom-plate bridges of the MIM array compare top-plate nets. The C_k unit and the units of the three groups then get Metal5 bridges to their stage 1 neighbours, and their bottom plates join `env`, a slip that DRC and our own rule check both pass. signoff's LVS finds two MIM capacitors of the six and the nets `in1`, `ck_bot` and the group plates unmatched. The fault is the [[fault]] entry of signoff/askrx_core.toml, rebuilt with `make layout`.
 
 ## Our rule check
 
@@ -117,18 +142,6 @@ LU.b    sub at (2.500, 3.500) um: N+ area 1.000 x 1.000 um farther than 20 um fr
 
 tests/test_layout_rules.py builds small layouts with one violation of each rule and width class, clean ones at the limits, and files that cannot be read. `make test` builds the layout and runs `make layout-rules` and `make coupling` on it, so a GDS that cannot be built fails there.
 
-## The macro on the extracted core
-
-signoff/askrx.toml lists askrx_core with its layout, so every bench that holds the core runs its extraction, while the stage, header bias and splitter cells stay schematics for the benches that build a chain from them. Two of those benches were run here, and each run's cells.spice holds the core as extracted by Magic.
-
-| Run | Figure | Value | Limit |
-|---|---|---|---|
-| `signoff sim signoff/askrx.toml power --corner fast` | i_pd_na | 65.0 nA | 100 nA |
-| `signoff sim signoff/askrx.toml active --corner tt` | i_active_ua | 4.73 uA | 8 uA |
-| the same | window_cycles, order_ok | 8, 1 | 8, 1 |
-
-Decode, wake, the other corners of power and active, and the whole of signoff/askrx.toml were not run on the extracted core.
-
 ## Netlist for the carrier benches
 
-The macro's benches (decode, wake, active, power, startup and drift) simulate the core from this extraction, reduced as LVS reduces it before comparing: shorted dummies dropped, parallel fingers joined into one device, and each filter resistor string joined into one rppd. `make reduced-core` builds it under build/reduced, and signoff checks that it matches the schematic. On the core bench at tt it gives the same bit errors as Magic's full netlist, PWD within 1.0 ns and the threshold fraction within 0.0012 (doc/reduced_core.md, `make reduced-check`). The full netlist's 94 MOS, 60 resistor segments and 63 MIM units made a carrier run about twice as long. The reduced one has 60 MOS, 2 resistors and 33 MIM units, and one decode run at tt on it took 540 s of CPU time in `signoff sim` beside four other simulations.
+signoff/askrx.toml lists askrx_core with its layout, so every bench of the macro that holds the core simulates its extraction, while the stage, header bias and splitter cells stay schematics for the benches that build a chain from them. The macro's benches (decode, wake, active, power, startup and drift) take the extraction reduced as LVS reduces it before comparing: shorted dummies dropped, parallel fingers joined into one device, and each filter resistor string joined into one rppd. `make reduced-core` builds it under build/reduced, and signoff checks that it matches the schematic. Magic's netlist has 94 MOS, 60 resistor segments and 63 MIM units, and the reduced one has 60 MOS, 2 resistors and 28 MIM units. On the core bench at tt the reduction gives the same bit errors as Magic's netlist, PWD within 1.0 ns and the threshold fraction within 0.0007 (doc/reduced_core.md, `make reduced-check`). The macro's own benches were not run on this layout here.

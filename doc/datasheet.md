@@ -6,17 +6,19 @@ askrx is an ASK demodulator hard macro for a passive UHF RFID tag on IHP SG13G2.
 
 ```
                  +--------------------------- askrx ---------------------------+
-   rf ---------->| envelope  --> stage 1 --> stage 2 --> phase splitter        |---> data
-                 | detector       ^            ^               |               |---> data_b
-                 |    ^           | rst1       | rst2          |               |
-                 |  bias          |            |               |               |
-   en ---------->|    ^           |            |               |               |
-   clk --------->|  sequencer ----+------------+---------------+---------------|---> ready
+   rf ---------->| envelope  --> C_B, C_k --> stage 1 --> stage 2 --> splitter |---> data
+                 | detector         ^           ^ rst1      ^ rst2      |      |---> data_b
+                 |    ^             | code      |           |           |      |
+                 |  bias            |           |           |           |      |
+   en ---------->|    ^             |           |           |           |      |
+   clk --------->|  sequencer ------+-----------+-----------+-----------+------|---> ready
    settle_cycles>|  (its own switched rail, outputs isolated in power-down)    |
+   index_range ->|                                                             |
+   rearm ------->|                                                             |
                  +-------------------------------------------------------------+
 ```
 
-When `en` rises the bias and the envelope detector start, and the sequencer holds both amplifier stages in reset for `settle_cycles + 1` clock cycles. The reader's CW during that window sets the threshold. The sequencer then releases stage 2, releases stage 1 one cycle later, raises `ready` in the same cycle and stops its clock. From then on `data` follows the carrier amplitude: a one is the CW level and a zero the reduced level. While `ready` is low, `data` is 0 and `data_b` is 1. When `en` falls, every block is cut off and the outputs return to those values. doc/design.md, doc/askrx_core.md and doc/sequencer.md describe the circuits.
+When `en` rises the bias and the envelope detector start, and the sequencer holds both amplifier stages in reset for `settle_cycles + 1` clock cycles. The reader's CW during that window sets the threshold. The sequencer then releases stage 2, releases stage 1 one cycle later, raises `ready` in the same cycle and stops its clock. From then on `data` follows the carrier amplitude: a one is the CW level and a zero the reduced level. While `ready` is low, `data` is 0 and `data_b` is 1. When `en` falls, every block is cut off, the stage outputs, `env` and `env_ref` are pulled to vss, and the outputs return to those values. The threshold code `index_range` sets how many capacitor units form C_k, and `rearm` runs the same window again with the bias on, for a tag that has waited on CW past the hold time or whose reader changed its power. doc/design.md, doc/askrx_core.md and doc/sequencer.md describe the circuits.
 
 ## Ports
 
@@ -26,6 +28,8 @@ When `en` rises the bias and the envelope detector start, and the sequencer hold
 | en | in | high to operate, low for power-down |
 | clk | in | sequencer clock |
 | settle_cycles[3:0] | in | reset window of value + 1 clock cycles |
+| index_range[1:0] | in | threshold code, taken at the end of each wake and at each re-arm |
+| rearm | in | high for at least two clock cycles sets the threshold again on CW |
 | data | out | demodulated data, 0 while not ready |
 | data_b | out | inverted data, 1 while not ready |
 | ready | out | high once the threshold is set |
@@ -39,24 +43,85 @@ When `en` rises the bias and the envelope detector start, and the sequencer hold
 | Temperature | -25 to 85 C |
 | vdd movement while `ready` is high | up to 50 mV either way at up to 50 mV/us, inside 1.1 to 1.3 V |
 | `en` during power-up | low while vdd ramps and for two `clk` cycles after |
-| Carrier at `rf` | 900 MHz, 0.5 V amplitude for a one, 5% modulation index, NRZ at 450 kb/s |
+| Carrier at `rf` | 900 MHz, 0.5 V amplitude for a one, NRZ at 450 kb/s, 5% modulation index at code 0 (the specification's), 3 to 100% over the four codes |
 | Reader CW | from before `en` rises until `ready` is high |
 | End of data after `ready` (hold time) | within 1036 us at tt and slow, 636 us at fast |
 | `clk` | 2 MHz |
 | settle_cycles | 2 to 12 |
 
-The threshold is taken from the CW level, so the reader must keep its carrier unmodulated from before `en` rises until `ready` is high. Data may start at any time after that, but it must end within the hold time. After `ready` the stored threshold and the detector's output move slowly on leakage, and the hold time is the latest end of data that still decodes within the PWD limit. `make hold-time` swept the CW wait on the drawn core at every corner, with the detector's drift taken at the rate of the drift bench and at the opposite sign (doc/hold_time.md, a run of commit b50d2db with the uncommitted changes that became commit d75a1a9, whose circuits differ from them only in comments).
+The threshold is taken from the CW level, so the reader must keep its carrier unmodulated from before `en` rises until `ready` is high. Data may start at any time after that, but it must end within the hold time. After `ready` the stored threshold and the detector's output move slowly on leakage, and the hold time is the latest end of data that still decodes within the PWD limit. `make hold-time` swept the CW wait at every corner with the power-down levels in place, with the detector's drift taken at the rate of the drift bench and at the opposite sign (doc/hold_time.md, on the core's schematic, because the drawn core was being redrawn at the time).
 
 | Corner | Detector drift (uV/us) | Hold time |
 |---|---|---|
-| tt | -3.67 and +3.67 | 1036 us or more, every wait of the sweep passed |
-| slow | -3.08 and +3.08 | 1036 us or more, every wait of the sweep passed |
-| fast | +7.62 | 1036 us or more, every wait of the sweep passed |
-| fast | -7.62 | 636 us |
+| tt | -3.06 and +3.06 | 1036 us or more, every wait of the sweep passed |
+| slow | -3.02 and +3.02 | 1036 us or more, every wait of the sweep passed |
+| fast | +7.63 | 836 us |
+| fast | -7.63 | 636 us |
 
-A tag that must wait longer on CW powers down and wakes again.
+A tag that must wait longer on CW re-arms (below) or powers down and wakes again.
 
 Every bench clocks the sequencer at 2 MHz, and no other frequency has been simulated. The window then lasts `settle_cycles + 1` periods of 500 ns. Codes below 2 can release stage 1 before the detector's standing current has settled at the slow corner, and codes above 12 put the first correct bit later than the 10 us wake limit (doc/wake_codes.md). The benches use code 7.
+
+## Threshold codes and re-arm
+
+The stored threshold lies a fixed share of the CW rise below the one level, so one C_k suits only a range of modulation depths. `index_range` picks one of four:
+
+| Code | Index range | Depth range | Reader class | C_k units of 25 |
+|---|---|---|---|---|
+| 0 | 3 to 7% | 6 to 13% | long-range, low-depth readers (the specification's 5%) | 1 |
+| 1 | 7 to 15% | 13 to 26% | | 3 |
+| 2 | 15 to 34% | 26 to 51% | | 5 |
+| 3 | 34 to 100% | 51 to 100% | EPC Gen2 readers (80 to 100% depth) | 9 |
+
+The code is taken when the enable synchroniser finishes and at each re-arm, and a change of the pins while `ready` is high does nothing until the next. In power-down it reads 0. To re-arm, the reader holds CW from the rising edge of `rearm` until `ready` is high again. `rearm` must stay high for at least two `clk` cycles, `ready` falls within three cycles of its rising edge, and it rises again settle_cycles + 4 cycles after the falling edge at most (5.4 us at code 7 and 2 MHz). `en` low overrides `rearm`. The tables below give every code at both ends of its range on the macro with the extracted core (doc/modes.md sets the model beside them). A code still decodes outside its range as long as the stored threshold stays between the levels, but those runs were not made.
+
+<!-- generated by scripts/modes.py: begin -->
+From `python3 scripts/modes.py --cores 6 --out build/modes --commit PENDING` at commit PENDING, the macro on the extracted core, short word 0001 0111, 0.5 V carrier.
+
+Code 0, index 0.03 to 0.07:
+
+| Corner | Index | Bit errors | PWD (ns) | Stored fraction | First bit (us) |
+|---|---|---|---|---|---|
+| tt | 0.03 | 0 | 16.2 | 0.494 | 6.99 |
+| tt | 0.07 | 0 | 116.8 | 0.219 | 6.99 |
+| slow | 0.03 | 0 | 33.9 | 0.526 | 7.01 |
+| slow | 0.07 | 0 | 98.8 | 0.231 | 7.01 |
+| fast | 0.03 | 0 | 41.4 | 0.480 | 6.97 |
+| fast | 0.07 | 0 | 126.5 | 0.217 | 6.98 |
+
+Code 1, index 0.07 to 0.15:
+
+| Corner | Index | Bit errors | PWD (ns) | Stored fraction | First bit (us) |
+|---|---|---|---|---|---|
+| tt | 0.07 | 0 | 100.7 | 0.724 | 6.98 |
+| tt | 0.15 | 0 | 27.3 | 0.365 | 6.96 |
+| slow | 0.07 | 0 | 149.9 | 0.749 | 7.00 |
+| slow | 0.15 | 0 | 6.2 | 0.375 | 6.98 |
+| fast | 0.07 | 0 | 62.7 | 0.705 | 6.96 |
+| fast | 0.15 | 0 | 45.4 | 0.361 | 6.95 |
+
+Code 2, index 0.15 to 0.34:
+
+| Corner | Index | Bit errors | PWD (ns) | Stored fraction | First bit (us) |
+|---|---|---|---|---|---|
+| tt | 0.15 | 0 | 61.7 | 0.621 | 6.96 |
+| tt | 0.34 | 0 | 30.2 | 0.326 | 6.95 |
+| slow | 0.15 | 0 | 91.8 | 0.637 | 6.98 |
+| slow | 0.34 | 0 | 6.3 | 0.332 | 6.97 |
+| fast | 0.15 | 0 | 37.2 | 0.608 | 6.95 |
+| fast | 0.34 | 0 | 47.3 | 0.327 | 6.95 |
+
+Code 3, index 0.34 to 1:
+
+| Corner | Index | Bit errors | PWD (ns) | Stored fraction | First bit (us) |
+|---|---|---|---|---|---|
+| tt | 0.34 | 0 | 63.8 | 0.596 | 6.95 |
+| tt | 1 | 0 | 1.2 | 0.359 | 6.95 |
+| slow | 0.34 | 0 | 91.8 | 0.606 | 6.97 |
+| slow | 1 | 0 | 30.8 | 0.357 | 6.97 |
+| fast | 0.34 | 0 | 41.3 | 0.587 | 6.94 |
+| fast | 1 | 0 | 25.4 | 0.368 | 6.94 |
+<!-- generated by scripts/modes.py: end -->
 
 ## Electrical characteristics
 

@@ -6,7 +6,7 @@ The macro is a chain of four analog blocks and a small sequencer, all in sg13_lv
 
 askrx_bias is a weak-inversion beta multiplier with K = 8 and a 668 kohm rppd resistor, about 118 nA a branch at tt. `pbias` feeds the PMOS mirrors of the detector and askrx_hbias in the core (a single w=1u l=4u gate), and `nbias` the NMOS mirrors of the detector. A slow always-on pull-up of five long PMOS in series holds a start-up node high whenever `nbias` is low, and a 6 fF capacitor from `en` kicks that node at the enable edge, so the reference cannot rest in its zero state. In power-down the core is opened at its foot by a short NMOS and every held node is tied off through a short device. We use minimum-length devices on every power-down path, because a long sg13_lv device has a lower threshold and leaks more at ff and 85 C.
 
-The startup bench enables the bias and the detector from zero current, with the core held in reset as their load, so `env` also charges the whole of C_B. `env` settles to 1% in 1.87 us at tt, 1.77 us at slow and 1.85 us at fast (the CI run of commit 46f99b2, schematic). The bench holds a few powered-down nodes with an `.ic` while the operating point is solved, which it needs at -25 C (doc/failure_startup_cold_operating_point.md). These times were taken with the 100 fF follower filter and a 1 Tohm shunt. With the 200 fF filter and no shunt (`signoff sim signoff/askrx.toml startup --corner C` at commit 52c98fa) the bench reads 2.04, 2.30 and 2.08 us at tt, slow and fast, and 2.15 us at ss, 1.3 V and -25 C.
+The startup bench enables the bias and the detector from zero current, with the core held in reset as their load, so `env` also charges the whole of C_B. `env` settles to 1% in 1.87 us at tt, 1.77 us at slow and 1.85 us at fast (the CI run of commit 46f99b2, schematic). The bench holds a few powered-down nodes with an `.ic` while the operating point is solved, which it needs at -25 C (doc/failure_startup_cold_operating_point.md). These times were taken with the 100 fF follower filter and a 1 Tohm shunt. With the 200 fF filter and no shunt (`signoff sim signoff/askrx.toml startup --corner C` at commit 52c98fa) the bench reads 2.04, 2.30 and 2.08 us at tt, slow and fast, and 2.15 us at ss, 1.3 V and -25 C. The power-down levels shortened it again (Power-down levels, below).
 
 ## Envelope detector
 
@@ -42,3 +42,24 @@ askrx_top makes `en_b` and `en_a` from `en` with two inverters for the analog bl
 The seq_wake bench (benches/seq_wake.sp) runs the whole macro without a carrier, with the sequencer as kit cell SPICE on its switched rail, and counts each release in clock cycles. The carrier does not reach the sequencer, and a run takes about five minutes against thirteen for the active bench, which carried these rows before. Its figures `window_cycles` (8 for the default code) and `order_ok` (stage 2 released one cycle before stage 1, `ready` in the cycle of stage 1 and never earlier) are project rows at every corner.
 
 In the transient benches the sequencer is the synthesised netlist in Icarus through d_cosim (benches/askrx_seq_cosim.spice), and the power and active benches simulate the same netlist from the kit's cell SPICE.
+
+## Power-down levels
+
+While `en` is low no node of the analog chain floats. A minimum-length NMOS on `en_b` (w=0.15u l=0.13u) holds each of `env` and `env_ref` in askrx_envdet and each stage output in askrx_core at vss, and each stage input follows its output through its own reset switch, which the isolation gates keep closed in power-down. Nothing is placed on a stage input. In operation such a device would sit at V_GS = 0 with 0.2 to 0.4 V across it, and any leakage above a few picoamps spends the stored threshold within the hold time (R3.1). The C_k bottom plates sit on `env_ref` in reset and the unselected code groups on `env`, so they follow as well. The devices on `env` and `env_ref` are a matched pair, so whatever they leak in operation moves both by the same amount.
+
+The levels are at vss so that every move at the enable edge is upward. Stage 1 in reset lifts its input from vss to its trip point, which lifts `env` through C_B by nearly as much, and R_d brings `env` back well inside the settle window. The landed macro left the stage 1 input floating near vdd. Its fall to the trip point at the enable edge pulled `env` to -0.38 V at the fast corner, which forward-biases every junction on it (doc/failure_wake_excursion.md).
+
+The decode bench gives the lowest and highest `env` and stage 1 input from the rising edge of `en` to the release of stage 1, and `excursion_v`, the largest distance of either outside the rails. The project row `decode_wake_excursion` holds it to 0.1 V at every corner on the decode runs that CI already makes. The wake bench starts both stage inputs from a rail, which a wake from these levels never gives, so it is not held to that rule. Its rail starts are set at time zero, so it raises `en` at once and runs its clock 0.26 us earlier, because the level devices would otherwise pull both inputs back to vss before the usual `en` edge (doc/failure_wake_rail_start.md).
+
+| Decode run, from `en` to the release of stage 1 | tt | slow | fast | fast, without the level devices |
+|---|---|---|---|---|
+| `env`, lowest and highest (V) | -0.002, 0.339 | -0.002, 0.309 | -0.003, 0.378 | -0.380, 0.321 |
+| stage 1 input, lowest and highest (V) | -0.004, 0.285 | -0.003, 0.352 | -0.005, 0.224 | 0.211, 1.135 |
+| excursion_v (V) | 0.004 | 0.003 | 0.005 | 0.380 |
+| bit_errors, pwd_ns, threshold_frac | 0, 56.3, 0.281 | 0, 49.5, 0.304 | 0, 63.4, 0.260 | 0, 63.4, 0.260 |
+
+The levels cost a little power-down current. A grounded stage input turns the input PMOS on, so each header's off current now reaches vss, and the power bench reads 67.0 nA at the fast corner against 64.0 nA without the level devices (1.44 against 1.39 nA at tt, 0.085 against 0.082 nA at slow). The bias start-up gets shorter, because `env` now starts from vss and only rises. The startup bench reads 2.17, 1.88 and 1.90 us at tt, slow and fast, against 2.44, 2.58 and 2.22 us without the level devices, and 2.38 us against 2.82 us at ss, 1.3 V and -25 C. That crossing no longer depends on a level that leakage alone used to set (doc/failure_bench_shunt.md).
+
+The powered-down operating point no longer needs an `.ic` on the stage inputs. Without it every deck that starts powered down converged at tt, slow and fast with no fallback to the transient operating point (decode, wake, power, seq_wake, active, startup, drift, the core bench with four mismatch samples, decode with four, and the model's carrier deck). The other nodes of benches/powerdown_top.spice and powerdown_blocks.spice are still needed, each by the decks that its comment names. Bench `held` now starts the core bench's three powered-down nodes in the same way, because on the schematic core its run stopped at tt without them, with or without the level devices.
+
+These figures are from the schematic core, because the drawn core was being redrawn and its extraction was stale. They come from a copy of the working tree on commit cfcaeca whose configuration left the extracted core out, with `signoff sim signoff/askrx.toml BENCH --corner C --samples 0` (decode with `--at mod_index=0.05 --at vdd_step=0 --at index_code=0 --at word_bits=16`, startup at the crossing with `--at vdd=1.3`). The comparison removes the four level devices and puts back the old stage input levels of the `.ic`. The hold time with the level devices in place is in doc/hold_time.md. The same sweep at the fast corner without them (`signoff sim signoff/askrx_core.toml hold --schematic --corner fast --samples 0 --at t_hold=0,200e-6,400e-6,600e-6,800e-6,1000e-6 --at drift=7.63,-7.63`) gave the same hold times of 836 and 636 us and stored thresholds within 0.001 of the step. Bench `held` at the fast corner read 4.48 pA into `in1` and 19.3 pA into `in2` with the level devices and 4.51 and 19.3 pA without them, so nothing of theirs reaches a held node.

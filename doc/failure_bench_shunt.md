@@ -29,10 +29,9 @@ The decks that judge held charge have no shunt. Every deck that starts with `en`
 | `xdet.xgbias.well1`, `xdet.xgbias.well2` | 0 | wells of the follower's pseudo-resistor, tied only to their own gates and sources |
 | `xcore.pbias_1` | vdd - 0.06 V | the header bias copy and its filters, cut off at the copy's foot |
 | `xcore.xhbias_foot` | vdd - 0.45 V | the copy's foot, between its off footer and the copy |
-| `xcore.in1`, `xcore.in2` | vdd - 0.13 V, vdd - 0.4 V | each stage input, joined to its output by the closed reset, between an off header and an off footer |
 | `seq_vdd` | 0 | the sequencer's switched rail, in the decks that simulate the sequencer in transistors (power, seq_wake, active) |
 
-The wake bench already starts both stage inputs from a rail with its own `.ic`, so it holds the wells and the bias copy only. `xhbias_foot` is the name in the reduced extraction that the benches simulate. A `--schematic` run warns that the node does not exist and ignores it. Leaving out any one node failed at least one deck. Without the stage 1 input decode and the model's carrier deck failed at tt and slow, power, seq_wake and active at slow, and startup at the crossing. Without the rail power, seq_wake and active failed at slow, and without any of the other four decode and the model's carrier deck failed at slow. With them the operating point converged without the transient fallback at tt, slow and fast for startup, drift, power, seq_wake, decode, wake, active and the model's carrier deck, and for startup also at ss, 1.3 V and -25 C. They did so as well with `gmin=1e-15` in the configuration's options (below). The carrier decks were checked over their first microsecond only (`--at t_stop=1e-6`, or `--at t_frame=0.5e-6 --at t_data=0.5e-6` for active, and a copy of the model's carrier deck with its stop time at 1 us).
+The stage inputs were held too until the power-down levels gave them a defined level through their closed reset switches (doc/design.md, Power-down levels), and the wake bench starts both stage inputs from a rail at the enable edge, so it holds the wells and the bias copy only. `xhbias_foot` is the name in the reduced extraction that the benches simulate. ngspice stops on it in a `--schematic` run, which needs the schematic's name `xhbias.foot` instead. Leaving out any one node failed at least one deck. Without the stage 1 input decode and the model's carrier deck failed at tt and slow, power, seq_wake and active at slow, and startup at the crossing. Without the rail power, seq_wake and active failed at slow, and without any of the other four decode and the model's carrier deck failed at slow. With them the operating point converged without the transient fallback at tt, slow and fast for startup, drift, power, seq_wake, decode, wake, active and the model's carrier deck, and for startup also at ss, 1.3 V and -25 C. They did so as well with `gmin=1e-15` in the configuration's options (below). The carrier decks were checked over their first microsecond only (`--at t_stop=1e-6`, or `--at t_frame=0.5e-6 --at t_data=0.5e-6` for active, and a copy of the model's carrier deck with its stop time at 1 us).
 
 The stage bench converges without its shunt at every corner and gives the same gain, bandwidth, trip points and currents to four digits, so the shunt is gone there as well. The noise bench and the model's chain deck keep a shunt. Their figures come from a DC operating point, which holds no stored charge, and no figure of theirs reads a held node. Without the shunt their operating point fails at the slow corner, and no node set converged it. They kept 1e13 until the follower's dummy switch was removed (doc/failure_hold_leakage.md), whose gate leakage had given the follower's held input a DC path. After that they needed 1e12 at the slow corner, and with it the noise bench gives 216.5, 202.6 and 230.0 uV at tt, slow and fast (`signoff sim signoff/askrx.toml noise --corner C --samples 0`, schematic). At tt and fast the noise figure without the shunt (211.5 and 243.3 uV, tt with a node set on `xstage2.vp`) is within 1 uV of the figure with it. Note that the slow corner's noise figure is still taken with the follower's held input where the shunt puts it.
 

@@ -16,6 +16,12 @@ The two fits come out nearly equal, about 60 ns at every corner, so at a 26 mV s
 
 After that the stage 1 input follows `env` through the share a = (C_B + C_k)/(C_B + C_k + C_in). Stage 1 trips when `env` has fallen k/a times the CW rise below the one level. C_in cancels here, so the threshold below the one level is C_k/(C_B + C_k) of the CW rise, 220 mV/31 = 7.1 mV at tt, or 0.27 of a 25.9 mV step. The charge that the reset switch and the C_k switch inject at release adds a small offset (`injection`) at the stage 1 input, which the model adds as injection/a.
 
+**Threshold code.** At code c, C_k is n_c units (1, 3, 5 and 9 at codes 0 to 3) of the 25 on the stage 1 input, and the rest form C_B, so k = a n_c/25 and a does not change with the code. For the step at another index the model takes a detector whose rise of `env` above `env_ref` grows linearly with the carrier amplitude above an offset A0. With z = (1 - m)/(1 + m), the zero's amplitude as a share of CW,
+
+    step(m) = rise_CW (1 - max(z - z0, 0)/(1 - z0)),   z0 = A0/A_CW
+
+and the CW rise and the 5% step of the carrier run fix z0 (printed as detector_offset, about 0.19 at tt). At full depth the step is the whole CW rise. The linear scaling of step_at_index, which the bit-error estimate uses at 2%, gives the same step there within 1%. From this and the carrier run's injection the bench prints the stored fraction and the PWD of the short word 0001 0111 at both ends of every code's range (code0_low_frac, code0_low_pwd_ns and so on), which doc/modes.md sets beside the transistors. The detector's time constants stay those fitted at 5%. At a deep index R_d discharges `env` all the way to `env_ref`, a slower fall than the 5% fit sees (the envdet bench gives 420 ns from 10 to 90% at full depth against about 100 ns at 5%), so the model reads the falling edge too fast there. model_pwd stays at code 0 and the 5% pattern.
+
 **Stages and splitter.** Each stage is a single pole with its small-signal gain and -3 dB bandwidth, driven by a times the distance of `env` from the threshold. The output edges are the zero crossings of the stage 2 output. The splitter adds its skew between `data` and `data_b`.
 
 **PWD.** As in benches/measure.py, the PWD is the largest error of any pulse width against its whole number of bit times, plus the skew. With equal time constants tau on both edges and the threshold a share f of the step below the one level, every one loses tau ln((1 - f)/f) and every zero gains as much. That is 1.05 tau at f = 0.26, and the model's PWD at tt (about 64 ns) is mostly this term with tau = 60 ns.
@@ -34,7 +40,8 @@ The noise is the integrated .noise figure from 1 kHz to 2 MHz, referred to `env`
 |---|---|---|
 | one and zero levels, CW rise and step of `env` | step_mv, cw_rise_mv | carrier run: means over 0.3 us at the end of CW and of the two-bit zero, ten carrier periods at a time |
 | tau_rise, tau_fall | tau_rise_ns, tau_fall_ns | carrier run: least-squares fit of the detector equation to the first falling and rising edge of `env`, over one bit less 100 ns |
-| C_B and C_k unit counts | | the MIM units between `in1` and `env` or `ck_bot` in the extracted core ($SIGNOFF_NETLIST) |
+| C_B and C_k unit counts at each code | | the MIM units between `in1` and `env`, `ck_bot` or a group's plate (`ck1_bot` to `ck3_bot`) in the extracted core ($SIGNOFF_NETLIST) |
+| detector offset | detector_offset | from the CW rise and the 5% step |
 | a, stage gains and bandwidths | in1_share, stage1_gain, stage2_gain, stage1_bw_mhz, stage2_bw_mhz | chain run: AC at 20 kHz and the -3 dB points, each stage at its trip point into its real load |
 | k | k | a times C_k/(C_B + C_k) |
 | injection | injection_mv | carrier run: the stage 1 input's step at release, less k times the CW rise at release |

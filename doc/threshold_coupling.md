@@ -1,29 +1,31 @@
-# Wiring capacitance and the stored threshold
+# Wiring of the release lines and the stored threshold
 
-The stored threshold is set by C_k and by the charge that the release of stage 1 leaves on its input,
-and the drawn core adds wiring to both. `make threshold-coupling` runs the core bench at tt on
-the reduced extraction with groups of Magic's wiring capacitors left out (commit d1568b0+), at the
-core configuration's tolerance, so each group's share can be read off. The devices, the MIM units and
-their junctions stay as extracted in every case. signoff takes no extraction without wiring, and the
-schematic's operating point fails at this tolerance, so there is no wiring-free case.
+Stage 1 stores its threshold when `rst1` falls. The reset switch opens, and two slow inverters later `sel` and `sel_b` move the C_k bottom plate, and every group that the code selects, from `env_ref` to `env`. An edge of these release lines that couples into the stage 1 input, the switch's middle node (`xamp1_sn`), the stage output or the detector while the switch opens leaves charge on `in1` and shifts the stored threshold. The first drawn core ran `rst1` and its complement beside `xamp1_sn` with about 1.2 fF each, which lifted the stored threshold by about 0.03 of the step. In the present layout the `xamp1_sn` column keeps 2 um from every other column, and its tracks run next to the rows in source and drain channels, which the release lines do not use (doc/askrx_core_layout.md).
 
-| Case | Wiring left out | bit_errors | pwd_ns | latency_ns | threshold_frac |
-|---|---|---|---|---|---|
-| all | every wiring capacitor of the reduced extraction | 0 | 56.907 | 119.24 | 0.2726 |
-| no_in1 | none on the stage 1 input | 0 | 52.782 | 114.42 | 0.27067 |
-| no_ck_in1 | none between the C_k bottom plate and the stage 1 input | 0 | 61.3 | 120.15 | 0.2624 |
-| no_release | none from rst1, rst1_b, sel and sel_b to the stage 1 reset switch and out1 | 0 | 71.791 | 120.79 | 0.23918 |
-| no_release_sp | only that between rst1_b and the switch's node on the input side (xamp1_sp) | 0 | 56.9 | 119.72 | 0.27041 |
-| no_release_sn | only that between rst1 or rst1_b and the switch's pulled node (xamp1_sn) | 0 | 69.683 | 121 | 0.24418 |
-| no_release_out1 | only that between the release lines and out1 | 0 | 57.684 | 119.13 | 0.27036 |
+`make threshold-coupling` runs the core bench (benches/core.sp) at tt with no supply step on the reduced extraction of the drawn core, at each code with one index inside its range. Each code runs with the extraction as it is and with every capacitor from `rst1`, `sel` and `sel_b` to any net but vdd, vss and one another removed (22.69 of the 47.92 fF on the release lines). The shift is threshold_frac as extracted less threshold_frac without that wiring, as a fraction of the step, and it must stay under 0.01 at every code. A third run leaves out only the 0.29 fF between `in1` and `xamp1_sn`. That node rises to vdd once the switch is open, so this wiring moves the stored threshold too. It is shown for comparison and is not judged.
 
-The wiring between the release lines and the middle node of the reset switch's NMOS side
-(`xamp1_sn`), about 1.2 fF from each of `rst1` and `rst1_b`, lifts the threshold by about 0.03 of
-the step. The two edges would cancel if they came together, but `rst1_b` rises first, since `rst1` is
-made from it by one more inverter. We read it as the rising edge kicking the middle node while the
-NMOS side still conducts, so part of that charge stays on `in1`, and the falling edge of `rst1` coming
-once the switch is open. The C_k plate wiring raises the stored step by about 0.01, and the rest of
-the load on `in1` takes about as much off again. The remaining wiring mostly slows the stages (the
-latency column). The shift is charge injection, so it belongs to the trip spread that the model
-takes from its core runs, and the 5% word stays inside the specification's limits with it. The core
-has not been rerouted for it.
+The figures are from `make threshold-coupling` at commit cfcaeca+ (+ marks a working tree that differs from it), on the extracted core.
+
+| Code | Index | Wiring | bit_errors | pwd_ns | latency_ns | threshold_frac |
+|---|---|---|---|---|---|---|
+| 0 | 0.05 | as extracted | 0 | 46.801 | 122.39 | 0.32859 |
+| 0 | 0.05 | release lines left out | 0 | 44.489 | 120.97 | 0.33393 |
+| 0 | 0.05 | in1 to xamp1_sn left out | 0 | 54.559 | 122.96 | 0.31262 |
+| 1 | 0.15 | as extracted | 0 | 10.923 | 100.68 | 0.36377 |
+| 1 | 0.15 | release lines left out | 0 | 10.372 | 99.896 | 0.36577 |
+| 1 | 0.15 | in1 to xamp1_sn left out | 0 | 12.503 | 100.89 | 0.35777 |
+| 2 | 0.34 | as extracted | 0 | 11.565 | 93.984 | 0.31661 |
+| 2 | 0.34 | release lines left out | 0 | 11.436 | 93.249 | 0.31765 |
+| 2 | 0.34 | in1 to xamp1_sn left out | 0 | 11.381 | 94.376 | 0.31348 |
+| 3 | 1 | as extracted | 0 | 22.355 | 96.802 | 0.36109 |
+| 3 | 1 | release lines left out | 0 | 22.39 | 95.74 | 0.36174 |
+| 3 | 1 | in1 to xamp1_sn left out | 0 | 21.313 | 96.677 | 0.35911 |
+
+| Code | Index | Shift, release lines | Shift, in1 to xamp1_sn |
+|---|---|---|---|
+| 0 | 0.05 | -0.0053 | +0.0160 |
+| 1 | 0.15 | -0.0020 | +0.0060 |
+| 2 | 0.34 | -0.0010 | +0.0031 |
+| 3 | 1 | -0.0006 | +0.0020 |
+
+The largest shift from the release lines is 0.0053 of the step, under 0.01 at every code.
