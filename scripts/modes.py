@@ -183,9 +183,19 @@ def main(argv=None):
     os.makedirs(args.out, exist_ok=True)
     model = model_runs(args.config, args.out, args.cores, not args.no_run)
     decode = decode_runs(args.config, args.out, args.cores, not args.no_run)
-    # the record names the command that made the runs, so a rewrite from them (--no-run) is left out
+    # the record names the command that made the runs, so a rewrite from them (--no-run) and the
+    # commit, which the record names apart, are left out
     given = argv if argv is not None else sys.argv[1:]
-    command = " ".join(["python3", "scripts/modes.py"] + [word for word in given if word != "--no-run"])
+    shown, skip = [], False
+    for word in given:
+        if skip or word == "--no-run":
+            skip = False
+            continue
+        if word == "--commit":
+            skip = True
+            continue
+        shown.append(word)
+    command = " ".join(["python3", "scripts/modes.py"] + shown)
     misses = write_doc(args.doc, decode, model, command, commit)
     write_datasheet(args.datasheet, datasheet_block(decode, command, commit))
     print(open(args.doc).read())

@@ -2,7 +2,7 @@
 
 `index_range` selects the C_k units that move from `env_ref` to `env` when stage 1 leaves reset, so each code suits one range of modulation index. This record runs the decode deck with the short word 0001 0111 at both ends of every code's range, at tt, slow and fast, on a 0.5 V carrier. The transistor figures are bit errors, pulse-width distortion (PWD), the stored threshold below the one level as a share of the step, and the time from `en` to the first correct bit. The model's stored fraction and PWD of the same word come from the model bench's block runs at the same corner (doc/model.md).
 
-Command: `python3 scripts/modes.py --cores 6 --out build/modes --commit PENDING` at commit PENDING.
+Command: `python3 scripts/modes.py --cores 6 --out build/modes` at commit e716c87 (run on the working tree just before it, whose one circuit difference, Xseq_rc_clear at 0.3 instead of 3 um, acts only when en falls).
 
 ## tt
 
@@ -44,6 +44,8 @@ Command: `python3 scripts/modes.py --cores 6 --out build/modes --commit PENDING`
 | 3 | 1 | 0 | 25.4 | 0.368 | 6.94 | 0.354 | 43.3 |
 
 ## Misses
+
+Misses of the 0.3 to 0.6 aim at the lower ends of codes 1 and 2 come from the size of one unit (doc/failure_code_granularity.md).
 
 - code 1 at 0.07 (tt): stored fraction 0.724, outside 0.3 to 0.6
 - code 2 at 0.15 (tt): stored fraction 0.621, outside 0.3 to 0.6

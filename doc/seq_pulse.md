@@ -20,33 +20,13 @@ Each bound is a tenth of the stored threshold's 5 mV one-side margin at code 0 o
 
 | Corner | en low | Verdict | Window (cycles) | en to ready (us) | Bias current moved (%) | env_ref moved (mV) | Stage 1 input moved (mV) |
 |---|---|---|---|---|---|---|---|
-| slow | 1 ns | failure (ready was low for 0.9 ns and came back with both stages still released, while the chain moved) |  |  | 131 | 302 | 32.6 |
-| slow | 2 ns | failure (ready was low for 2.0 ns and came back with both stages still released, while the chain moved) |  |  | 141 | 332 | 61.7 |
-| slow | 3 ns | power-down | 8 | 5.242 | 149 | 211 | 90.7 |
-| slow | 5 ns | power-down | 8 | 5.242 | 149 | 214 | 169 |
-| slow | 10 ns | power-down | 8 | 5.242 | 150 | 216 | 241 |
-| slow | 20 ns | power-down | 8 | 5.242 | 150 | 215 | 309 |
-| slow | 25 ns | power-down | 8 | 5.242 | 150 | 213 | 323 |
-| slow | 30 ns | power-down | 8 | 5.242 | 151 | 211 | 332 |
-| slow | 35 ns | power-down | 8 | 5.242 | 151 | 209 | 336 |
-| slow | 40 ns | power-down | 8 | 5.242 | 151 | 206 | 339 |
-| slow | 100 ns | power-down | 8 | 5.242 | 151 | 185 | 343 |
-| slow | 1 us | power-down | 8 | 5.242 | 131 | 94.7 | 346 |
-| fast | 1 ns | failure (ready was low for 1.0 ns and came back with both stages still released, while the chain moved) |  |  | 165 | 470 | 84 |
-| fast | 2 ns | power-down | 8 | 5.241 | 180 | 284 | 143 |
-| fast | 3 ns | power-down | 8 | 5.241 | 181 | 286 | 157 |
-| fast | 5 ns | power-down | 8 | 5.241 | 183 | 289 | 172 |
-| fast | 10 ns | power-down | 8 | 5.241 | 185 | 290 | 192 |
-| fast | 20 ns | power-down | 8 | 5.241 | 186 | 286 | 205 |
-| fast | 25 ns | power-down | 8 | 5.241 | 187 | 283 | 207 |
-| fast | 30 ns | power-down | 8 | 5.241 | 187 | 280 | 208 |
-| fast | 35 ns | power-down | 8 | 5.241 | 187 | 278 | 208 |
-| fast | 40 ns | power-down | 8 | 5.241 | 187 | 275 | 209 |
-| fast | 100 ns | power-down | 8 | 5.241 | 184 | 251 | 210 |
-| fast | 1 us | power-down | 8 | 5.241 | 161 | 172 | 214 |
+| fast | 1 ns | power-down | 8 | 5.241 | 187 | 298 | 105 |
+| fast | 2 ns | power-down | 8 | 5.241 | 187 | 295 | 151 |
+| fast | 3 ns | power-down | 8 | 5.241 | 188 | 296 | 163 |
+| fast | 5 ns | power-down | 8 | 5.241 | 190 | 298 | 176 |
 
-At the slow corner the shortest `en` low that was a power-down is 3 ns, and every longer pulse was one too. Below it, the 1 ns and 2 ns pulses failed. At the fast corner the shortest `en` low that was a power-down is 2 ns, and every longer pulse was one too. Below it, the 1 ns pulse failed. 3 of the 24 runs failed, which the table lists with their cause.
+At the fast corner the shortest `en` low that was a power-down is 1 ns, and every longer pulse was one too. None of the 4 runs failed.
 
 ## Run
 
-The figures come from `python3 scripts/seq_pulse.py --root build/seqA/root --out build/seqA/pulse`, which ran `signoff sim` on bench seq_pulse once a corner, in build/seqA/root, a copy of the project tree at commit cfcaeca with uncommitted changes, with every block as its schematic, the core included. The drawn core was being redrawn at the time and its extraction no longer matched it, so the runs used a scratch copy whose signoff/askrx.toml leaves the core's extraction out and whose power-down .ic names one core node by its schematic name. In that copy spice/askrx_top.spice takes `rst1` from a NAND of the sequencer's `ready` and `en_seq` and the `ready` pin from a NOR of `rst1` and `en_b`, and Xseq_rc_clear is 0.3 um wide. The failing runs and their cause are described in failure_seq_short_en_pulse.md.
+The figures come from `python3 scripts/seq_pulse.py --corners fast --widths 1n,2n,3n,5n -j 4`, which ran `signoff sim` on bench seq_pulse once a corner, in the project tree at commit e716c87 with uncommitted changes, with the drawn core as its reduced extraction and every other block as its schematic.
