@@ -242,9 +242,12 @@ the parts that are built.
      - serious
      - A minimum-length NMOS on ``en_b`` across the RC's MIM asserts the reset with ``en``. At
        0.3 um it was too weak for 1 and 2 ns pulses (doc/failure_seq_short_en_pulse.md), and it is
-       3 um wide.
-     - ``make seq-pulse``: the whole macro with the sequencer as cell SPICE at slow and fast, ``en``
-       low for 1 ns to 1 us (doc/seq_pulse.md).
+       3 um wide. A 1 ns pulse at slow still moves the chain while the flops keep ``ready``, so the
+       datasheet asks for ``en`` low pulses of at least 5 ns.
+     - ``make seq-pulse``: the whole macro with the sequencer as cell SPICE at slow and fast. From
+       20 to 40 ns every pulse was a power-down with a full window, on the core's schematic with
+       the 0.3 um device. With the 3 um device on the drawn core, 2 ns and longer at slow and 1 ns
+       and longer at fast were power-downs (doc/seq_pulse.md).
    * - R3.3
      - With C_k fixed, the stored fraction spreads over a code's range by the ratio of the depths at
        its ends, so ranges of ratio 2.6 and 2.7 could not hold 0.3 to 0.6 of the step.

@@ -30,7 +30,9 @@ In power-down two minimum-length NMOS on `en_b` (w=0.15u l=0.13u) hold `out1` an
 
 benches/core.sp drives askrx_core from a baseband copy of the detector, so it needs no carrier and a run takes about 20 s. The detector leaf askrx_peakdet (R_gb, the diode, the hold capacitor and R_d) is used twice, as in askrx_envdet. The replica carries the standing current from a 1:1 PMOS mirror and gives `env_ref`. The main copy's R_gb is driven from the replica's top node plus `env_gain` x (carrier amplitude at the pin) - `env_drop`. The diode then charges the hold capacitor quickly on a rising envelope, and R_d discharges it on a falling one, as in the detector. A source behind R and C would have one time constant for both edges and would shorten every one by about 1.05 tau. With env_gain = 0.8 and env_drop = 0.067 V the copy gives a CW rise of 219 mV and a step of 26.9 mV at tt, against 219 mV and 25.8 mV from the envdet bench.
 
-A 100 nA reference into a kit PMOS diode (w=1u l=4u) gives `pbias`. It is switched on with `en`, so the header bias settles inside the bench's own window. Note that the stage current in the core bench is therefore about 1 uA at every corner, while in the macro it follows the bias from 0.75 to 1.66 uA (stage bench). The controls come from kit inverters at the sequencer's timing with the default code (`en` at 0.26 us, `rst2` falling at 5.0 us, `rst1` falling and `ready` rising at 5.5 us), and the word starts at 6.0 us with the CW level held until then. `supply_step` moves vdd by that much at 50 mV/us from the start of the sixth bit (default 0). The deck writes decode.txt, and `python3 benches/measure.py decode` gives bit_errors, pwd_ns and threshold_frac.
+A 100 nA reference into a kit PMOS diode (w=1u l=4u) gives `pbias`. It is switched on with `en`, so the header bias settles inside the bench's own window. Note that the stage current in the core bench is therefore about 1 uA at every corner, while in the macro it follows the bias from 0.75 to 1.66 uA (stage bench). The controls come from kit inverters at the sequencer's timing with the default code (`en` at 0.26 us, `rst2` falling at 5.0 us, `rst1` falling and `ready` rising at 5.5 us), and the word starts at 6.0 us with the CW level held until then. `supply_step` moves vdd by that much at 50 mV/us from the start of the sixth bit (default 0). The deck writes decode.txt, and `python3 benches/measure.py decode` gives bit_errors, pwd_ns and threshold_frac. `index_code` sets the code lines through kit inverters, as the top's isolation gates would.
+
+benches/rearm.sp (bench `rearm`) uses the same detector copy with the sequencer in Icarus and kit inverters on its outputs. After the wake the CW level falls by 20% over 1 us from 8 us, `rearm` goes high at 12.12 us for three clock cycles, and the word follows the new `ready`. The rows core_rearm and core_rearm_pwd hold the word to 0 errors and 150 ns at every corner, and core_rearm_to_ready holds the time from the release of `rearm` to `ready` to 5.6 us, the settle_cycles + 4 cycles of the window at most. Without the re-arm the new one level (a 0.4 V carrier) would lie below the old zero level (0.452 V), under the threshold stored on the old CW. That case was not run.
 
 ## Results
 

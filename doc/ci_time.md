@@ -59,3 +59,5 @@ The clean-clone run of `.ci/run` at commit 8d89ceb took 3166 s (53 min) on 8 cor
 The clean-clone run of `.ci/run` at commit a79566f, with those changes, took 2660 s (44.3 min) on 8 cores, and both configurations ended SIGNOFF PASS. signoff ran the table of signoff/askrx.toml in 2618 s and its faults in 15 s. The last round of carrier runs (the three 3% decode runs, the supply-step decode run and the model's three carrier runs) started 29 minutes in, as in the run before, and set the end. That leaves only 40 s under the 45 minutes, so any further carrier run needs another one taken out first.
 
 The clean-clone run of `.ci/run` at commit 384f760 took 2553 s (42.6 min) on 8 cores, and both configurations ended SIGNOFF PASS. It ran the same carrier runs as before, now without a shunt. signoff ran the table of signoff/askrx.toml in 2500 s and its faults in 20 s. The core's configuration finished its table in about 3 minutes, against about 20 before, because the core bench now limits its step to 20 ns instead of 2 ns, and its twelve hold runs at every corner added little. The carrier runs still set the end.
+
+The clean-clone run of `.ci/run` at commit 4665a17 took 3108 s (51.8 min) on 8 cores, and both configurations ended SIGNOFF PASS. .ci/run now prints each configuration's wall time beside the total: askrx 3075 s and askrx_core 245 s, side by side. That misses the 45 minutes, and the row `ci_time` of signoff/pending says so. It ran 32 carrier runs, the 29 before and the three code rows, each a short word of 24.3 us, about 0.55 of a decode run. The first round of eight decode runs took 830 to 890 s each, against 660 to 710 s at commit 384f760, so every carrier run is about 25% dearer. The carrier runs now hold 136 transistors against 119 (the three C_k groups' switches, their six isolation gates in the top, the power-down levels and the stronger reset device), and the core's reduced extraction holds 467 wiring capacitors against 322. The last round (the three 3% runs, the supply-step run and the code rows) started about 33 minutes in. The share of each cause was not measured. The candidates for the next change are fewer wiring capacitors in the reduction (small ones merged onto the rails), and the order of the rows, so that the supply-step run and the code rows start before the short benches.

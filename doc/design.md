@@ -37,7 +37,9 @@ These come from `signoff sim signoff/askrx.toml envdet --corner C`. benches/envd
 
 ## Top
 
-askrx_top makes `en_b` and `en_a` from `en` with two inverters for the analog blocks and puts the sequencer on a switched supply. Its flops leak about 20 nA each at ff and 85 C, so a PMOS header on `en_b` cuts the whole domain in power-down. Isolation gates on the always-on rail give the reset values while `en` is low (settle, rst2 and rst1 high, ready low) and rebuffer every sequencer output, so no logic output drives a switch gate. Isolation is a NOR2 (or a NAND2 for `ready`) followed by an inverter, which also gives each complement. The flops' reset is `en` through a 200 kohm and 100 fF RC (`en_seq`). The cut-off domain floats low, so the reset is still asserted while the rail comes up, and it is released about 15 ns after the rail is up. The NOR2 gates of `settle`, `rst2` and `rst1` take an inverted `en_seq` rather than `en_b`, so they hold the reset values until the flops drive them (doc/failure_isolation_glitch.md). `ready` keeps its NAND2 with `en_a` and falls as soon as `en` does.
+askrx_top makes `en_b` and `en_a` from `en` with two inverters for the analog blocks and puts the sequencer on a switched supply. Its flops leak about 20 nA each at ff and 85 C, so a PMOS header on `en_b` cuts the whole domain in power-down. Isolation gates on the always-on rail give the reset values while `en` is low (rst2 and rst1 high, ready low, every code line at code 0) and rebuffer every sequencer output, so no logic output drives a switch gate. The flops' reset is `en` through a 200 kohm and 100 fF RC (`en_seq`), and a 3 um NMOS on `en_b` across the MIM asserts it with `en`, so only its release waits for the RC (doc/seq_pulse.md). The cut-off domain floats low, so the reset is still asserted while the rail comes up, and it is released about 15 ns after the rail is up. The reset gates therefore take `en_seq` rather than `en_b`, and they hold the reset values until the flops drive them (doc/failure_isolation_glitch.md).
+
+Stage 1's reset is a NAND2 of the sequencer's `ready` and `en_seq`, and it is also the detector's settle window, since both end on the same edge. `ready` is a NOR2 of that reset and `en_b`, so it falls as soon as `en` does and never rises before stage 1 is released. Stage 2's reset is a NOR2 with the inverted `en_seq` and an inverter. The sequencer's own settle and rst1 outputs carry the complement of its `ready` and are left open. Each code line is a NAND2 with `en_a` and an inverter, because the core's group switches need both polarities. The reset and `ready` isolation takes 16 transistors, 10 fewer than a gate and an inverter for each of settle, rst1, rst2 and ready took before, and every carrier run pays for each transistor (doc/ci_time.md).
 
 The seq_wake bench (benches/seq_wake.sp) runs the whole macro without a carrier, with the sequencer as kit cell SPICE on its switched rail, and counts each release in clock cycles. The carrier does not reach the sequencer, and a run takes about five minutes against thirteen for the active bench, which carried these rows before. Its figures `window_cycles` (8 for the default code) and `order_ok` (stage 2 released one cycle before stage 1, `ready` in the cycle of stage 1 and never earlier) are project rows at every corner.
 

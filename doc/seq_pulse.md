@@ -20,13 +20,15 @@ Each bound is a tenth of the stored threshold's 5 mV one-side margin at code 0 o
 
 | Corner | en low | Verdict | Window (cycles) | en to ready (us) | Bias current moved (%) | env_ref moved (mV) | Stage 1 input moved (mV) |
 |---|---|---|---|---|---|---|---|
+| slow | 1 ns | failure (ready was low for 0.6 ns and came back with both stages still released, while the chain moved) |  |  | 37.3 | 15 | 14.2 |
+| slow | 2 ns | power-down | 8 | 5.242 | 155 | 213 | 122 |
+| slow | 3 ns | power-down | 8 | 5.242 | 156 | 214 | 161 |
 | fast | 1 ns | power-down | 8 | 5.241 | 187 | 298 | 105 |
 | fast | 2 ns | power-down | 8 | 5.241 | 187 | 295 | 151 |
 | fast | 3 ns | power-down | 8 | 5.241 | 188 | 296 | 163 |
-| fast | 5 ns | power-down | 8 | 5.241 | 190 | 298 | 176 |
 
-At the fast corner the shortest `en` low that was a power-down is 1 ns, and every longer pulse was one too. None of the 4 runs failed.
+At the slow corner the shortest `en` low that was a power-down is 2 ns, and every longer pulse was one too. Below it, the 1 ns pulse failed. At the fast corner the shortest `en` low that was a power-down is 1 ns, and every longer pulse was one too. 1 of the 6 runs failed, which the table lists with their cause.
 
 ## Run
 
-The figures come from `python3 scripts/seq_pulse.py --corners fast --widths 1n,2n,3n,5n -j 4`, which ran `signoff sim` on bench seq_pulse once a corner, in the project tree at commit e716c87 with uncommitted changes, with the drawn core as its reduced extraction and every other block as its schematic.
+The figures come from `python3 scripts/seq_pulse.py --corners slow,fast --widths 1n,2n,3n`, which read again the runs of `signoff sim` on bench seq_pulse, made in the project tree with the drawn core as its reduced extraction and every other block as its schematic. The runs were made on the working tree that became commit e716c87, with Xseq_rc_clear 3 um wide: slow with --corners slow --widths 1n,2n,3n and fast with --corners fast --widths 1n,2n,3n,5n (5 ns was a power-down as well). An earlier sweep on the core's schematic, with Xseq_rc_clear 0.3 um wide, ran 1 ns to 1 us at both corners (1, 2, 3, 5, 10, 20, 25, 30, 35, 40 and 100 ns and 1 us). Every width from 3 ns at slow and from 2 ns at fast was a power-down there, the 20 to 40 ns that twice the RC spans among them, and 1 and 2 ns at slow and 1 ns at fast failed as 1 ns at slow still does (doc/failure_seq_short_en_pulse.md). The wider device discharges en_seq faster and so can only shorten the pulse that resets the flops, and the longer widths were not run again with it.

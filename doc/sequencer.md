@@ -128,4 +128,4 @@ The seq_bench row comes from `signoff sim signoff/askrx.toml seq_bench` on the w
 
 The rows marked first cut are from the 36-cell sequencer without re-arm or code register and were not run again. The power-down current at the fast corner was ten times its budget, so the sequencer is now power-gated in the top (failure_seq_leakage.md). The window current (0.65 uA at tt) is also well above the 0.1 uA planned for the sequencer, although it lasts only the settle window. With the re-arm synchroniser on the pin gate, two flops and the pin gate's fanout now toggle for as long as `en` is high, which was not measured.
 
-The behaviour of the whole macro under short `en` low pulses, with the sequencer as cell SPICE on its switched rail, is in doc/seq_pulse.md. On the schematic core, every pulse from 3 ns to 1 us at the slow corner and from 2 ns to 1 us at the fast corner was a power-down with a window of 8 cycles, while 1 and 2 ns at slow and 1 ns at fast stopped the bias but left the flops set (failure_seq_short_en_pulse.md).
+The behaviour of the whole macro under short `en` low pulses, with the sequencer as cell SPICE on its switched rail, is in doc/seq_pulse.md. With the 0.3 um reset device on the schematic core, every pulse from 3 ns to 1 us at the slow corner and from 2 ns to 1 us at the fast corner was a power-down with a window of 8 cycles, while 1 and 2 ns at slow and 1 ns at fast stopped the bias but left the flops set. With the device at 3 um on the drawn core, 2 ns at slow and 1 ns at fast were power-downs, and 1 ns at slow still fails (failure_seq_short_en_pulse.md). In the macro the sequencer's settle and rst1 outputs are left open, because the top takes stage 1's reset and the settle window from `ready` (doc/design.md, Top).
