@@ -9,8 +9,14 @@ import re
 import subprocess
 import sys
 
+from records import ROOT, run_index
+
+# the model owns the index range of every threshold code
+sys.path.insert(0, str(ROOT / "model"))
+from bench import CODE_RANGES  # noqa: E402
+
 # code: (lowest index, highest index) of its range
-RANGES = {0: (0.03, 0.07), 1: (0.07, 0.15), 2: (0.15, 0.34), 3: (0.34, 1.0)}
+RANGES = dict(enumerate(CODE_RANGES))
 AIM = (0.3, 0.6)
 FIGURE = re.compile(r"^(cw_rise_mv|step_mv)\s*=\s*(\S+)", re.M)
 
@@ -24,14 +30,10 @@ def run_envdet(config, indices, out, cores):
 
 
 def run_folder(out, bench, corner, index):
-    """The run folder of one index; signoff names it by the value as it reads it (1.0, 0.34)."""
-    prefix = f"{corner}_mod_index_"
-    for folder in glob.glob(os.path.join(out, "spec", bench, prefix + "*")):
-        try:
-            value = float(os.path.basename(folder)[len(prefix):])
-        except ValueError:
-            continue
-        if math.isclose(value, index):
+    """The run folder of one index."""
+    for folder in glob.glob(os.path.join(out, "spec", bench, f"{corner}_mod_index_*")):
+        found = run_index(folder)
+        if found is not None and math.isclose(found, index):
             return folder
     sys.exit(f"code_units: no {bench} run at {corner} and index {index:g} under {out}")
 

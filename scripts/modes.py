@@ -9,8 +9,13 @@ import re
 import subprocess
 import sys
 
+from records import ROOT, revision, run_index
+
+# the model owns the index range of every threshold code
+sys.path.insert(0, str(ROOT / "model"))
+from bench import CODE_RANGES as RANGES  # noqa: E402
+
 CORNERS = ("tt", "slow", "fast")
-RANGES = ((0.03, 0.07), (0.07, 0.15), (0.15, 0.34), (0.34, 1.0))
 DECODE_FIGURES = ("bit_errors", "pwd_ns", "threshold_frac", "t_first_bit_us")
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
 PWD_LIMIT_NS = 150.0
@@ -44,12 +49,6 @@ def figures_of(path):
         except ValueError:
             pass
     return values
-
-
-def run_index(folder):
-    """The modulation index in a run folder's name, which signoff writes as it reads it (1.0, 0.34)."""
-    match = re.search(r"_mod_index_([0-9.eE+-]+?)(?:_|$)", os.path.basename(folder))
-    return float(match.group(1)) if match else None
 
 
 def decode_runs(config, out, cores, simulate=True):
@@ -174,12 +173,11 @@ def main(argv=None):
     parser.add_argument("--cores", type=int, default=8)
     parser.add_argument("--doc", default="doc/modes.md")
     parser.add_argument("--datasheet", default="doc/datasheet.md")
-    parser.add_argument("--commit", default=None, help="commit named in the record; default git HEAD")
+    parser.add_argument("--commit", default=None, help="commit named in the record; default the tree's revision")
     parser.add_argument("--no-run", action="store_true", help="read the runs already in --out")
     args = parser.parse_args(argv)
 
-    commit = args.commit or subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                                           text=True).stdout.strip() or "unknown"
+    commit = args.commit or revision()
     os.makedirs(args.out, exist_ok=True)
     model = model_runs(args.config, args.out, args.cores, not args.no_run)
     decode = decode_runs(args.config, args.out, args.cores, not args.no_run)

@@ -8,6 +8,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 
+def run_index(folder):
+    """The modulation index in a run folder's name, which signoff writes as it reads it (1.0, 0.34)."""
+    match = re.search(r"_mod_index_([0-9.eE+-]+?)(?:_|$)", Path(folder).name)
+    return float(match.group(1)) if match else None
+
+
 def revision():
     """The commit that a run simulates, marked + where the tracked files differ from it."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
