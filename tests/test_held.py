@@ -16,6 +16,31 @@ CASE = ROOT / "tests" / "cases" / "held_run"
 TERMINALS_DECK = ROOT / "tests" / "cases" / "held_terminals.sp"
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
+# The case's waveform, three points of the held nodes typed by hand, which the fixture writes
+# as ngspice's ASCII raw file. The title names the corner that the case's deck runs at.
+RAW_HEADER = ["Title: * run at slow, 1.1 v, -25 c", "Date: Fri Dec 25 01:42:20  2026", "Plotname: Transient Analysis",
+              "Flags: real"]
+RAW_VARIABLES = [("time", "time"), ("v(env)", "voltage"), ("v(vdd)", "voltage"), ("v(xcore.in1)", "voltage"),
+                 ("v(xcore.in2)", "voltage"), ("v(xcore.out)", "voltage"), ("v(xcore.sn)", "voltage"),
+                 ("v(xcore.xamp1_mid)", "voltage"), ("v(xdet.xgbias.well1)", "voltage"),
+                 ("v(xdet.xgbias.middle)", "voltage"), ("v(xdet.xgbias.well2)", "voltage"),
+                 ("v(xdet.xgbias.rep_hold)", "voltage"), ("i(vsupply)", "current")]
+RAW_POINTS = [(0.0, 0.3, 1.1, 0.3002, 0.25, 0.15, 1.1, 0.61, 0.26, 0.05, 0.255, 0.298, -1e-6),
+              (1e-6, 0.3, 1.1, 0.3001, 0.25, 0.15, 1.1, 0.605, 0.26, 0.05, 0.255, 0.298, -1e-6),
+              (2e-6, 0.3, 1.1, 0.3, 0.25, 0.15, 1.1, 0.6, 0.26, 0.05, 0.255, 0.298, -1e-6)]
+
+
+def raw_text():
+    lines = RAW_HEADER + [f"No. Variables: {len(RAW_VARIABLES)}", f"No. Points: {len(RAW_POINTS)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(RAW_VARIABLES)]
+    lines.append("Values:")
+    for number, point in enumerate(RAW_POINTS):
+        lines.append(f" {number}\t{point[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in point[1:]]
+    lines.append("")
+    return "\n".join(lines) + "\n"
+
+
 # totals worked by hand from the case's show dump and voltages (fA)
 EXPECTED_FA = {"in1": 2.3, "in2": 8.05, "mid": -6.25, "rep_hold": 3.127, "middle": 0.715, "well1": 0.612,
                "well2": 0.52}
@@ -34,6 +59,7 @@ def figures(stdout):
 def case(tmp_path):
     folder = tmp_path / "run"
     shutil.copytree(CASE, folder)
+    (folder / "held.raw").write_text(raw_text())
     return folder
 
 
