@@ -28,8 +28,8 @@ signoff: all
 	for run in $$runs; do \
 	    wait $${run%%:*} || status=1; cat build/logs/signoff-$${run#*:}.log; done; exit $$status
 
-# one nominal decode run, without the mismatch samples, the 3% run or the supply step
-DECODE_NOMINAL := --samples 0 --at mod_index=0.05 --at vdd_step=0
+# one nominal decode run, without the mismatch samples, the 3% run, the supply step or the code rows
+DECODE_NOMINAL := --samples 0 --at mod_index=0.05 --at vdd_step=0 --at index_code=0 --at word_bits=16
 
 decode: all
 	signoff sim $(CONFIG) decode --corner $(CORNER) $(DECODE_NOMINAL)

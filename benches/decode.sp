@@ -5,7 +5,6 @@ askrx decode: wake on CW, then the 16-bit word
 .include $ROOT/benches/stimulus.spice
 
 .param mod_index=0.05 words=1 word_bits=16
-.param step_cap=150p
 .param t_en=0.26u t_frame={6.0u + 1.5u*(vdd_step != 0)}
 .param t_stop={t_frame + words*word_bits*bit + 0.5u}
 

@@ -7,6 +7,8 @@ askrx envdet: bias and detector on the carrier, the stage 1 input as load
 .include $ROOT/benches/stimulus.spice
 
 .param mod_index=0.05
+* a finer step than the decode runs, for the envelope edge times
+.param step_cap=100p
 .param t_en=0.26u t_cw=3u t_ready=5.5u t_zero=8u
 .param t_stop={t_zero + 4*bit}
 
@@ -46,7 +48,7 @@ Xw4 out1 0 cparasitic c=4f
 .csparam idle_from={t_cw-0.5u} idle_to={t_cw} cw_from={t_zero-1u} cw_to={t_zero}
 .csparam zero_from={t_zero+bit} zero_to={t_zero+2*bit} fall_from={t_zero} rise_from={t_zero+2*bit}
 
-.tran 5n {t_stop} 0 100p
+.tran 5n {t_stop} 0 {step_cap}
 .control
 save v(env) v(env_ref) i(Vsupply) v(rf)
 run

@@ -5,7 +5,6 @@ askrx model reference: bias, detector and core on the carrier, CW then a short p
 .include $ROOT/benches/stimulus.spice
 
 .param mod_index=0.05
-.param step_cap=150p
 .param t_en=0.26u t_rst2=5.0u t_rst1=5.5u t_frame=6.0u
 .param t_stop={t_frame + $BITS*bit + 0.5u}
 

@@ -32,8 +32,11 @@ X1 rf en clk sc0 sc1 sc2 sc3 ir0 ir1 rearm data data_b ready vdd 0 askrx_top
 
 .csparam clock_period={t_clock} enable_at={t_en} half_vdd={vdd/2}
 
-* With a 1 ns cap the step collapsed at clk just after en rose, at tt and slow.
-.tran 1n {t_stop} 0 0.2n
+* A 0.2 ns cap took about 7 minutes a corner in CI. A 0.5 ns cap, with minbreak as on the
+* carrier benches, gives the same window, order and t_ready at every corner in under half that.
+* At 1 and 2 ns the step collapsed at clk at one corner or another (doc/failure_seq_wake_step.md).
+.option minbreak=1e-14
+.tran 1n {t_stop} 0 0.5n
 .control
 save v(ready) v(x1.rst2) v(x1.rst1)
 run

@@ -4,11 +4,14 @@
 .param bit={1/450k} ramp=50n f_carrier=900meg t_clock=500n
 
 * harvester tank
-* A deck with another step cap sets step_cap after including this file. Trap integration at
+* The carrier benches step at 175 ps: a decode run then reads the same bit errors, the stored
+* threshold within 0.01 of the step and the pin within 1% of a 100 ps run, and its PWD up to 14 ns
+* above it, never below (doc/failure_step_cap.md). A deck with another step cap sets step_cap
+* after including this file. Trap integration at
 * a fixed step h tunes the ideal tank to (2/h) atan(w h/2), 2.6% low at 100 ps and 9% low at
 * 200 ps, so the inductor is pre-warped to resonate at the carrier at that step. It also
 * tunes out about 25 fF of detector input.
-.param step_cap=100p
+.param step_cap=175p
 .param c_harvester=1p c_tuned=1.025p
 .param w_tuned={2/step_cap*tan(3.14159265358979*f_carrier*step_cap)}
 .param l_harvester={1/(w_tuned*w_tuned*c_tuned)}

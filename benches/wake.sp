@@ -5,7 +5,6 @@ askrx wake: enable at the worst synchroniser phase, stage inputs from a rail, da
 .include $ROOT/benches/stimulus.spice
 
 .param mod_index=0.05 x_start=0
-.param step_cap=150p
 
 * en at the first instant, the clock and the word moved with it
 * The power-down levels pull both stage inputs to vss while en is low, so a rail start set at

@@ -61,7 +61,8 @@ SOURCES = {
     "macro": ("Macro on the extracted core",
               "The core is its reduced extraction, and the bias, the detector and the top are schematics "
               "with estimated wire loads. The sequencer is its synthesised netlist, in Icarus through "
-              "d_cosim for decode and wake and as the kit's cell SPICE for active, seq_wake and power "
+              "d_cosim for decode, wake and the active bench's carrier run, and as the kit's cell SPICE "
+              "for seq_wake, power and the active bench's share of the sequencer "
               "(signoff/askrx.toml, benches decode, wake, active, seq_wake, power and startup)."),
     "schematic": ("Schematic",
                   "The core is built from its schematic leaf cells with estimated wire loads "

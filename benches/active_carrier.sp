@@ -1,17 +1,14 @@
-askrx active current, the whole macro in transistors through wake and data
-.include $ROOT/spice/askrx_core.spice
+askrx active current, part 1: the macro on the carrier with the sequencer cosimulated
+* benches/active.py writes this deck into the run folder and adds the sequencer's own current
+* from benches/active_logic.sp.
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/spice/askrx_top.spice
-.include $ROOT/build/seq/askrx_seq.spice
+.include $COSIM
 .include $ROOT/benches/stimulus.spice
 
 .param mod_index=0.05
-.param step_cap=150p
-
-* numerics
-* With the sequencer in transistors there is no XSPICE bridge, so trtol applies as set, and
-* at 15 or more the step collapses at a falling clock edge (1.75 us at tt). The deck measures
-* supply averages, not held levels, so it keeps reltol 1e-3 and trtol 7.
-.option reltol=1e-3 trtol=7
 .param t_en=0.26u t_frame=6.0u t_data=3u
 
 * data 010 after the settle window
@@ -37,14 +34,11 @@ run
 meas tran t_ready when v(ready)=$&half_vdd rise=1
 meas tran i_settle avg i(Vsupply) from=$&settle_from to=$&t_ready
 meas tran i_data avg i(Vsupply) from=$&data_from to=$&data_to
+let t_ready_us = t_ready*1e6
 let i_settle_ua = -i_settle*1e6
 let i_data_ua = -i_data*1e6
-let i_active_ua = i_settle_ua
-if i_data_ua gt i_settle_ua
-  let i_active_ua = i_data_ua
-end
+print t_ready_us
 print i_settle_ua
 print i_data_ua
-print i_active_ua
 .endc
 .end

@@ -60,7 +60,7 @@ Three planted faults of signoff/askrx.toml and one of signoff/askrx_core.toml we
 | decode | benches/decode.sp | en just after a falling clk edge, wake on CW, the word 0001 0000 1110 1111 at 450 kb/s; `words` repeats it, `vdd_step` steps vdd, `index_code` sets the threshold code and `word_bits=8` sends the short word 0001 0111 | bit_errors, pwd_ns, t_first_bit_us, threshold_frac, rf_amp_v, and the lowest and highest `env` and stage 1 input from `en` to the release (excursion_v) |
 | wake | benches/wake.sp | the same wake with both stage inputs from either rail (x_start), then 1010 | t_first_bit_us |
 | power | benches/power.sp | whole macro powered down, sequencer in transistors, clk running, 3 us | i_pd_na |
-| active | benches/active.sp | whole macro in transistors, the sequencer as cell SPICE, through wake and 3 us of data | i_active_ua (the larger of the settle and data averages) |
+| active | benches/active.py, which writes benches/active_carrier.sp and benches/active_logic.sp | the macro on the carrier with the sequencer cosimulated, through wake and 3 us of data, plus the sequencer's own current: the macro without a carrier with the sequencer as cell SPICE, less the same with it cosimulated | i_active_ua (the larger of the settle and data averages), i_seq_settle_ua, i_seq_data_ua |
 | seq_wake | benches/seq_wake.sp | whole macro without a carrier, the sequencer as cell SPICE on its switched rail, through the wake | window_cycles, order_ok |
 | noise | benches/noise.sp | .noise in the ready state, detector output to stage 2 output, 1 kHz to 2 MHz | vn_in_uv |
 | stability | benches/stability.sp | each stage loop broken at the reset switch in reset and at the pseudo-resistor in operation, and the detector's gate-bias follower | pm_deg |
@@ -76,7 +76,7 @@ Three planted faults of signoff/askrx.toml and one of signoff/askrx_core.toml we
 | hold | benches/core.sp (signoff/askrx_core.toml) | the same after a CW wait (`t_hold`) at every corner, with the detector's drift at both signs added | bit_errors, pwd_ns |
 | held | benches/held.sp, benches/held.py | the core held on CW and the detector's held follower input, 20 us after `ready`, device by device, not in CI | voltage and current into each held node |
 
-Every carrier bench drives `rf` from a 900 MHz sine through 2 kohm into 1 pF tuned by a shunt inductor, with 50 ns envelope edges, and clocks the sequencer at 2 MHz through 1 kohm with 0.5 ns edges. decode, wake and active integrate with a 150 ps step cap, and the inductor is pre-warped so that trap integration at that cap keeps the tank on the carrier. decode, wake and the model's carrier run use reltol 1e-5 with every step at the cap, and active reltol 1e-3 (doc/failure_step_cap.md). The core bench runs at reltol 1e-6, because the floating stage 1 input of Magic's full extraction holds its charge only there (doc/failure_threshold_match.md). No bench that judges held charge puts a leak of its own on a node: none sets `rshunt` below 1e15, and both configurations set `gmin=1e-15`, since ngspice's default of 1e-12 drew about 8 pA out of the stage 1 input (doc/failure_bench_shunt.md). benches/measure.py takes bit errors, pulse-width distortion, the wake time and the stored threshold from the waveform that decode and wake write. A bit is scored on both outputs at its centre plus the median output delay. The pulse-width distortion is the largest error of any pulse against its whole number of bit times, on either output, plus the largest skew between `data` and `data_b` edges. The wake time runs from the `en` edge to the first scored bit after which every bit is right.
+Every carrier bench drives `rf` from a 900 MHz sine through 2 kohm into 1 pF tuned by a shunt inductor, with 50 ns envelope edges, and clocks the sequencer at 2 MHz through 1 kohm with 0.5 ns edges. decode, wake, the model's carrier run and the active bench's carrier run integrate with a 175 ps step cap at reltol 1e-5 with every step at the cap, and the inductor is pre-warped so that trap integration at that cap keeps the tank on the carrier. Against 100 ps that step reads the same bit errors, the threshold within 0.01 of the step and the pin within 0.4%, and a PWD 5 to 14 ns higher, never lower (doc/failure_step_cap.md). The seq_wake bench and the active bench's runs without a carrier step at 0.5 ns (doc/failure_seq_wake_step.md). The core bench runs at reltol 1e-6, because the floating stage 1 input of Magic's full extraction holds its charge only there (doc/failure_threshold_match.md). No bench that judges held charge puts a leak of its own on a node: none sets `rshunt` below 1e15, and both configurations set `gmin=1e-15`, since ngspice's default of 1e-12 drew about 8 pA out of the stage 1 input (doc/failure_bench_shunt.md). benches/measure.py takes bit errors, pulse-width distortion, the wake time and the stored threshold from the waveform that decode and wake write. A bit is scored on both outputs at its centre plus the median output delay. The pulse-width distortion is the largest error of any pulse against its whole number of bit times, on either output, plus the largest skew between `data` and `data_b` edges. The wake time runs from the `en` edge to the first scored bit after which every bit is right.
 
 ## Commands
 

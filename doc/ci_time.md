@@ -61,3 +61,20 @@ The clean-clone run of `.ci/run` at commit a79566f, with those changes, took 266
 The clean-clone run of `.ci/run` at commit 384f760 took 2553 s (42.6 min) on 8 cores, and both configurations ended SIGNOFF PASS. It ran the same carrier runs as before, now without a shunt. signoff ran the table of signoff/askrx.toml in 2500 s and its faults in 20 s. The core's configuration finished its table in about 3 minutes, against about 20 before, because the core bench now limits its step to 20 ns instead of 2 ns, and its twelve hold runs at every corner added little. The carrier runs still set the end.
 
 The clean-clone run of `.ci/run` at commit 4665a17 took 3108 s (51.8 min) on 8 cores, and both configurations ended SIGNOFF PASS. .ci/run now prints each configuration's wall time beside the total: askrx 3075 s and askrx_core 245 s, side by side. That misses the 45 minutes, and the row `ci_time` of signoff/pending says so. It ran 32 carrier runs, the 29 before and the three code rows, each a short word of 24.3 us, about 0.55 of a decode run. The first round of eight decode runs took 830 to 890 s each, against 660 to 710 s at commit 384f760, so every carrier run is about 25% dearer. The carrier runs now hold 136 transistors against 119 (the three C_k groups' switches, their six isolation gates in the top, the power-down levels and the stronger reset device), and the core's reduced extraction holds 467 wiring capacitors against 322. The last round (the three 3% runs, the supply-step run and the code rows) started about 33 minutes in. The share of each cause was not measured. The candidates for the next change are fewer wiring capacitors in the reduction (small ones merged onto the rails), and the order of the rows, so that the supply-step run and the code rows start before the short benches.
+
+## Where the 51.8 minutes went, and what changed
+
+The run folders of that CI run give each run's start and end. The eight cores stayed full until 2600 s, and then the last runs ran alone for 450 s: the supply-step decode run started at 2239 s and ended at 3052 s. signoff starts the runs in the order of the rows, the locked file's first, so the project's own rows (the sequencer's wake at three corners, the supply step, the three code rows) started last, and the 3% runs of the locked file after the model's and the wake's runs. The carrier runs of the decode family set the pace: 19 of 16-bit length and the three code rows, about 17,000 of the 22,300 seconds of run time that the table took.
+
+A 2 us slice of the decode deck (ngspice alone on a copy of signoff's deck, `rusage all`) spends about 83% of its time in the PSP model's evaluation, at 3.46 Newton iterations a point, 616 equations and 3.9 s of 58 s in the matrix. Taking the core's 467 wiring capacitors out of a copy changed nothing measurable, nor did merging its parallel MIM units. Replacing the 18 transistors of the three code lines' isolation gates with sources cut the slice by 14%, about 0.8% a transistor, and the deck of commit 384f760 with 119 transistors ran the slice in 82% of the time. Tolerances barely move the iterations: abstol 1e-10 saved 4% of them and reltol 1e-3 7%. The cost of a run is therefore its points times its transistors, and the code, its isolation and the power-down levels added 17 transistors.
+
+What changed:
+
+- The carrier benches step at 175 ps instead of 150 ps, 14% fewer points, after a check against 100 ps at every corner (doc/failure_step_cap.md).
+- The active bench runs the carrier with the sequencer cosimulated and takes the sequencer's own current from two runs without a carrier, about 350 s of runs against the 1293 s of the single run with some 530 of the sequencer's transistors at every carrier step. Its figure moved by 0.1% (doc/failure_step_cap.md).
+- The seq_wake bench steps at 0.5 ns instead of 0.2 ns, about 4.6 minutes a run with thirteen others on the machine against about 7 in CI (doc/failure_seq_wake_step.md).
+- signoff/askrx.toml lists the supply-step and code rows before the sequencer's wake rows, so that the project's carrier runs start right after the locked rows'.
+
+A list schedule of the runs of that CI, in the order of the rows, with the decode family's times scaled by 0.857 and the active and seq_wake runs at the times above, ends at about 2400 s, against 3075 s for that run's table.
+
+Not done: the isolation gates could lose six transistors (stage 2's reset as a NAND2 of a sequencer output of the other polarity and `en_seq`, which drops the inverter of `en_seq`, and `ready` as an inverter of stage 1's reset), about 5% of every carrier run. That changes the sequencer's ports and the R3.2 behaviour that doc/seq_pulse.md records, so it is left for a change of its own.

@@ -41,9 +41,9 @@ askrx_top makes `en_b` and `en_a` from `en` with two inverters for the analog bl
 
 Stage 1's reset is a NAND2 of the sequencer's `ready` and `en_seq`, and it is also the detector's settle window, since both end on the same edge. `ready` is a NOR2 of that reset and `en_b`, so it falls as soon as `en` does and never rises before stage 1 is released. Stage 2's reset is a NOR2 with the inverted `en_seq` and an inverter. The sequencer's own settle and rst1 outputs carry the complement of its `ready` and are left open. Each code line is a NAND2 with `en_a` and an inverter, because the core's group switches need both polarities. The reset and `ready` isolation takes 16 transistors, 10 fewer than a gate and an inverter for each of settle, rst1, rst2 and ready took before, and every carrier run pays for each transistor (doc/ci_time.md).
 
-The seq_wake bench (benches/seq_wake.sp) runs the whole macro without a carrier, with the sequencer as kit cell SPICE on its switched rail, and counts each release in clock cycles. The carrier does not reach the sequencer, and a run takes about five minutes against thirteen for the active bench, which carried these rows before. Its figures `window_cycles` (8 for the default code) and `order_ok` (stage 2 released one cycle before stage 1, `ready` in the cycle of stage 1 and never earlier) are project rows at every corner.
+The seq_wake bench (benches/seq_wake.sp) runs the whole macro without a carrier, with the sequencer as kit cell SPICE on its switched rail, and counts each release in clock cycles. The carrier does not reach the sequencer, so the deck steps at 0.5 ns (doc/failure_seq_wake_step.md). Its figures `window_cycles` (8 for the default code) and `order_ok` (stage 2 released one cycle before stage 1, `ready` in the cycle of stage 1 and never earlier) are project rows at every corner.
 
-In the transient benches the sequencer is the synthesised netlist in Icarus through d_cosim (benches/askrx_seq_cosim.spice), and the power and active benches simulate the same netlist from the kit's cell SPICE.
+In the transient benches the sequencer is the synthesised netlist in Icarus through d_cosim (benches/askrx_seq_cosim.spice), and the power and seq_wake benches simulate the same netlist from the kit's cell SPICE. The active bench takes the sequencer's own current from two runs without a carrier, one with the cell SPICE and one with the cosimulation, and adds their difference to the carrier run with the cosimulation (benches/active.py, doc/failure_step_cap.md).
 
 ## Power-down levels
 

@@ -46,6 +46,26 @@ The carrier benches later moved to reltol 1e-5, with trtol and xtrtol at 1500 so
 
 The 150 ps run is within 1.3 ns and 0.009 of the reference and takes 67.7% of its wall time. The Newton iterations were not counted in these runs. A decode run at the fast corner took the same 12.7 minutes of wall time at 1e-4 and 1e-5.
 
+## At 175 ps, at every corner
+
+CI had grown past 45 minutes, and about four fifths of a carrier run is PSP evaluation at about three Newton iterations a point, so the points are what a run costs. The decode deck ran at 100, 175 and 200 ps at each corner (`signoff sim signoff/askrx.toml decode --corner C --samples 0 --at mod_index=0.05 --at vdd_step=0 --at index_code=0 --at word_bits=16 --at step_cap=X`, at commit f3bfc59, whose circuit is that of 4665a17, with up to fourteen simulations on the machine). The 150 ps rows are the nominal decode runs of the CI run of 4665a17.
+
+| Corner | Cap | Points | Bit errors | PWD (ns) | Threshold fraction | Pin (V) |
+|---|---|---|---|---|---|---|
+| tt | 100 ps | 421,630 | 0 | 80.3 | 0.303 | 0.500 |
+| tt | 150 ps | 281,335 | 0 | 83.2 | 0.306 | 0.500 |
+| tt | 175 ps | 241,466 | 0 | 85.7 | 0.311 | 0.499 |
+| tt | 200 ps | 216,748 | 0 | 101.4 | 0.310 | 0.485 |
+| slow | 100 ps | 421,630 | 0 | 56.6 | 0.321 | 0.501 |
+| slow | 150 ps | 281,335 | 0 | 59.0 | 0.321 | 0.501 |
+| slow | 175 ps | 241,469 | 0 | 62.5 | 0.324 | 0.500 |
+| fast | 100 ps | 421,633 | 0 | 86.9 | 0.313 | 0.499 |
+| fast | 150 ps | 281,335 | 0 | 97.7 | 0.306 | 0.499 |
+| fast | 175 ps | 241,470 | 0 | 100.5 | 0.321 | 0.498 |
+| fast | 200 ps | 216,746 | 0 | 115.7 | 0.303 | 0.484 |
+
+At 200 ps the pin reads 3% low, so the tank no longer holds its tune, and that cap is out. At 175 ps every corner reads the same bit errors as at 100 ps, the threshold within 0.01 of the step and the pin within 0.4%. Its PWD reads 5.4 ns (tt), 5.9 ns (slow) and 13.6 ns (fast) above the 100 ps run, so the 5 ns of the accuracy rule above is missed by 0.4, 0.9 and 8.6 ns. The 150 ps cap misses it too, by 5.8 ns at fast, which had not been run before: the rule had been checked at tt alone. In all eight runs against the 100 ps reference the coarser step reads more PWD, never less, so the PWD rows, which are maxima, are judged pessimistically; no gate is eased by it. The carrier benches (decode, wake and the model's carrier run) therefore step at 175 ps, set once in benches/stimulus.spice. A decode run takes 57.3% of the reference's points, inside the two thirds aimed at, but with the PWD part of the accuracy rule missed `carrier_runtime` stays on the pending list, now for that reason.
+
 ## The active bench
 
 The active bench runs the sequencer in transistors, so it has no XSPICE bridge and trtol applies as set. At trtol 15 or 150 its step collapsed at a falling clock edge at 1.75 us (timestep too small at node sc0), at a 150 ps cap. It measures supply averages and clock counts, not held levels, so it keeps reltol 1e-3 and trtol 7 in its own `.option` line and takes the 150 ps cap. Its steps then do not all sit at the cap, so the tank runs slightly off tune, which the current averages do not notice.
@@ -56,6 +76,8 @@ The active bench runs the sequencer in transistors, so it has no XSPICE bridge a
 | 150 ps | 4.707 | 8 | 1 | 693, 862 |
 
 The current moves by 0.16%. With trtol 7 about a fifth of the steps are rejected at 150 ps, so the larger cap saves only 4% to 5% on this bench. At a 100 ps cap the carrier settings (reltol 1e-4, trtol 150) did finish, with 4.714 uA, 8 cycles and the right order in 901 s.
+
+The bench later became three runs (benches/active.py). The macro on the carrier with the sequencer cosimulated, at the carrier benches' settings, gives every current but the sequencer's, and the sequencer's own is the difference between two runs of the macro without a carrier, one with the sequencer as cell SPICE and one cosimulated, at the 0.5 ns cap of the seq_wake bench. Nothing else differs between those two, so the difference holds the sequencer's clocked current and its output edges into the isolation gates. At tt (`signoff sim signoff/askrx.toml active --corner tt`, with five other simulations on the machine) the three runs read 4.830 uA in the settle window (0.738 uA of it the sequencer's) and 4.320 uA in the data window (0.142 uA), against 4.835 and 4.327 uA for the single run of the CI run of 4665a17, 0.1% and 0.2% apart. They took 114, 196 and 34 s, against 1293 s for the single run in that CI. Caps of 300 and 500 ps on the single run had taken as many points as 150 ps or more (65,061 and 77,245 against 65,037), because its steps follow trtol, and read 5.4% and 5.8% less current, with the tank pre-warped for a step that the run did not take.
 
 ## What would go further
 
