@@ -64,17 +64,19 @@ The clean-clone run of `.ci/run` at commit 4665a17 took 3108 s (51.8 min) on 8 c
 
 ## Where the 51.8 minutes went, and what changed
 
-The run folders of that CI run give each run's start and end. The eight cores stayed full until 2600 s, and then the last runs ran alone for 450 s: the supply-step decode run started at 2239 s and ended at 3052 s. signoff starts the runs in the order of the rows, the locked file's first, so the project's own rows (the sequencer's wake at three corners, the supply step, the three code rows) started last, and the 3% runs of the locked file after the model's and the wake's runs. The carrier runs of the decode family set the pace: 19 of 16-bit length and the three code rows, about 17,000 of the 22,300 seconds of run time that the table took.
+The run folders of that CI run give each run's start and end. The eight cores stayed full until 2600 s, and fewer than eight runs were left for the last 450 s: the supply-step decode run started at 2239 s and ended at 3052 s. signoff starts the runs in the order of the rows, the locked file's first, so the project's own rows (the sequencer's wake at three corners, the supply step, the three code rows) started last, and the 3% runs of the locked file after the model's and the wake's runs. The carrier runs of the decode family set the pace: 19 of 16-bit length and the three code rows, about 17,000 of the 22,300 seconds of run time that the table took.
 
-A 2 us slice of the decode deck (ngspice alone on a copy of signoff's deck, `rusage all`) spends about 83% of its time in the PSP model's evaluation, at 3.46 Newton iterations a point, 616 equations and 3.9 s of 58 s in the matrix. Taking the core's 467 wiring capacitors out of a copy changed nothing measurable, nor did merging its parallel MIM units. Replacing the 18 transistors of the three code lines' isolation gates with sources cut the slice by 14%, about 0.8% a transistor, and the deck of commit 384f760 with 119 transistors ran the slice in 82% of the time. Tolerances barely move the iterations: abstol 1e-10 saved 4% of them and reltol 1e-3 7%. The cost of a run is therefore its points times its transistors, and the code, its isolation and the power-down levels added 17 transistors.
+A 2 us slice of the decode deck (ngspice alone on a copy of signoff's deck, `rusage all`) spends 84% of its time loading the devices, and perf puts 64% of the time in the PSP model's code and 17% in the maths library that it calls. It takes 3.46 Newton iterations a point, with 616 equations and 4.9 s of 58 s in the matrix factor and solve. Taking the core's 467 wiring capacitors out of a copy changed nothing measurable, nor did merging its parallel MIM units. Replacing the 18 transistors of the three code lines' isolation gates with sources cut the slice by 14%, about 0.8% a transistor, and the deck of commit 384f760 with 119 transistors ran the slice in 82% of the time. Tolerances barely move the iterations: abstol 1e-10 saved 4% of them and reltol 1e-3 7%. The cost of a run is therefore its points times its transistors, and the code, its isolation and the power-down levels added 17 transistors.
 
 What changed:
 
 - The carrier benches step at 175 ps instead of 150 ps, 14% fewer points, after a check against 100 ps at every corner (doc/failure_step_cap.md).
-- The active bench runs the carrier with the sequencer cosimulated and takes the sequencer's own current from two runs without a carrier, about 350 s of runs against the 1293 s of the single run with some 530 of the sequencer's transistors at every carrier step. Its figure moved by 0.1% (doc/failure_step_cap.md).
+- The active bench runs the carrier with the sequencer cosimulated and takes the sequencer's own current from two runs without a carrier, about 350 s of runs against the 1293 s of the single run with the sequencer's 606 transistors at every carrier step. Its figure moved by 0.1% (doc/failure_step_cap.md).
 - The seq_wake bench steps at 0.5 ns instead of 0.2 ns, about 4.6 minutes a run with thirteen others on the machine against about 7 in CI (doc/failure_seq_wake_step.md).
 - signoff/askrx.toml lists the supply-step and code rows before the sequencer's wake rows, so that the project's carrier runs start right after the locked rows'.
 
 A list schedule of the runs of that CI, in the order of the rows, with the decode family's times scaled by 0.857 and the active and seq_wake runs at the times above, ends at about 2400 s, against 3075 s for that run's table.
 
 Not done: the isolation gates could lose six transistors (stage 2's reset as a NAND2 of a sequencer output of the other polarity and `en_seq`, which drops the inverter of `en_seq`, and `ready` as an inverter of stage 1's reset), about 5% of every carrier run. That changes the sequencer's ports and the R3.2 behaviour that doc/seq_pulse.md records, so it is left for a change of its own.
+
+The clean-clone run of `.ci/run` at commit 8ecb5ed, with those changes, took 2101 s (35.0 min) on 8 cores, and both configurations ended SIGNOFF PASS: askrx 2075 s and askrx_core 207 s, side by side. The first round of eight decode runs took 623 to 645 s each, against 830 to 890 s at commit 4665a17, and the second 562 to 589 s. That is 25% to 30% less, more than the 14% fewer points alone, and the run times of the same deck shift with what else runs beside it, so the rest was not split between causes. The active bench took 339 s, the wake runs 208 to 231 s, the model's runs 245 to 252 s and the seq_wake runs 154 to 166 s. The 3% runs and the supply-step run started 1401 to 1440 s in, and the last run, the supply step, ended at 2056 s. CI now stays about 10 minutes under the 45.
