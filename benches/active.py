@@ -24,25 +24,18 @@ SEQUENCER = {"cells": "the kit's cell SPICE", "cosim": "the cosimulation"}
 FIGURES = ["t_ready_us", "i_settle_ua", "i_data_ua"]
 
 
-def write(template, destination, header, netlist, pdk_root, view="cosim"):
-    """The deck, with the cosimulation's include copied into the run folder, because ngspice
-    reads the model path inside it as it stands and only the deck itself is written here."""
-    directory = os.path.dirname(destination)
-    cosim = os.path.join(directory, os.path.basename(COSIM))
-    bench.write_deck(COSIM, cosim, header, netlist, pdk_root)
-    bench.write_deck(template, destination, header, netlist, pdk_root)
+def run(template, name, directory, header, netlist, pdk_root, cosim, view="cosim"):
+    """One deck written into the run folder and run. cosim is the run folder's copy of the
+    cosimulation's include, since ngspice reads the model path inside an include as it stands."""
+    deck = os.path.join(directory, name)
+    bench.write_deck(template, deck, header, netlist, pdk_root)
     sequencer = cosim if view == "cosim" else os.path.join(ROOT, "build/seq/askrx_seq.spice")
-    with open(destination) as handle:
+    with open(deck) as handle:
         text = handle.read()
     text = (text.replace("$SEQUENCER_VIEW", SEQUENCER[view]).replace("$SEQUENCER", sequencer)
             .replace("$COSIM", cosim))
-    with open(destination, "w") as handle:
+    with open(deck, "w") as handle:
         handle.write(text)
-
-
-def run(template, name, directory, header, netlist, pdk_root, view="cosim"):
-    deck = os.path.join(directory, name)
-    write(template, deck, header, netlist, pdk_root, view)
     return bench.read_figures(bench.run_ngspice(deck, directory), FIGURES, deck)
 
 
@@ -60,18 +53,17 @@ def combine(carrier, cells, cosim):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
-    try:
-        directory = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"active: {missing} is not set; run this through signoff", file=sys.stderr)
+    values = bench.signoff_environment("active")
+    if values is None:
         return 2
+    directory, header, netlist = values
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     try:
-        carrier = run(CARRIER_DECK, "active_carrier.sp", directory, header, netlist, pdk_root)
-        cells = run(LOGIC_DECK, "active_cells.sp", directory, header, netlist, pdk_root, "cells")
-        cosim = run(LOGIC_DECK, "active_cosim.sp", directory, header, netlist, pdk_root, "cosim")
+        include = os.path.join(directory, os.path.basename(COSIM))
+        bench.write_deck(COSIM, include, header, netlist, pdk_root)
+        carrier = run(CARRIER_DECK, "active_carrier.sp", directory, header, netlist, pdk_root, include)
+        cells = run(LOGIC_DECK, "active_cells.sp", directory, header, netlist, pdk_root, include, "cells")
+        cosim = run(LOGIC_DECK, "active_cosim.sp", directory, header, netlist, pdk_root, include, "cosim")
     except (bench.BenchError, OSError) as error:
         print(f"active: {error}", file=sys.stderr)
         return 1

@@ -10,27 +10,7 @@ askrx active current, part 2: the macro without a carrier, with the sequencer as
 
 .param t_clock=500n t_en=0.26u t_frame=6.0u t_data=3u
 
-Vsupply vdd 0 {vdd}
-
-* pins as on the carrier benches, code 7 on settle_cycles, en just after a falling clock edge
-Vclock clock_source 0 pulse(0 {vdd} 0 0.5n 0.5n {t_clock/2-0.5n} {t_clock})
-Rclock clock_source clk 1k
-Venable enable_source 0 pwl(0 0 {t_en} 0 {t_en+0.5n} {vdd})
-Renable enable_source en 1k
-Rsc0 sc0 vdd 1k
-Rsc1 sc1 vdd 1k
-Rsc2 sc2 vdd 1k
-Rsc3 sc3 0 1k
-Rir0 ir0 0 1k
-Rir1 ir1 0 1k
-Rrearm rearm 0 1k
-
-* antenna and harvester at rest
-Rantenna rf 0 2k
-Charvester rf 0 1p
-Cdata data 0 10f
-Cdata_b data_b 0 10f
-Cready ready 0 10f
+.include $ROOT/benches/pins_at_rest.spice
 
 X1 rf en clk sc0 sc1 sc2 sc3 ir0 ir1 rearm data data_b ready vdd 0 askrx_top
 

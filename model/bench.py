@@ -337,17 +337,24 @@ def report(parameters, carrier, pattern, codes):
     return figures
 
 
+def signoff_environment(caller, names=("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")):
+    """The values that signoff sets for a command bench, in the order of names, or None once the
+    first one missing is reported."""
+    try:
+        return [os.environ[name] for name in names]
+    except KeyError as missing:
+        print(f"{caller}: {missing} is not set; run this through signoff", file=sys.stderr)
+        return None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
-    try:
-        directory = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-    except KeyError as missing:
-        print(f"model: {missing} is not set; run this through signoff", file=sys.stderr)
+    values = signoff_environment("model", ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"))
+    if values is None:
         return 2
+    directory, header, netlist, temperature = values
+    temperature = float(temperature)
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
 
     # --at prbs_order=N sends a whole PRBS word instead, turned to start at its longest zero run
