@@ -80,3 +80,5 @@ A list schedule of the runs of that CI, in the order of the rows, with the decod
 Not done: the isolation gates could lose six transistors (stage 2's reset as a NAND2 of a sequencer output of the other polarity and `en_seq`, which drops the inverter of `en_seq`, and `ready` as an inverter of stage 1's reset), about 5% of every carrier run. That changes the sequencer's ports and the R3.2 behaviour that doc/seq_pulse.md records, so it is left for a change of its own.
 
 The clean-clone run of `.ci/run` at commit 8ecb5ed, with those changes, took 2101 s (35.0 min) on 8 cores, and both configurations ended SIGNOFF PASS: askrx 2075 s and askrx_core 207 s, side by side. The first round of eight decode runs took 623 to 645 s each, against 830 to 890 s at commit 4665a17, and the second 562 to 589 s. That is 25% to 30% less, more than the 14% fewer points alone, and the run times of the same deck shift with what else runs beside it, so the rest was not split between causes. The active bench took 339 s, the wake runs 208 to 231 s, the model's runs 245 to 252 s and the seq_wake runs 154 to 166 s. The 3% runs and the supply-step run started 1401 to 1440 s in, and the last run, the supply step, ended at 2056 s. CI now stays about 10 minutes under the 45.
+
+A second clean-clone run at commit 8f2b2e3, which only moved shared code and the no-carrier pins into one place, took 2052 s (34.2 min): askrx 2024 s and askrx_core 221 s, both SIGNOFF PASS. Every value in both configurations' values.csv equals that of the run of 8ecb5ed.

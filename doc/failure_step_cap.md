@@ -48,7 +48,7 @@ The 150 ps run is within 1.3 ns and 0.009 of the reference and takes 67.7% of it
 
 ## At 175 ps, at every corner
 
-CI had grown past 45 minutes, and about four fifths of a carrier run is PSP evaluation at about three Newton iterations a point, so the points are what a run costs. The decode deck ran at 100, 175 and 200 ps at each corner (`signoff sim signoff/askrx.toml decode --corner C --samples 0 --at mod_index=0.05 --at vdd_step=0 --at index_code=0 --at word_bits=16 --at step_cap=X`, at commit f3bfc59, whose circuit is that of 4665a17, with up to fourteen simulations on the machine). The 150 ps rows are the nominal decode runs of the CI run of 4665a17.
+CI had grown past 45 minutes, and about four fifths of a carrier run is PSP evaluation at about three Newton iterations a point, so the points are what a run costs. The decode deck, the macro on the reduced extraction of the drawn core, ran at 100, 175 and 200 ps at each corner (`signoff sim signoff/askrx.toml decode --corner C --samples 0 --at mod_index=0.05 --at vdd_step=0 --at index_code=0 --at word_bits=16 --at step_cap=X`, at commit f3bfc59, whose circuit is that of 4665a17, with up to fourteen simulations on the machine). The 150 ps rows are the nominal decode runs of the CI run of 4665a17.
 
 | Corner | Cap | Points | Bit errors | PWD (ns) | Threshold fraction | Pin (V) |
 |---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ The active bench runs the sequencer in transistors, so it has no XSPICE bridge a
 
 The current moves by 0.16%. With trtol 7 about a fifth of the steps are rejected at 150 ps, so the larger cap saves only 4% to 5% on this bench. At a 100 ps cap the carrier settings (reltol 1e-4, trtol 150) did finish, with 4.714 uA, 8 cycles and the right order in 901 s.
 
-The bench later became three runs (benches/active.py). The macro on the carrier with the sequencer cosimulated, at the carrier benches' settings, gives every current but the sequencer's, and the sequencer's own is the difference between two runs of the macro without a carrier, one with the sequencer as cell SPICE and one cosimulated, at the 0.5 ns cap of the seq_wake bench. Nothing else differs between those two, so the difference holds the sequencer's clocked current and its output edges into the isolation gates. At tt (`signoff sim signoff/askrx.toml active --corner tt`, with five other simulations on the machine) the three runs read 4.830 uA in the settle window (0.738 uA of it the sequencer's) and 4.320 uA in the data window (0.142 uA), against 4.835 and 4.327 uA for the single run of the CI run of 4665a17, 0.1% and 0.2% apart. They took 114, 196 and 34 s, against 1293 s for the single run in that CI. Caps of 300 and 500 ps on the single run had taken as many points as 150 ps or more (65,061 and 77,245 against 65,037), because its steps follow trtol, and read 5.4% and 5.8% less current, with the tank pre-warped for a step that the run did not take.
+The bench later became three runs (benches/active.py). The macro on the carrier with the sequencer cosimulated, at the carrier benches' settings, gives every current but the sequencer's, and the sequencer's own is the difference between two runs of the macro without a carrier, one with the sequencer as cell SPICE and one cosimulated, at the 0.5 ns cap of the seq_wake bench. Nothing else differs between those two, so the difference holds the sequencer's clocked current and its output edges into the isolation gates. At tt (`signoff sim signoff/askrx.toml active --corner tt`, the macro on the reduced extraction of the drawn core, with five other simulations on the machine) the three runs read 4.830 uA in the settle window (0.738 uA of it the sequencer's) and 4.320 uA in the data window (0.142 uA), against 4.835 and 4.327 uA for the single run of the CI run of 4665a17, 0.1% and 0.2% apart. They took 114, 196 and 34 s, against 1293 s for the single run in that CI. Caps of 300 and 500 ps on the single run had taken as many points as 150 ps or more (65,061 and 77,245 against 65,037), because its steps follow trtol, and read 5.4% and 5.8% less current, with the tank pre-warped for a step that the run did not take.
 
 ## What would go further
 
