@@ -9,6 +9,7 @@ import numpy as np
 
 BIT_S = 1.0 / 450e3
 RIPPLE_WINDOW_S = 20e-9
+READY_EDGE_S = 20e-9
 
 
 class WaveformError(Exception):
@@ -204,6 +205,51 @@ def wake_excursion(wave, enable, level, env_column):
     return figures
 
 
+def release_figures(wave, level, bit_s):
+    """Falls of data on CW after each rising edge of ready, and the edges of the word against
+    those sent. data rises with ready, so a rise within READY_EDGE_S of it is that edge."""
+    time = column(wave, "time")
+    ready_edges, ready_direction = crossings(time, column(wave, "ready"), level)
+    rises, falls = ready_edges[ready_direction > 0], ready_edges[ready_direction < 0]
+    if rises.size < 2:
+        raise WaveformError(f"ready rises {rises.size} times, the release bench needs two")
+    start, bits, _ = frame_bits(wave, bit_s)
+    end = start + bits.size * bit_s
+    data_edges, data_direction = crossings(time, column(wave, "data"), level)
+    data_low = column(wave, "data") < level
+
+    cw_falls, low_s, holds = 0, 0.0, []
+    for rise in rises:
+        stop = min([edge for edge in falls if edge > rise] + [start if start > rise else time[-1]])
+        inside = (data_edges > rise) & (data_edges < stop)
+        cw_falls += int(np.count_nonzero(data_direction[inside] < 0))
+        up = data_edges[inside & (data_direction > 0)]
+        settled = up[0] if up.size and up[0] < rise + READY_EDGE_S else rise
+        span = (time > settled) & (time < stop)
+        low_s += float(np.count_nonzero(data_low[span])) * float(np.median(np.diff(time)))
+        holds.append(stop - rise)
+
+    word_ready = rises[rises < start]
+    if word_ready.size == 0:
+        raise WaveformError("ready never rises before the word")
+    word_ready = word_ready[-1]
+    tx_edges, tx_direction = crossings(time, column(wave, "tx"), 0.5)
+    sent = (tx_edges >= start) & (tx_edges < end)
+    window = (data_edges > word_ready) & (data_edges < end + 0.5 * bit_s)
+    seen = list(zip(data_edges[window], data_direction[window]))
+    if seen and seen[0][1] > 0 and seen[0][0] < word_ready + READY_EDGE_S:
+        seen = seen[1:]
+    unmatched = 0
+    for edge, direction in zip(tx_edges[sent], tx_direction[sent]):
+        match = [one for one in seen if one[1] == direction and edge < one[0] < edge + 0.5 * bit_s]
+        if match:
+            seen.remove(match[0])
+        else:
+            unmatched += 1
+    return {"cw_falls": cw_falls, "cw_low_ns": low_s * 1e9, "cw_hold_us": holds[0] * 1e6,
+            "word_delay_ns": (start - word_ready) * 1e9, "word_edge_errors": unmatched + len(seen)}
+
+
 def measure(wave, mode, bit_s=BIT_S, env_column=None):
     time = column(wave, "time")
     level = 0.5 * float(np.max(column(wave, "vdd")))
@@ -211,6 +257,9 @@ def measure(wave, mode, bit_s=BIT_S, env_column=None):
     if not np.any(enable_direction > 0):
         raise WaveformError("en never rises")
     enable = enable_edges[enable_direction > 0][0]
+
+    if mode == "release":
+        return release_figures(wave, level, bit_s)
 
     start, bits, centres = frame_bits(wave, bit_s)
     delay = latency(wave, start, bits, bit_s, level)
@@ -233,7 +282,7 @@ def measure(wave, mode, bit_s=BIT_S, env_column=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["decode", "wake"])
+    parser.add_argument("mode", choices=["decode", "wake", "release"])
     parser.add_argument("waveform", nargs="?", help="default: $SIGNOFF_DIR/MODE.txt")
     parser.add_argument("--bit-us", type=float, default=BIT_S * 1e6)
     parser.add_argument("--excursion", metavar="ENV_COLUMN",

@@ -299,3 +299,83 @@ def test_command_line_missing_env_column_fails(tmp_path):
     assert result.returncode != 0
     assert "no column x1.env" in result.stderr
     assert "excursion_v" not in result.stdout
+
+
+def release_wave(data_extra=(), word_delay=200e-9, skip_word=False, ready_edges=(2e-6, 6e-6, 9e-6)):
+    """Wake at 2 us, ready low from 6 us (re-arm) to 9 us, then 01 from 9.1 us. data follows
+    ready after 2 ns, the word after word_delay, and toggles once more at each extra time."""
+    start = 9.1e-6
+    time = np.arange(0.0, start + 3 * BIT, STEP)
+    tx = levels(time, [start, start + BIT], 1)
+    frame = levels(time, [start, start + 2 * BIT], 0)
+    ready = levels(time, ready_edges, 0)
+    edges = [edge + 2e-9 for edge in ready_edges] + list(data_extra)
+    if not skip_word:
+        edges += [start + word_delay, start + BIT + word_delay]
+    data = levels(time, edges, 0)
+    return {"time": time, "vdd": np.full(time.size, VDD), "en": VDD * levels(time, [0.5e-6], 0),
+            "ready": VDD * ready, "frame": frame, "tx": tx, "data": VDD * data,
+            "data_b": VDD * (1.0 - data)}
+
+
+def test_release_clean_word_and_cw():
+    figures = measure.measure(release_wave(), "release")
+    assert figures["cw_falls"] == 0
+    assert figures["word_edge_errors"] == 0
+    assert figures["cw_low_ns"] == pytest.approx(0.0, abs=2.0)
+    assert figures["cw_hold_us"] == pytest.approx(4.0, abs=0.01)
+    assert figures["word_delay_ns"] == pytest.approx(100.0, abs=1.0)
+
+
+def test_release_false_zero_on_cw_after_the_wake():
+    figures = measure.measure(release_wave(data_extra=(2.03e-6, 2.15e-6)), "release")
+    assert figures["cw_falls"] == 1
+    assert figures["cw_low_ns"] == pytest.approx(120.0, abs=3.0)
+    assert figures["word_edge_errors"] == 0
+
+
+def test_release_false_zero_before_the_word_counts_twice():
+    figures = measure.measure(release_wave(data_extra=(9.03e-6, 9.06e-6)), "release")
+    assert figures["cw_falls"] == 1
+    assert figures["cw_low_ns"] == pytest.approx(30.0, abs=3.0)
+    assert figures["word_edge_errors"] == 2
+
+
+def test_release_late_rise_after_ready_is_low_time_not_a_fall():
+    wave = release_wave()
+    late = (wave["time"] > 2e-6) & (wave["time"] < 2.15e-6)
+    wave["data"] = np.where(late, 0.0, wave["data"])
+    figures = measure.measure(wave, "release")
+    assert figures["cw_falls"] == 0
+    assert figures["cw_low_ns"] == pytest.approx(150.0, abs=3.0)
+
+
+def test_release_missing_word_edges_are_counted():
+    assert measure.measure(release_wave(skip_word=True), "release")["word_edge_errors"] == 2
+
+
+def test_release_late_word_edge_is_counted_twice():
+    # the fall comes 0.6 bit after the one sent: one sent edge unmatched, one edge unexplained
+    wave = release_wave(skip_word=True, data_extra=(9.1e-6 + 0.6 * BIT, 9.1e-6 + BIT + 200e-9))
+    assert measure.measure(wave, "release")["word_edge_errors"] == 2
+
+
+def test_release_with_one_ready_edge_fails():
+    with pytest.raises(measure.WaveformError, match="ready rises 1 times"):
+        measure.measure(release_wave(ready_edges=(2e-6,)), "release")
+
+
+def test_release_missing_ready_column_fails():
+    wave = release_wave()
+    del wave["ready"]
+    with pytest.raises(measure.WaveformError, match="no column ready"):
+        measure.measure(wave, "release")
+
+
+def test_command_line_prints_release_figures(tmp_path):
+    path = write(release_wave(data_extra=(2.03e-6, 2.15e-6)), tmp_path / "release.txt")
+    result = subprocess.run([sys.executable, measure.__file__, "release", str(path)],
+                            capture_output=True, text=True, check=True)
+    values = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert list(values) == ["cw_falls", "cw_low_ns", "cw_hold_us", "word_delay_ns", "word_edge_errors"]
+    assert float(values["cw_falls"]) == 1
