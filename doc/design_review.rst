@@ -332,6 +332,12 @@ each held node was taken device by device (doc/held_current.md). Two serious fau
        +7.6 uV/us at tt, slow and fast (doc/failure_hold_leakage.md).
      - ``core_hold_*`` rows at tt, slow and fast with the drift at both signs, ``make hold-time``
        per corner, and ``make held-current`` for the node currents.
+   * - R3.10
+     - Stage 1's release pulled ``env`` down about 17 mV, so ``data`` read zero on CW for 130 to
+       190 ns after ``ready``.
+     - serious
+     - Break-before-make plate switch, release lines kept from ``env``, 2 fF return from ``sel_b``.
+     - ``release_*`` rows.
 
 Rows and their runs
 -------------------
@@ -373,6 +379,10 @@ estimated wire loads.
    * - decode_code1, decode_code2, decode_code3 and their PWD rows (project)
      - decode (askrx)
      - tt, the short word 0001 0111 at 7%, 34% and 100%
+     - extracted core
+   * - release_cw_falls, release_word_edges (project)
+     - release (askrx)
+     - every corner, 3 us of CW after the wake's ``ready``, a re-arm, and 01 from 100 ns after ``ready``
      - extracted core
    * - active_current
      - active (askrx)

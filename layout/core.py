@@ -195,7 +195,7 @@ def mim_units(path=CORE_NETLIST):
     counts, sizes = {}, set()
     for line in body:
         words = line.split()
-        if len(words) < 4 or words[3] != "cap_cmim":
+        if len(words) < 4 or words[3] != "cap_cmim" or tuple(words[1:3]) == RELEASE_CAP:
             continue
         values = values_of(line, path, "w", "l")
         sizes.add((spice_number(values["w"], params), spice_number(values["l"], params)))
@@ -216,6 +216,19 @@ def mim_units(path=CORE_NETLIST):
         raise LayoutError(f"the MIM units of {path} differ in size: {sorted(sizes)}")
     width, length = sizes.pop()
     return {name: counts[pair] for name, pair in named.items()}, (width, length)
+
+
+def release_cap(path=CORE_NETLIST):
+    """(w, l) in m of the one MIM from sel_b to env."""
+    params, body = read_subckt(path, "askrx_core")
+    if body is None:
+        raise LayoutError(f"{path} has no subcircuit askrx_core")
+    found = [line for line in body
+             if len(line.split()) >= 4 and line.split()[3] == "cap_cmim" and tuple(line.split()[1:3]) == RELEASE_CAP]
+    if len(found) != 1 or "m=" in found[0].lower():
+        raise LayoutError(f"{path} must hold exactly one cap_cmim from {RELEASE_CAP[0]} to {RELEASE_CAP[1]}")
+    values = values_of(found[0], path, "w", "l")
+    return spice_number(values["w"], params), spice_number(values["l"], params)
 
 
 class Device:
@@ -305,11 +318,11 @@ ROWS = [
         "dummy:amp1.mn_a", "amp1.mn_a", "amp2.mn_a", "amp2.mn_b", "amp1.mn_b", "dummy:amp1.mn_b",
         "amp2.sn1", "amp2.sn2", "amp2.clamp", "amp2.foot", "level2"]),
     ("bias_n", "nmos", "bottom", [
-        "d1n", "d2n", "rn", "en", "g1k", "g1e", "g2k", "g2e", "g3k", "g3e",
+        "d1n", "rn", "en", "g1k", "g1e", "g2k", "g2e", "g3k", "g3e",
         "hbias.foot", "hbias.nd", "hbias.nm",
         "split.dn", "split.tn", "split.gn2", "split.gn1", "split.in", "split.nn1", "split.nn2", "split.un", "split.en"]),
     ("bias_p", "pmos", "top", [
-        "d1p", "d2p",
+        "d1p",
         "hbias.copy", "hbias.pd", "hbias.c1", "hbias.c2",
         "split.dp", "split.tp", "split.gp1", "split.gp2", "split.gh", "split.ip", "split.np1", "split.np2",
         "split.up", "split.ep"]),
@@ -328,6 +341,12 @@ QUIET_NETS = ("in1",)
 # the release edge of rst1 coupled into it stays partly on in1. 1.2 fF there lifted the stored
 # threshold by about 0.03 of the step. Its tracks share no channel with rst1.
 APART_NETS = QUIET_NETS + ("amp1.sn",)
+
+# The release lines swing the full supply as stage 1 leaves reset, and whatever they couple
+# into env or a C_k plate at that edge pulls env down until the diode tops it up again, so
+# their columns keep ISOLATION from those nets as well.
+RELEASE_NETS = ("rst1", "sel_b")
+PLATE_NETS = ("env", "ck_bot", "ck1_bot", "ck2_bot", "ck3_bot")
 
 DEVICE_GAP = um(0.6)       # activ to activ in a row
 GATE_CONTACT = um(0.33)    # activ edge to the gate contact centre
@@ -354,6 +373,15 @@ RING_CLEAR_Y = um(0.5)     # outermost track to the ring's inner edge
 WELL_MARGIN = um(0.4)
 ROW_GAP = um(2.0)          # ring to ring, room for the NWell margin and NW.b
 PORT_DROP = um(2.0)        # columns of ports end this far below the lowest ring
+MIM_MARGIN = um(0.6)       # Metal5 round the MIM in the cmim PCell
+METAL5_SPACE = um(0.3)
+ISLAND = um(1.0)           # Metal5 under a lone TopVia1
+TOPVIA = um(0.42)
+TOP_WIDTH = um(1.64)       # TopMetal1 at its minimum width
+TOP_OVER_MIM = um(0.055)   # the PCell's TopMetal1 past the MIM edge
+STRAP = um(0.3)            # Metal4, narrow enough to be no wide line
+STRAP_END = um(0.15)
+RELEASE_CAP_REACH = 2 * (MIM_MARGIN + METAL5_SPACE + ISLAND)
 
 
 class Row:
@@ -570,6 +598,9 @@ def spice_micron(text):
 MIM_PITCH = um(6.0)
 PLATE_PITCH = um(1.2)      # Metal4 drops of two switched plates in one column
 MIM_NETS = {"C_B": ("in1", "env"), "C_k": ("in1", "ck_bot"), "C_c": ("in2", "out1"), "dummy": ("vss", "vss")}
+
+# The release capacitor is no array unit. It sits over the bias rows between its two columns.
+RELEASE_CAP = ("sel_b", "env")
 
 
 def plate_nets(role):
@@ -955,6 +986,7 @@ class Core:
         self.assign_columns(fixed)
         self.stack_rows()
         self.draw_columns()
+        self.draw_release_cap()
         self.draw_ports()
         box = self.cell.bbox()
         self.shapes.box("boundary", box.left, self.bottom, box.right, box.top)
@@ -1014,7 +1046,9 @@ class Core:
         for other_x, other_net, other_span in self.columns:
             if other_span[1] < span[0] or span[1] < other_span[0]:
                 continue
-            space = ISOLATION if net in APART_NETS or other_net in APART_NETS else COLUMN_PITCH
+            pair = {net, other_net}
+            release = bool(pair & set(RELEASE_NETS)) and bool(pair & set(PLATE_NETS))
+            space = ISOLATION if net in APART_NETS or other_net in APART_NETS or release else COLUMN_PITCH
             if other_net == net:
                 space = COLUMN_PITCH
             if abs(x - other_x) < space:
@@ -1052,6 +1086,7 @@ class Core:
     def draw_columns(self):
         s = self.shapes
         bottom = 2 * len(self.rows)
+        self.column_y = {}
         for x, net, (first, last) in self.columns:
             ys = []
             for level, row, channel in self.channels():
@@ -1071,7 +1106,44 @@ class Core:
             if len(ys) < 2:
                 raise LayoutError(f"the column of {net} at x = {x / 1000:.3f} joins nothing")
             s.box("metal3", x - WIRE // 2, min(ys) - END, x + WIRE // 2, max(ys) + END)
+            self.column_y[(x, net)] = (min(ys), max(ys))
         self.column_ends = {net: x for x, net, (_, last) in self.columns if last == bottom}
+
+    def draw_release_cap(self):
+        """The MIM from sel_b to env, centred between their columns at the middle of sel_b's.
+        env reaches the bottom plate's margin on Metal4. sel_b comes up on Metal4 to a Metal5
+        island beside the plate and crosses to the top plate on TopMetal1."""
+        s = self.shapes
+        width, length = (um(value * 1e6) for value in release_cap())
+        top_net, bottom_net = RELEASE_CAP
+        (top_x, top_span), = [(x, self.column_y[(x, net)]) for x, net, _ in self.columns if net == top_net]
+        bottom_xs = [x for x, net, _ in self.columns
+                     if net == bottom_net and self.column_y[(x, net)][0] <= sum(top_span) // 2 <= self.column_y[(x, net)][1]]
+        if not bottom_xs:
+            raise LayoutError(f"no column of {bottom_net} reaches the release capacitor")
+        bottom_x = min(bottom_xs, key=lambda x: abs(x - top_x))
+        side = 1 if bottom_x > top_x else -1     # from the top plate's column toward the bottom plate's
+        x, y = (top_x + bottom_x) // 2, sum(top_span) // 2
+        if abs(bottom_x - top_x) < width + RELEASE_CAP_REACH:
+            raise LayoutError(f"the columns of {top_net} and {bottom_net} are too close for the release capacitor")
+        self.shapes.place(self.drawing.pcell("cmim", w=um_text(width * 1e-9), l=um_text(length * 1e-9)),
+                          x - width // 2, y - length // 2)
+
+        # bottom plate: a Via4 in the Metal5 margin, Metal4 to the column
+        via = x + side * (width // 2 + MIM_MARGIN // 2)
+        s.square("via4", via, y, VIA)
+        s.box("metal4", via - side * STRAP_END, y - STRAP // 2, bottom_x + side * STRAP_END, y + STRAP // 2)
+        s.square("via3", bottom_x, y, VIA)
+
+        # top plate: Metal4 to a Metal5 island clear of the plate, TopVia1, TopMetal1 across
+        island = x - side * (width // 2 + MIM_MARGIN + METAL5_SPACE + ISLAND // 2)
+        s.square("via3", top_x, y, VIA)
+        s.box("metal4", top_x - side * STRAP_END, y - STRAP // 2, island + side * STRAP_END, y + STRAP // 2)
+        s.square("via4", island, y, VIA)
+        s.square("metal5", island, y, ISLAND)
+        s.square("topvia1", island, y, TOPVIA)
+        s.box("topmetal1", island - side * TOP_WIDTH // 2, y - TOP_WIDTH // 2,
+              x + side * (width // 2 + TOP_OVER_MIM), y + TOP_WIDTH // 2)
 
     def draw_ports(self):
         """Labels in the order of the .subckt line. A port that no device uses gets a stub of its own."""

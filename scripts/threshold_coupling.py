@@ -17,7 +17,7 @@ CODES = [(0, 0.05), (1, 0.15), (2, 0.34), (3, 1.0)]
 
 # The release lines switch while stage 1 leaves reset. Their capacitance to the supplies and
 # to each other stays in every case, since it only sets the edge rates.
-RELEASE = {"rst1", "sel", "sel_b"}
+RELEASE = {"rst1", "sel_b"}
 SUPPLIES = {"vdd", "vss"}
 CASES = {
     "all": ("as extracted", lambda nets: True),
@@ -27,9 +27,9 @@ CASES = {
 
 PAGE = """# Wiring of the release lines and the stored threshold
 
-Stage 1 stores its threshold when `rst1` falls. The reset switch opens, and two slow inverters later `sel` and `sel_b` move the C_k bottom plate, and every group that the code selects, from `env_ref` to `env`. An edge of these release lines that couples into the stage 1 input, the switch's middle node (`xamp1_sn`), the stage output or the detector while the switch opens leaves charge on `in1` and shifts the stored threshold. The first drawn core ran `rst1` and its complement beside `xamp1_sn` with about 1.2 fF each, which lifted the stored threshold by about 0.03 of the step. In the present layout the `xamp1_sn` column keeps 2 um from every other column, and its tracks run next to the rows in source and drain channels, which the release lines do not use (doc/askrx_core_layout.md).
+Stage 1 stores its threshold when `rst1` falls. The reset switch and the `env_ref` side of the C_k plate switch open with it, and one slow inverter later `sel_b` moves the C_k bottom plate, and every group that the code selects, to `env`. An edge of these release lines that couples into the stage 1 input, the switch's middle node (`xamp1_sn`), the stage output or the detector while the switch opens leaves charge on `in1` and shifts the stored threshold. The first drawn core ran `rst1` and its complement beside `xamp1_sn` with about 1.2 fF each, which lifted the stored threshold by about 0.03 of the step. In the present layout the `xamp1_sn` column keeps 2 um from every other column, and its tracks run next to the rows in source and drain channels, which the release lines do not use (doc/askrx_core_layout.md).
 
-`make threshold-coupling` runs the core bench (benches/core.sp) at {corner} with no supply step on the reduced extraction of the drawn core, at each code with one index inside its range. Each code runs with the extraction as it is and with every capacitor from `rst1`, `sel` and `sel_b` to any net but vdd, vss and one another removed ({removed:.2f} of the {release:.2f} fF on the release lines). The shift is threshold_frac as extracted less threshold_frac without that wiring, as a fraction of the step, and it must stay under {limit} at every code. A third run leaves out only the {switch_node:.2f} fF between `in1` and `xamp1_sn`. That node rises to vdd once the switch is open, so this wiring moves the stored threshold too. It is shown for comparison and is not judged.
+`make threshold-coupling` runs the core bench (benches/core.sp) at {corner} with no supply step on the reduced extraction of the drawn core, at each code with one index inside its range. Each code runs with the extraction as it is and with every capacitor from `rst1` and `sel_b` to any net but vdd, vss and one another removed ({removed:.2f} of the {release:.2f} fF on the release lines). The shift is threshold_frac as extracted less threshold_frac without that wiring, as a fraction of the step, and it must stay under {limit} at every code. A third run leaves out only the {switch_node:.2f} fF between `in1` and `xamp1_sn`. That node rises to vdd once the switch is open, so this wiring moves the stored threshold too. It is shown for comparison and is not judged.
 
 The figures are from `make threshold-coupling` at commit {commit} (+ marks a working tree that differs from it), on the extracted core.
 

@@ -34,15 +34,19 @@ Xg3k ck3_bot group3 ck_bot vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 Xg3e ck3_bot group3_b env vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 
 * C_k bottom plate, env_ref in reset and env after
-* The select lags rst1 by two slow inverters so that the stage 1 reset switch is open
-* before the bottom plate moves. The switches are NMOS only, because env and env_ref sit at
-* 0.1 to 0.35 V, where a PMOS half barely conducts.
+* Break before make: the env_ref switch opens with rst1, with the stage 1 reset switch, and
+* the env switch closes only after a slow inverter. The switches are NMOS only, because env
+* and env_ref sit at 0.1 to 0.35 V, where a PMOS half barely conducts.
 Xd1p sel_b rst1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
 Xd1n sel_b rst1 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
-Xd2p sel sel_b vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1
-Xd2n sel sel_b vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
-Xrn env_ref sel ck_bot vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+Xrn env_ref rst1 ck_bot vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xen env sel_b ck_bot vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* release charge return
+* As stage 1 leaves reset, the edge of rst1, the reset switch and the plate's wiring take about
+* 2 fC from env and the stage 1 input, and the diode needs microseconds to put it back, so the
+* stage read a zero on CW for over 100 ns after ready. sel_b rises right after and returns it.
+Xcr sel_b env cap_cmim w=1.15u l=1.15u   $ the smallest MIM (1.3 um2), 2 fF, 2.4 fC at 1.2 V
 
 * stages
 * The stages' rst_b pins are unused and sit on vss.

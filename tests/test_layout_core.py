@@ -66,6 +66,22 @@ def test_code_groups_are_read_by_their_plate(tmp_path):
     assert core.plate_nets("C_k2") == ("in1", "ck2_bot")
 
 
+def test_release_capacitor_is_no_array_unit(tmp_path):
+    path = write_core(tmp_path)
+    path.write_text(path.read_text().replace("Xcc1", "Xcr sel_b env cap_cmim w=1.15u l=1.3u\nXcc1"))
+    assert core.mim_units(path)[0] == {"C_B": 12, "C_k": 1, "C_c": 2}
+    assert core.release_cap(path) == pytest.approx((1.15e-6, 1.3e-6))
+
+
+def test_release_capacitor_missing_or_twice_fails(tmp_path):
+    path = write_core(tmp_path)
+    with pytest.raises(core.LayoutError, match="exactly one cap_cmim from sel_b to env"):
+        core.release_cap(path)
+    path.write_text(path.read_text().replace("Xcc1", "Xcr sel_b env cap_cmim w=1.15u l=1.15u m=2\nXcc1"))
+    with pytest.raises(core.LayoutError, match="exactly one cap_cmim from sel_b to env"):
+        core.release_cap(path)
+
+
 def test_the_core_netlist_is_read():
     units, _ = core.mim_units()
     assert units["C_k"] == 1 and units["C_c"] >= 1 and units["C_B"] > 0
@@ -315,13 +331,21 @@ def test_mim_array_has_its_units_and_ports(drawn):
     assert sorted(labels) == sorted(plates | {"vss"})
 
 
+def test_release_capacitor_is_drawn_once_at_its_size(drawn):
+    width, length = (core.um_text(value) for value in core.release_cap())
+    layout, cell, _ = read(drawn / "askrx_core.gds", "askrx_core")
+    found = devices_in(layout, cell)
+    assert found[("cmim", width, length, None)] == 1
+
+
 COLUMNS = """
 import json, sys
 sys.path.insert(0, sys.argv[1])
 import core
 layout = core.Core(core.Drawing(core.load_kit()))
 layout.draw()
-print(json.dumps({"isolation": core.ISOLATION, "apart": list(core.APART_NETS), "columns": layout.columns}))
+print(json.dumps({"isolation": core.ISOLATION, "apart": list(core.APART_NETS), "columns": layout.columns,
+                  "release": list(core.RELEASE_NETS), "plates": list(core.PLATE_NETS)}))
 """
 
 
@@ -341,3 +365,14 @@ def test_stage_1_input_and_switch_columns_keep_their_distance(columns):
             if net != apart_net and span[0] <= apart_span[1] and apart_span[0] <= span[1]:
                 assert abs(x - apart_x) >= columns["isolation"], (net, apart_net)
 
+
+
+def test_release_lines_keep_their_distance_from_env_and_the_plates(columns):
+    lines = [(x, net, span) for x, net, span in columns["columns"] if net in columns["release"]]
+    plates = [(x, net, span) for x, net, span in columns["columns"] if net in columns["plates"]]
+    assert {net for _, net, _ in lines} == set(columns["release"])
+    assert "env" in {net for _, net, _ in plates}
+    for x, net, span in lines:
+        for plate_x, plate_net, plate_span in plates:
+            if span[0] <= plate_span[1] and plate_span[0] <= span[1]:
+                assert abs(x - plate_x) >= columns["isolation"], (net, plate_net)

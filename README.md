@@ -59,6 +59,7 @@ Three planted faults of signoff/askrx.toml and one of signoff/askrx_core.toml we
 |---|---|---|---|
 | decode | benches/decode.sp | en just after a falling clk edge, wake on CW, the word 0001 0000 1110 1111 at 450 kb/s; `words` repeats it, `vdd_step` steps vdd, `index_code` sets the threshold code and `word_bits=8` sends the short word 0001 0111 | bit_errors, pwd_ns, t_first_bit_us, threshold_frac, rf_amp_v, and the lowest and highest `env` and stage 1 input from `en` to the release (excursion_v) |
 | wake | benches/wake.sp | the same wake with both stage inputs from either rail (x_start), then 1010 | t_first_bit_us |
+| release | benches/release.sp | wake on CW, 3 us of CW after `ready`, a re-arm, then 01 from 100 ns after the new `ready`, the outputs each into a kit gate and 10 fF | cw_falls (falls of `data` on CW after each `ready`), cw_low_ns, cw_hold_us, word_delay_ns, word_edge_errors (edges of `data` that differ from those sent) |
 | power | benches/power.sp | whole macro powered down, sequencer in transistors, clk running, 3 us | i_pd_na |
 | active | benches/active.py, which writes benches/active_carrier.sp and benches/active_logic.sp | the macro on the carrier with the sequencer cosimulated, through wake and 3 us of data, plus the sequencer's own current: the macro without a carrier with the sequencer as cell SPICE, less the same with it cosimulated | i_active_ua (the larger of the settle and data averages), i_seq_settle_ua, i_seq_data_ua |
 | seq_wake | benches/seq_wake.sp | whole macro without a carrier, the sequencer as cell SPICE on its switched rail, through the wake | window_cycles, order_ok |

@@ -4,11 +4,11 @@ The whole of askrx_core is drawn by layout/core.py with klayout.db and the kit's
 
 ![Drawn core](askrx_core_layout.png)
 
-`make layout` writes build/layout/askrx_core.gds and askrx_mim.gds and redraws the picture above. The core is 104.80 x 103.34 um (10,830 um2).
+`make layout` writes build/layout/askrx_core.gds and askrx_mim.gds and redraws the picture above. The core is 104.80 x 102.50 um (10,742 um2).
 
 ## Floorplan
 
-The capacitors and resistors sit on top and the transistors below them, in five rows, each inside a ring of its own.
+The capacitors and resistors sit on top and the transistors below them, in five rows, each inside a ring of its own. The release capacitor sits over the bias rows.
 
 | Block | Size (um) | Contents |
 |---|---|---|
@@ -17,8 +17,8 @@ The capacitors and resistors sit on top and the transistors below them, in five 
 | headers (P) | 104.0 x 7.0 | both stage headers in common centroid |
 | stage_p (P) | 29.2 x 8.5 | the stage PMOS, input pair in common centroid |
 | stage_n (N) | 46.1 x 9.5 | the stage NMOS, input pair in common centroid, power-down levels |
-| bias_n (N) | 51.6 x 9.4 | C_k select and plate switches, code group switches, header bias and splitter NMOS |
-| bias_p (P) | 60.8 x 12.4 | C_k select, header bias, filter capacitors and splitter PMOS |
+| bias_n (N) | 49.8 x 9.4 | C_k select and plate switches, code group switches, header bias and splitter NMOS |
+| bias_p (P) | 59.0 x 11.5 | C_k select, header bias, filter capacitors and splitter PMOS |
 
 The row sizes are those of the ring, with the NWell round it for P rows. Tracks may run past a ring to reach a column.
 
@@ -33,10 +33,10 @@ The stage header and the stage inverter pair are split into two equal halves in 
 | headers | up | dummy, head_a of stage 1 and 2, head_b of stage 2 and 1, dummy |
 | stage_p | down | snh, pr2, pr1 of stage 1, the mp quad with its dummies, the same three of stage 2 mirrored |
 | stage_n | up | level1, then foot, clamp, sn2, sn1 of stage 1, the mn quad with its dummies, the same four of stage 2 mirrored, then level2 |
-| bias_n | down | C_k select and plate switches (d1n, d2n, rn, en), group switches (g1k, g1e, g2k, g2e, g3k, g3e), header bias (foot, nd, nm), splitter |
-| bias_p | up | C_k select (d1p, d2p), header bias (copy, pd, c1, c2), splitter |
+| bias_n | down | C_k select and plate switches (d1n, rn, en), group switches (g1k, g1e, g2k, g2e, g3k, g3e), header bias (foot, nd, nm), splitter |
+| bias_p | up | C_k select (d1p), header bias (copy, pd, c1, c2), splitter |
 
-The power-down levels sit at the two ends of stage_n, each beside the output that it holds (`out1` on the left, `out2` on the right), and take `en_b` on a track along the row's gate channel. The C_k select inverters, the two plate switches and the six group switches take the left end of the two bias rows, under stage 1, so `ck_bot`, `env` and the group plates meet on short tracks. The group switches are static while the code holds, and their gates (`group1` to `group3_b`) run straight down to their ports. The splitter takes the right end of the bias rows, with its true path (pass gate and `data` inverter) on the left and the inverted path (two inverters to `data_b`) on the right, mirror images about its middle.
+The power-down levels sit at the two ends of stage_n, each beside the output that it holds (`out1` on the left, `out2` on the right), and take `en_b` on a track along the row's gate channel. The C_k select inverter, the two plate switches and the six group switches take the left end of the two bias rows, under stage 1, so `ck_bot`, `env` and the group plates meet on short tracks. The group switches are static while the code holds, and their gates (`group1` to `group3_b`) run straight down to their ports. The splitter takes the right end of the bias rows, with its true path (pass gate and `data` inverter) on the left and the inverted path (two inverters to `data_b`) on the right, mirror images about its middle.
 
 ## Routing
 
@@ -44,7 +44,9 @@ Each channel holds horizontal Metal2 tracks, packed from the row outward. A term
 
 The stage 1 input `in1` is kept apart from anything that swings. Its track is always the outermost line of a channel, and the line inside it stays empty along its span. No other column comes within 2 um of the `in1` column. Stage 2's input pair takes its gate contacts on the source and drain side of its rows, so `in2` never shares a channel with `in1` across the quad. doc/failure_in1_coupling.md tells why.
 
-The middle node of the stage 1 reset switch (`amp1.sn`, `xamp1_sn` in the extraction) is kept clear of the release lines `rst1`, `sel` and `sel_b`. Its column also keeps 2 um from every other column, and its tracks take the line next to the row, so that its stubs beside the `in1` stub of sn1 are short. `sn` only uses source and drain channels, while `rst1` reaches the switch on gate channels and `sel` and `sel_b` never leave the bias rows. The one crossing left is the `sn` column over the `rst1` gate track of sn2 and sn1. The extraction gives 0.26 fF between `rst1` and `xamp1_sn`, against 1.2 fF from each of `rst1` and `rst1_b` in the first drawn core, and nothing from `sel` or `sel_b`. doc/threshold_coupling.md gives the effect on the stored threshold, and doc/failure_switch_node_routing.md the layout that came before.
+The release lines also keep their columns 2 um from those of `env` and the plate nets (`ck_bot` and the group plates), because whatever their edge couples into `env` at the release pulls it down until the diode tops it up again (doc/failure_release_dip.md). Before this rule the `rst1` column ran 1 um beside the `env` column, with 2.1 fF between them.
+
+The middle node of the stage 1 reset switch (`amp1.sn`, `xamp1_sn` in the extraction) is kept clear of the release lines `rst1` and `sel_b`. Its column also keeps 2 um from every other column, and its tracks take the line next to the row, so that its stubs beside the `in1` stub of sn1 are short. `sn` only uses source and drain channels, while `rst1` reaches the switch on gate channels and `sel_b` never leaves the bias rows. The one crossing left is the `sn` column over the `rst1` gate track of sn2 and sn1. The extraction gives 0.26 fF between `rst1` and `xamp1_sn`, against 1.2 fF from each of `rst1` and `rst1_b` in the first drawn core, and nothing from `sel` or `sel_b`. doc/threshold_coupling.md gives the effect on the stored threshold, and doc/failure_switch_node_routing.md the layout that came before.
 
 ## MIM array
 
@@ -80,6 +82,10 @@ The bottom plates of C_k and the groups leave on Metal4 under the array. Each ne
 ## Filter resistors
 
 Each 960 um rppd of askrx_hbias is a string of equal unbent segments, joined head to head in Metal1, with both ends at the bottom. LVS merges the segments back into one resistor of the netlist length. The segment count is the smallest even one whose length fits beside the MIM array and lies on the 5 nm grid (30 of 32 um). The stage 1 filter (`hb1`) is on the left and the stage 2 filter (`hb2`) on the right, each with its shared end (`plocal`) next to the array. One SalBlock, EXTBlock and pSD shape covers each string.
+
+## Release capacitor
+
+The 1.15 x 1.15 um MIM from `sel_b` to `env` is no array unit. It sits over the bias rows, centred between the `sel_b` and `env` columns at the middle of the `sel_b` column. `env` reaches a Via4 in the margin of its Metal5 bottom plate on a Metal4 strap from its column. `sel_b` comes up its column on Metal4 to a Metal5 island beside the plate, goes up a TopVia1, and crosses to the top plate on TopMetal1 at its 1.64 um minimum width, which covers the PCell's own top-plate metal so that no narrower piece is left.
 
 ## Ports
 
