@@ -99,27 +99,28 @@ A port that no device used would get a column stub of its own. Every port of the
 
 ## Results
 
-Every figure below comes from the extracted core at commit cfcaeca with the working tree's changes. `signoff run -j 2 signoff/askrx_core.toml` ran in full (DRC, LVS, extraction, every row of the core configuration and the planted fault) and ended with SIGNOFF PASS. `make layout-rules`, `make coupling`, `make reduced-check` and `make threshold-coupling` ran on the same GDS.
+Every figure below comes from the extracted core at commit 5c7852f, with the operating-point help of benches/rearm.sp that the commit after it adds. `signoff run -j 2 signoff/askrx_core.toml` ran in full (DRC, LVS, extraction, every row of the core configuration and the planted fault) and ended with SIGNOFF PASS. `make layout-rules`, `make coupling`, `make reduced-check` and `make threshold-coupling` ran on the same GDS.
 
 | Check | Result |
 |---|---|
 | DRC, kit KLayout decks (main and maximal, no density) | no violation |
-| LVS | 74 devices and 18 ports match |
-| Extraction, capacitance only | 782 fF of wiring (`askrx_core.wiring_fF`) |
+| LVS | 73 devices and 18 ports match |
+| Extraction, capacitance only | 780 fF of wiring (`askrx_core.wiring_fF`) |
 | Our rule check, LU.b and wide-metal space | 0 violations in askrx_core and askrx_mim |
 | Wiring capacitance on `in1` (`make coupling`) | 35.0 fF in all, 0.28 fF from stage 2 and the splitter (bound 0.5 fF) |
-| Release lines into `xamp1_sn` | 0.26 fF from `rst1`, none from `sel` or `sel_b` |
+| Release lines into `xamp1_sn` | 0.06 fF from `rst1`, none from `sel_b` |
+| Release lines into `env` | 0.64 fF from `rst1`, 0.36 fF from `sel_b` beside the release capacitor |
 | Planted fault ck_in_cb | caught by LVS |
 
 | Row | Limit | Worst on the extraction | Where |
 |---|---|---|---|
-| core_pwd, 4 mismatch samples a corner | 150 ns | 60.4 ns | fast, sample 4 (12 values from 32.9 to 60.4 ns) |
-| core_supply_up and its PWD | 0 errors, 150 ns | 0, 46.7 ns | slow |
-| core_supply_down and its PWD | 0 errors, 150 ns | 0, 59.4 ns | fast |
-| core_hold at tt, drift down and up, and their PWD | 0 errors, 150 ns | 0, 57.3 ns | drift -3.67 uV/us |
-| core_hold at slow, drift down and up, and their PWD | 0 errors, 150 ns | 0, 44.4 ns | drift -3.08 uV/us |
-| core_hold at fast, drift up and down, and their PWD | 0 errors, 150 ns | 0, 89.5 ns | drift -7.62 uV/us |
-| core_rearm and its PWD | 0 errors, 150 ns | 0, 80.4 ns | fast |
+| core_pwd, 4 mismatch samples a corner | 150 ns | 61.4 ns | fast, sample 2 (12 values from 33.8 to 61.4 ns) |
+| core_supply_up and its PWD | 0 errors, 150 ns | 0, 46.9 ns | slow |
+| core_supply_down and its PWD | 0 errors, 150 ns | 0, 58.8 ns | fast |
+| core_hold at tt, drift down and up, and their PWD | 0 errors, 150 ns | 0, 57.4 ns | drift -3.67 uV/us |
+| core_hold at slow, drift down and up, and their PWD | 0 errors, 150 ns | 0, 45.4 ns | drift -3.08 uV/us |
+| core_hold at fast, drift up and down, and their PWD | 0 errors, 150 ns | 0, 88.5 ns | drift -7.62 uV/us |
+| core_rearm and its PWD | 0 errors, 150 ns | 0, 78.4 ns | fast |
 | core_rearm_to_ready | 5.6 us | 5.38 us | every corner |
 
 Most of the wiring capacitance on `in1` lies between the MIM plates (13.8 fF to vss, 9.5 fF to `env` and 7.1 fF to the C_k and group plates). It adds to C_B, C_k and the stage input capacitance alike, so it moves the stored threshold by a few percent of its value and not by a fixed voltage. The 0.29 fF between `in1` and `xamp1_sn` moves the stored threshold by 0.016 of the step at code 0 and by less at the higher codes, because that node rises to vdd once the switch is open (doc/threshold_coupling.md).

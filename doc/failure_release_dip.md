@@ -43,3 +43,5 @@ Attempt 3. The charge that the MIM returns follows vdd, as the coupling of `rst1
 | fast | 0 | 0 | -0.2 | +4.4 |
 
 At codes 1 to 3 (core bench at tt, 10%, 25% and 67% index) the larger plates still take 5 to 25 mV from `env`, but their lift is 3 to 9 times larger, and the stage 1 input never went below its level before the release. The rows release_cw_falls and release_word_edges hold both cases at every corner.
+
+The rearm bench then failed its operating point at tt and fast, because the sequencer's outputs are not driven while it is solved and `sel_b` now carries the MIM. Its powered-down `.ic` also sets `sel_b` to 0, the level that `rst1` high gives it, and the bench passes at every corner.

@@ -12,14 +12,14 @@ instance of its own, because in a trial run merging the 30 C_B units into one wi
 the stored threshold by 0.01 of the step on this bench. The two are the same circuit, so that is
 numerical error on the floating stage 1 input, and we keep the netlist as Magic wrote it there.
 
-`make reduced-check` runs the core bench at tt on both netlists (commit cfcaeca+). The
+`make reduced-check` runs the core bench at tt on both netlists (commit 5c7852f). The
 reduction is `build/reduced/askrx_core.spice`, built by `make reduced-core`.
 
-The reduction moves PWD by at most 1.0 ns and the threshold fraction by at most 0.0007, and the bit errors are the same.
+The reduction moves PWD by at most 0.8 ns and the threshold fraction by at most 0.0007, and the bit errors are the same.
 
 | Netlist | Supply step (V) | bit_errors | pwd_ns | threshold_frac | rise_ns | fall_ns |
 |---|---|---|---|---|---|---|
-| Magic | -0.05 | 0 | 47.439 | 0.31121 | 92.14 | 107.01 |
-| Magic | 0.05 | 0 | 56.073 | 0.34489 | 92.14 | 107.01 |
-| reduced | -0.05 | 0 | 46.857 | 0.3119 | 91.69 | 105.4 |
-| reduced | 0.05 | 0 | 55.053 | 0.34517 | 91.69 | 105.4 |
+| Magic | -0.05 | 0 | 46.124 | 0.31371 | 102.23 | 109.78 |
+| Magic | 0.05 | 0 | 55.878 | 0.34751 | 102.23 | 109.78 |
+| reduced | -0.05 | 0 | 46.617 | 0.3144 | 101.39 | 108.15 |
+| reduced | 0.05 | 0 | 55.056 | 0.34778 | 101.39 | 108.15 |
