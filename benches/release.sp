@@ -7,8 +7,8 @@ askrx release: wake on CW, 3 us of CW after ready, re-arm, then 01 from 100 ns a
 .param mod_index=0.05 t_en=0.26u t_hold=3u word_delay=100n
 
 * sequencer timing at 2 MHz
-* en and rearm fall into the clock's low phase, and ready rises settle_code + 4 cycles after
-* the clock edge before each of them.
+* en and rearm change in the clock's low phase, and ready rises settle_code + 4 cycles after
+* the rising clock edge before en rises or rearm falls.
 .param t_ready={(settle_code + 4)*t_clock}
 .param t_rearm={t_ready + t_hold + t_en} rearm_width={3*t_clock}
 .param t_ready2={t_rearm + rearm_width - t_en + (settle_code + 4)*t_clock}

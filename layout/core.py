@@ -1116,7 +1116,10 @@ class Core:
         s = self.shapes
         width, length = (um(value * 1e6) for value in release_cap())
         top_net, bottom_net = RELEASE_CAP
-        (top_x, top_span), = [(x, self.column_y[(x, net)]) for x, net, _ in self.columns if net == top_net]
+        top = [(x, self.column_y[(x, net)]) for x, net, _ in self.columns if net == top_net]
+        if len(top) != 1:
+            raise LayoutError(f"{top_net} has {len(top)} columns, the release capacitor needs one")
+        (top_x, top_span), = top
         bottom_xs = [x for x, net, _ in self.columns
                      if net == bottom_net and self.column_y[(x, net)][0] <= sum(top_span) // 2 <= self.column_y[(x, net)][1]]
         if not bottom_xs:
