@@ -43,6 +43,7 @@ LAYOUT_PICTURE = "askrx_core_layout.png"
 MACRO_BENCH_SOURCE = {
     "decode": "macro",
     "wake": "macro",
+    "release": "macro",
     "active": "macro",
     "seq_wake": "macro",
     "power": "macro",

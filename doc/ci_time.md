@@ -82,3 +82,7 @@ Not done: the isolation gates could lose six transistors (stage 2's reset as a N
 The clean-clone run of `.ci/run` at commit 8ecb5ed, with those changes, took 2101 s (35.0 min) on 8 cores, and both configurations ended SIGNOFF PASS: askrx 2075 s and askrx_core 207 s, side by side. The first round of eight decode runs took 623 to 645 s each, against 830 to 890 s at commit 4665a17, and the second 562 to 589 s. That is 25% to 30% less, more than the 14% fewer points alone, and the run times of the same deck shift with what else runs beside it, so the rest was not split between causes. The active bench took 339 s, the wake runs 208 to 231 s, the model's runs 245 to 252 s and the seq_wake runs 154 to 166 s. The 3% runs and the supply-step run started 1401 to 1440 s in, and the last run, the supply step, ended at 2056 s. CI now stays about 10 minutes under the 45.
 
 A second clean-clone run at commit 8f2b2e3, which only moved shared code and the no-carrier pins into one place, took 2052 s (34.2 min): askrx 2024 s and askrx_core 221 s, both SIGNOFF PASS. Every value in both configurations' values.csv equals that of the run of 8ecb5ed.
+
+## The release bench
+
+The release rows add three carrier runs of 20.5 us, one a corner, about half a decode run each. The clean-clone run of `.ci/run` at commit 75cc841 took 2612 s (43.5 min) on 8 cores, and both configurations ended SIGNOFF PASS: askrx 2574 s and askrx_core 234 s, side by side. The release runs took 329 to 397 s and started 1710 to 1799 s in. The same decks ran slower than at commit 8ecb5ed, with the first round of decode runs at 759 to 831 s against 623 to 645 s and the second at 625 to 699 s against 562 to 589 s. The circuit change is not the cause. A 3 us slice of the release deck, run twice side by side on an idle machine, took 46.7 s of CPU with the core before the change and 46.3 s with it. The supply-step run started 1819 s in and ended at 2521 s, and the seq_wake runs ended last, at 2545 s. A list schedule of that run's own run times without the three release runs ends at about 2410 s, so they cost about two minutes of wall time there, and the rest of the rise came from the slower runs. That leaves about 1.5 minutes under the 45, so a further carrier run needs one taken out first. Putting the release rows after the code rows moves the end of that schedule by less than 10 s, because the runs after 1700 s fill every core until the supply-step run ends.

@@ -57,7 +57,7 @@ Note that the skew and the injection come from the same carrier run that the mod
 
 `signoff sim signoff/askrx.toml model --corner C`. The detector figures, the injection, the skew and the transistor PWD come from the carrier run (bias and detector on the schematic, the core from its reduced extraction), the stage figures and the noise from the chain run on the schematic, and the rest from the model.
 
-One run a corner in the CI run of commit 384f760. The CI run of commit 4665a17, with the threshold code, the power-down levels and the redrawn core, gave pwd_error_ns of 17.2, 3.9 and 30.6 ns at tt, slow and fast (the transistors 82.5, 59.9 and 97.6 ns, the model 65.3, 63.8 and 67.1 ns), and its code figures are in doc/modes.md. The CI run of commit 8ecb5ed, whose carrier run steps at 175 ps instead of 150 ps (doc/failure_step_cap.md), gave 17.2, 2.8 and 29.5 ns (the transistors 84.8, 64.8 and 96.6 ns, the model 67.6, 67.7 and 67.1 ns). The table below was not redone from either run.
+One run a corner in the CI run of commit 384f760. The CI run of commit 4665a17, with the threshold code, the power-down levels and the redrawn core, gave pwd_error_ns of 17.2, 3.9 and 30.6 ns at tt, slow and fast (the transistors 82.5, 59.9 and 97.6 ns, the model 65.3, 63.8 and 67.1 ns), and its code figures are in doc/modes.md. The CI run of commit 8ecb5ed, whose carrier run steps at 175 ps instead of 150 ps (doc/failure_step_cap.md), gave 17.2, 2.8 and 29.5 ns (the transistors 84.8, 64.8 and 96.6 ns, the model 67.6, 67.7 and 67.1 ns). The CI run of commit 75cc841, with the release capacitor, gave 16.1, 3.7 and 30.3 ns (the transistors 84.2, 65.0 and 97.5 ns, the model 68.1, 68.7 and 67.2 ns). The table below was not redone from any of these runs.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
