@@ -218,7 +218,7 @@ def release_figures(wave, level, bit_s):
     data_edges, data_direction = crossings(time, column(wave, "data"), level)
     data_low = column(wave, "data") < level
 
-    cw_falls, low_s, holds = 0, 0.0, []
+    cw_falls, low_s, hold_s = 0, 0.0, None
     for rise in rises:
         stop = min([edge for edge in falls if edge > rise] + [start if start > rise else time[-1]])
         inside = (data_edges > rise) & (data_edges < stop)
@@ -227,7 +227,7 @@ def release_figures(wave, level, bit_s):
         settled = up[0] if up.size and up[0] < rise + READY_EDGE_S else rise
         span = (time > settled) & (time < stop)
         low_s += float(np.count_nonzero(data_low[span])) * float(np.median(np.diff(time)))
-        holds.append(stop - rise)
+        hold_s = stop - rise if hold_s is None else hold_s
 
     word_ready = rises[rises < start]
     if word_ready.size == 0:
@@ -246,7 +246,7 @@ def release_figures(wave, level, bit_s):
             seen.remove(match[0])
         else:
             unmatched += 1
-    return {"cw_falls": cw_falls, "cw_low_ns": low_s * 1e9, "cw_hold_us": holds[0] * 1e6,
+    return {"cw_falls": cw_falls, "cw_low_ns": low_s * 1e9, "cw_hold_us": hold_s * 1e6,
             "word_delay_ns": (start - word_ready) * 1e9, "word_edge_errors": unmatched + len(seen)}
 
 
