@@ -183,26 +183,32 @@ def values_of(line, path, *keys):
     return values
 
 
+def core_mims(path):
+    """(parameters, [((top, bottom), line)]) of every cap_cmim line of the core."""
+    params, body = read_subckt(path, "askrx_core")
+    if body is None:
+        raise LayoutError(f"{path} has no subcircuit askrx_core")
+    mims = [(tuple(line.split()[1:3]), line) for line in body
+            if len(line.split()) >= 4 and line.split()[3] == "cap_cmim"]
+    return params, mims
+
+
 def mim_units(path=CORE_NETLIST):
     """MIM unit counts of the core by role, read from the netlist that holds them.
 
     C_B is in1 to env, C_k is in1 to ck_bot, code group N (C_k<N>) is in1 to ck<N>_bot and the
     stage 2 coupling C_c is in2 to out1. Every unit must be the same cap_cmim.
     """
-    params, body = read_subckt(path, "askrx_core")
-    if body is None:
-        raise LayoutError(f"{path} has no subcircuit askrx_core")
+    params, mims = core_mims(path)
     counts, sizes = {}, set()
-    for line in body:
-        words = line.split()
-        if len(words) < 4 or words[3] != "cap_cmim" or tuple(words[1:3]) == RELEASE_CAP:
+    for pair, line in mims:
+        if pair == RELEASE_CAP:
             continue
         values = values_of(line, path, "w", "l")
         sizes.add((spice_number(values["w"], params), spice_number(values["l"], params)))
         copies = spice_number(values.get("m", "1"), params)
         if copies != int(copies):
-            raise LayoutError(f"{words[0]} has a fractional m")
-        pair = (words[1], words[2])
+            raise LayoutError(f"{line.split()[0]} has a fractional m")
         counts[pair] = counts.get(pair, 0) + int(copies)
     named = {role: nets for role, nets in MIM_NETS.items() if role != "dummy"}
     for top, bottom in counts:
@@ -220,11 +226,8 @@ def mim_units(path=CORE_NETLIST):
 
 def release_cap(path=CORE_NETLIST):
     """(w, l) in m of the one MIM from sel_b to env."""
-    params, body = read_subckt(path, "askrx_core")
-    if body is None:
-        raise LayoutError(f"{path} has no subcircuit askrx_core")
-    found = [line for line in body
-             if len(line.split()) >= 4 and line.split()[3] == "cap_cmim" and tuple(line.split()[1:3]) == RELEASE_CAP]
+    params, mims = core_mims(path)
+    found = [line for pair, line in mims if pair == RELEASE_CAP]
     if len(found) != 1 or "m=" in found[0].lower():
         raise LayoutError(f"{path} must hold exactly one cap_cmim from {RELEASE_CAP[0]} to {RELEASE_CAP[1]}")
     values = values_of(found[0], path, "w", "l")
@@ -1129,7 +1132,7 @@ class Core:
         x, y = (top_x + bottom_x) // 2, sum(top_span) // 2
         if abs(bottom_x - top_x) < width + RELEASE_CAP_REACH:
             raise LayoutError(f"the columns of {top_net} and {bottom_net} are too close for the release capacitor")
-        self.shapes.place(self.drawing.pcell("cmim", w=um_text(width * 1e-9), l=um_text(length * 1e-9)),
+        s.place(self.drawing.pcell("cmim", w=um_text(width * 1e-9), l=um_text(length * 1e-9)),
                           x - width // 2, y - length // 2)
 
         # bottom plate: a Via4 in the Metal5 margin, Metal4 to the column
