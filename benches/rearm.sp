@@ -86,9 +86,9 @@ Cdata_b data_b 0 10f
 .csparam half_vdd={vdd/2} rearm_at={t_rearm} clock_period={t_clock}
 
 * powered-down operating point, as on the core bench
-* The sequencer's outputs are not driven yet when the operating point is solved, so sel_b
-* starts where rst1 high puts it. Without it the solve failed at tt and fast once the release
-* capacitor hung on sel_b.
+* The sequencer's outputs are not driven yet when the operating point is solved, so sel_b,
+* which carries the release capacitor, starts where rst1 high puts it. Without it the solve
+* fails at tt and fast.
 .ic v(pbias)={vdd-0.06} v(xcore.pbias_1)={vdd-0.06} v(xcore.xhbias_foot)={vdd-0.45}
 + v(xcore.sel_b)=0
 

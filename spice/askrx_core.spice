@@ -44,8 +44,8 @@ Xen env sel_b ck_bot vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * release charge return
 * As stage 1 leaves reset, the edge of rst1, the reset switch and the plate's wiring take about
-* 2 fC from env and the stage 1 input, and the diode needs microseconds to put it back, so the
-* stage read a zero on CW for over 100 ns after ready. sel_b rises right after and returns it.
+* 2 fC from env and the stage 1 input. The diode needs microseconds to put it back, and until
+* then stage 1 reads a zero on CW, so sel_b returns it as it rises right after.
 Xcr sel_b env cap_cmim w=1.15u l=1.15u   $ the smallest MIM (1.3 um2), 2 fF, 2.4 fC at 1.2 V
 
 * stages

@@ -26,7 +26,7 @@ With a fixed current the output runs to vdd as soon as the NMOS takes less than 
 
 C_B holds 16 fixed units and every code group that the code leaves out, so the stage 1 input sees the same capacitance at every code. C_k is one unit, and the groups that the code selects (2, 2 and 4 units) ride on its bottom plate `ck_bot` through static NMOS switches. While `rst1` is high `ck_bot` sits on `env_ref`. When `rst1` falls, the stage 1 reset switch and the `env_ref` switch open together, and one slow inverter later `sel_b` closes the `env` switch, so the plate lifts the held input by its share of the CW rise and never shorts `env` to `env_ref` on the way.
 
-The release takes charge from `env` and the stage 1 input. Part of it comes from the edge of `rst1` through the reset switch and the wiring, and part from moving the plate's wiring and junctions up to `env`. The diode only tops `env` up on the carrier peaks, so on its own it needs microseconds to return that charge, and `env` sat about 17 mV low for long enough that `data` read a zero on CW after `ready` (doc/failure_release_dip.md). A 2 fF MIM from `sel_b` to `env` (Xcr) gives it back on the rising edge of `sel_b`. The charge it returns follows vdd, as the coupling of `rst1` does. Any excess lifts `env` above its peak level for the ~100 ns that R_d takes to discharge it, and it leaves the stored threshold alone, because the stage 1 input is already isolated when `sel_b` rises. The release bench (benches/release.sp) counts the falls of `data` on CW after each `ready` and checks a word sent 100 ns after `ready`.
+The release takes charge from `env` and the stage 1 input. Part of it comes from the edge of `rst1` through the reset switch and the wiring, and part from moving the plate's wiring and junctions up to `env`. The diode only tops `env` up on the carrier peaks, so on its own it needs microseconds to return that charge, and `env` would sit about 17 mV low for long enough that `data` reads a zero on CW after `ready` (doc/failure_release_dip.md). A 2 fF MIM from `sel_b` to `env` (Xcr) gives it back on the rising edge of `sel_b`. The charge it returns follows vdd, as the coupling of `rst1` does. Any excess lifts `env` above its peak level for the ~100 ns that R_d takes to discharge it, and it leaves the stored threshold alone, because the stage 1 input is already isolated when `sel_b` rises. The release bench (benches/release.sp) counts the falls of `data` on CW after each `ready` and checks a word sent 100 ns after `ready`.
 
 ## Power-down levels
 

@@ -44,7 +44,7 @@ Each channel holds horizontal Metal2 tracks, packed from the row outward. A term
 
 The stage 1 input `in1` is kept apart from anything that swings. Its track is always the outermost line of a channel, and the line inside it stays empty along its span. No other column comes within 2 um of the `in1` column. Stage 2's input pair takes its gate contacts on the source and drain side of its rows, so `in2` never shares a channel with `in1` across the quad. doc/failure_in1_coupling.md tells why.
 
-The release lines also keep their columns 2 um from those of `env` and the plate nets (`ck_bot` and the group plates), because whatever their edge couples into `env` at the release pulls it down until the diode tops it up again (doc/failure_release_dip.md). Before this rule the `rst1` column ran 1 um beside the `env` column, with 2.1 fF between them.
+The release lines also keep their columns 2 um from those of `env` and the plate nets (`ck_bot` and the group plates), because whatever their edge couples into `env` at the release pulls it down until the diode tops it up again (doc/failure_release_dip.md).
 
 The middle node of the stage 1 reset switch (`amp1.sn`, `xamp1_sn` in the extraction) is kept clear of the release lines `rst1` and `sel_b`. Its column also keeps 2 um from every other column, and its tracks take the line next to the row, so that its stubs beside the `in1` stub of sn1 are short. `sn` only uses source and drain channels, while `rst1` reaches the switch on gate channels and `sel_b` never leaves the bias rows. The one crossing left is the `sn` column over the `rst1` gate track of sn2 and sn1. The extraction gives 0.26 fF between `rst1` and `xamp1_sn`, against 1.2 fF from each of `rst1` and `rst1_b` in the first drawn core, and nothing from `sel` or `sel_b`. doc/threshold_coupling.md gives the effect on the stored threshold, and doc/failure_switch_node_routing.md the layout that came before.
 
